@@ -1,0 +1,51 @@
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+VENV := build/venv
+TEST_PYTHON := $(VENV)/bin/python
+export PDK := ihp-sg13g2
+
+ROW_CELLS := ecl_bias
+CELLS := $(ROW_CELLS)
+
+GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
+BUILT_LEF := build/lef/ecl_site.lef $(patsubst %,build/lef/%.lef,$(CELLS))
+
+.PHONY: all views gds lef study test pytest signoff clean
+
+all: views study
+
+views: gds lef
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py ecl/*.py tech/rules.toml tech/row.toml
+	@mkdir -p build/gds
+	$(PYTHON) -m layout.$* build/gds/$*.gds
+
+lef: $(BUILT_LEF)
+	cp $(BUILT_LEF) lef/
+
+build/lef/ecl_site.lef: tech/row.toml ecl/lef.py ecl/views.py
+	@mkdir -p build/lef
+	$(PYTHON) -m ecl.views site $@
+
+build/lef/%.lef: build/gds/%.gds ecl/lef.py ecl/views.py
+	@mkdir -p build/lef
+	$(PYTHON) -m ecl.views lef $* $< $@
+
+study:
+	$(PYTHON) -m benches.study.run
+
+$(VENV)/bin/python:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet pytest
+
+test: pytest signoff
+
+pytest: $(VENV)/bin/python
+	$(TEST_PYTHON) -m pytest -q tests
+
+signoff: $(GDS) $(BUILT_LEF)
+	signoff run signoff/ecl.toml
+
+clean:
+	rm -rf build
