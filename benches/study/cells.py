@@ -1,0 +1,89 @@
+from ecl import spice
+
+# rppd end contacts and sheet resistance at res_typ, from the kit's model card
+RPPD_SHEET = 260.0
+RPPD_CONTACT_M = 35e-6
+
+
+def rppd(name, plus, minus, ohms):
+    width = 2e-6 if ohms < 1000 else 1e-6
+    contacts = 2 * RPPD_CONTACT_M / width
+    length = (ohms - contacts) * (width + 0.006e-6) / RPPD_SHEET
+    if length < 0.4e-6:
+        raise ValueError(f"{name}: {ohms:.0f} ohm is too short for rppd at {width * 1e6:.0f} um")
+    return f"x{name} {plus} {minus} vee rppd w={width:.3g} l={length:.4g}"
+
+
+def npn(name, collector, base, emitter, nx=1):
+    return f"x{name} {collector} {base} {emitter} vee npn13G2 Nx={nx}"
+
+
+def switch(point):
+    # single-level switch with cascodes, level resistor and source
+    nx = point["nx"]
+    return [
+        npn("qa", "ca", "a", "tail", nx),
+        npn("qr", "cr", "ref", "tail", nx),
+        npn("ka", "na", "vcc", "ca", nx),
+        npn("kr", "nr", "vcc", "cr", nx),
+        rppd("rca", "vcc", "na", point["collector_ohm"]),
+        rppd("rcr", "vcc", "nr", point["collector_ohm"]),
+        rppd("rlev", "tail", "src", point["level_ohm"]),
+        npn("qs", "src", "vcs", "es", nx),
+        rppd("re", "es", "vee", point["source_emitter_ohm"]),
+    ]
+
+
+def apd_stage(point):
+    lines = [".subckt apd a ref y yn vcc vee vtt vcs"] + switch(point)
+    lines += [
+        "vfy vcc cfy 0",
+        "vfn vcc cfn 0",
+        npn("fy", "cfy", "nr", "y", point["nx"]),
+        npn("fn", "cfn", "na", "yn", point["nx"]),
+        npn("dy", "y", "yn", "ey", point["nx"]),
+        npn("dn", "yn", "y", "en", point["nx"]),
+        rppd("rdy", "ey", "vtt", point["pulldown_emitter_ohm"]),
+        rppd("rdn", "en", "vtt", point["pulldown_emitter_ohm"]),
+        ".ends apd",
+    ]
+    return lines
+
+
+def conv_stage(point):
+    lines = [".subckt conv a ref y yn vcc vee vtt vcs"] + switch(point)
+    lines += [
+        "vfy vcc cfy 0",
+        "vfn vcc cfn 0",
+        npn("fy", "cfy", "nr", "y", point["nx"]),
+        npn("fn", "cfn", "na", "yn", point["nx"]),
+        rppd("rpy", "y", "vee", point["follower_ohm"]),
+        rppd("rpn", "yn", "vee", point["follower_ohm"]),
+        ".ends conv",
+    ]
+    return lines
+
+
+def load_gate(point):
+    # input pairs of n fan-out gates merged into one device of n emitters;
+    # collectors sit where the cascodes of those gates would hold them
+    return [
+        ".subckt load a ref vcas vee n=1",
+        "xqa vcas a tail vee npn13G2 Nx={n}",
+        "xqr vcas ref tail vee npn13G2 Nx={n}",
+        f"itail tail vee {{n * {point['switch_current_ua'] / point['nx']:.4g}u}}",
+        ".ends load",
+    ]
+
+
+def bias(point):
+    # replica vbe at the tail current of one emitter plus a flat drop
+    return [
+        f"irep vcc rep {point['switch_current_ua'] / point['nx']:.4g}u",
+        npn("rep", "rep", "rep", "vee"),
+        f"evcs vcs vee vol='v(rep) + {point['vcs_flat_drop_v']}'",
+    ]
+
+
+def header(title, corner, temperature):
+    return [title] + spice.corner_lines(corner) + [f".temp {temperature}"]

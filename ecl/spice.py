@@ -1,0 +1,153 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from ecl.paths import BUILD
+
+RUNS = BUILD / "spice"
+KIT = "ihp-sg13g2"
+
+CORNERS = {
+    "typical": ("hbt_typ", "res_typ", "cap_typ"),
+    "slow": ("hbt_wcs", "res_wcs", "cap_wcs"),
+}
+
+# per-point and whole-analysis iteration counts; a run that needs more fails
+ITERATIONS = {"itl1": 400, "itl2": 200, "itl4": 50, "itl6": 100}
+
+# guards against a hung process only, never the intended limit
+HANG_SECONDS = 1800
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S*)")
+ERRORS = re.compile(r"\berror\b|failed!|timestep too small|aborted|no convergence", re.I)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corner_lines(corner):
+    if corner not in CORNERS:
+        raise SpiceError(f"unknown corner {corner!r}")
+    hbt, res, cap = CORNERS[corner]
+    return [
+        f".lib cornerHBT.lib {hbt}",
+        f".lib cornerRES.lib {res}",
+        f".lib cornerCAP.lib {cap}",
+    ]
+
+
+def options_line(iterations=None):
+    counts = dict(ITERATIONS)
+    counts.update(iterations or {})
+    return ".options " + " ".join(f"{key}={value}" for key, value in counts.items())
+
+
+def folder(name):
+    if not re.fullmatch(r"[A-Za-z0-9_.\-]+", name):
+        raise SpiceError(f"bad run name {name!r}")
+    return RUNS / name
+
+
+def spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SpiceError(f"no .spiceinit in the kit at {path.parent}")
+    return path
+
+
+def parse(text, figures):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name not in figures:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise SpiceError(f"unparsed value for {name}: {line.strip()!r}")
+        if not math.isfinite(number):
+            raise SpiceError(f"non-finite value for {name}: {line.strip()!r}")
+        values[name] = number
+    missing = [name for name in figures if name not in values]
+    if missing:
+        raise SpiceError("missing figures: " + ", ".join(missing))
+    return values
+
+
+def check_errors(text):
+    for line in text.splitlines():
+        if ERRORS.search(line):
+            raise SpiceError(f"ngspice: {line.strip()}")
+
+
+def run(deck, name, figures=(), iterations=None, hang_seconds=HANG_SECONDS):
+    lines = deck.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise SpiceError("a deck starts with its title line")
+    deck = "\n".join([lines[0], options_line(iterations)] + lines[1:]) + "\n"
+    where = folder(name)
+    if where.exists():
+        shutil.rmtree(where)
+    where.mkdir(parents=True)
+    shutil.copy(spiceinit(), where / ".spiceinit")
+    (where / "deck.sp").write_text(deck)
+
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", "deck.sp"],
+            cwd=where,
+            env=environment,
+            capture_output=True,
+            text=True,
+            timeout=hang_seconds,
+        )
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{name}: ngspice still running after {hang_seconds} s")
+    (where / "stdout.txt").write_text(done.stdout)
+    (where / "stderr.txt").write_text(done.stderr)
+
+    try:
+        check_errors(done.stdout + "\n" + done.stderr)
+        if done.returncode != 0:
+            raise SpiceError(f"ngspice exit code {done.returncode}")
+        return parse(done.stdout, tuple(figures))
+    except SpiceError as error:
+        raise SpiceError(f"{name}: {error}") from None
+
+
+def _job(job):
+    deck, name, figures = job
+    try:
+        return run(deck, name, figures)
+    except SpiceError as error:
+        return error
+
+
+def run_pool(jobs, workers=3):
+    jobs = [tuple(job) for job in jobs]
+    names = [job[1] for job in jobs]
+    if len(set(names)) != len(names):
+        raise SpiceError("run names must be unique within a pool")
+    if workers < 1:
+        raise SpiceError("a pool needs at least one worker")
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(_job, jobs))
+
+
+def map_pool(function, items, workers=3):
+    if workers < 1:
+        raise SpiceError("a pool needs at least one worker")
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(function, items))
