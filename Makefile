@@ -9,7 +9,7 @@ CELLS := $(ROW_CELLS)
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 BUILT_LEF := build/lef/ecl_site.lef $(patsubst %,build/lef/%.lef,$(CELLS))
 
-.PHONY: all views gds lef study test pytest signoff clean
+.PHONY: all views gds lef devices study test pytest signoff signoff-devices clean
 
 all: views study
 
@@ -32,6 +32,9 @@ build/lef/%.lef: build/gds/%.gds ecl/lef.py ecl/views.py
 	@mkdir -p build/lef
 	$(PYTHON) -m ecl.views lef $* $< $@
 
+devices:
+	$(PYTHON) layout/devices_test.py
+
 study:
 	$(PYTHON) -m benches.study.run
 
@@ -39,10 +42,14 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir --quiet pytest
 
-test: pytest signoff
+test: pytest signoff-devices signoff
 
 pytest: $(VENV)/bin/python
 	$(TEST_PYTHON) -m pytest -q tests
+
+# each drawn device alone, in the kit's DRC and in LVS with its size
+signoff-devices: devices
+	signoff run signoff/devices.toml --only drc,lvs,pex
 
 signoff: $(GDS) $(BUILT_LEF)
 	signoff run signoff/ecl.toml

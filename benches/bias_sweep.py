@@ -1,0 +1,216 @@
+import itertools
+import json
+import sys
+import tomllib
+
+import numpy
+
+from ecl import spice
+from ecl.paths import BUILD, ROOT, TECH
+
+BENCH = ROOT / "benches" / "bias.sp"
+CDL = ROOT / "cdl" / "ecl_bias.cdl"
+RESULTS = BUILD / "bias"
+
+CORNERS = ("typical", "slow")
+TEMPERATURES = (-40, 27, 125)
+SUPPLIES = (3.135, 3.3, 3.465)
+LIMITS = {"vce": 1.6, "veb": 1.0, "vbc": 0.45}
+RPPD_SHEET = 260.0
+RPPD_HEAD_UM = 35.0
+PORTS = {"VCC": "vccb", "VEE": "vee", "VTT": "vttb", "VREF": "vref", "VCS": "vcs"}
+
+BENCH_FIGURES = (
+    "vref_below_vcc_v",
+    "vcs_v",
+    "vcs_flat_drop_v",
+    "supply_ma",
+    "vtt_sink_ma",
+    "starts",
+    "vref_settle_ns",
+    "vcs_settle_ns",
+    "vtt_settle_ns",
+    "vref_load_mv",
+    "vref_kick_fast_mv",
+    "vref_kick_slow_mv",
+    "vcs_kick_fast_mv",
+    "vcs_kick_slow_mv",
+    "vref_tempco_uv_per_c",
+)
+GATE_FIGURES = ("high_v", "low_v", "vref_v")
+
+
+class BiasError(RuntimeError):
+    pass
+
+
+def design():
+    return tomllib.loads((TECH / "design.toml").read_text())
+
+
+def devices(text):
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or "npn13G2" not in fields:
+            continue
+        if len(fields) != 7 or fields[5] != "npn13G2" or not fields[6].startswith("Nx="):
+            raise BiasError(f"unreadable npn13G2 line: {line.strip()!r}")
+        found.append((fields[0], fields[1], fields[2], fields[3]))
+    if not found:
+        raise BiasError("no npn13G2 in the netlist")
+    return found
+
+
+def probe(node):
+    return f"v({PORTS[node]})" if node in PORTS else f"v(xbias.{node})"
+
+
+def tag(*parts):
+    return "_".join(str(part).replace("-", "m").replace(".", "p") for part in parts)
+
+
+def bench_deck(corner, temperature, vcc, extra=(), nodes=()):
+    body = BENCH.read_text().replace("{vdd}", f"{vcc}")
+    title, rest = body.split("\n", 1)
+    if nodes:
+        rest = rest.replace("print starts", "wrdata nodes.txt " + " ".join(probe(n) for n in nodes) + "\nprint starts", 1)
+    lines = [title] + spice.corner_lines(corner) + [f".temp {temperature}", CDL.read_text()] + list(extra)
+    return "\n".join(lines + [rest])
+
+
+def rppd(name, plus, minus, ohms):
+    width = 2.0 if ohms < 1000 else 1.0
+    length = (ohms - 2 * RPPD_HEAD_UM / width) * (width + 0.006) / RPPD_SHEET
+    return f"x{name} {plus} {minus} vee rppd w={width}u l={length:.3f}u b=0"
+
+
+def stage(point):
+    nx = point["nx_p1"]
+    current = point["switch_current_ua_p1"] * 1e-6
+    collector = point["collector_swing_mv"] * 1e-3 / current
+    level = point["level_resistor_drop_v"] / current
+    emitter = point["vcs_flat_drop_v"] / current
+    npn = "vee npn13G2 Nx=" + str(nx)
+    return [
+        f"xqa ca in tail {npn}",
+        f"xqr cr vref tail {npn}",
+        f"xka na vcc ca {npn}",
+        f"xkr nr vcc cr {npn}",
+        rppd("rca", "vcc", "na", collector),
+        rppd("rcr", "vcc", "nr", collector),
+        rppd("rlevel", "tail", "source", level),
+        f"xqs source vcs sourcee {npn}",
+        rppd("re", "sourcee", "vee", emitter),
+        f"xfy vcc nr y {npn}",
+        f"xfn vcc na yn {npn}",
+        f"xdy y yn ey {npn}",
+        f"xdn yn y en {npn}",
+        rppd("rdy", "ey", "vtt", point["pulldown_emitter_ohm_p1"]),
+        rppd("rdn", "en", "vtt", point["pulldown_emitter_ohm_p1"]),
+    ]
+
+
+def loads(point, output):
+    # inputs of three gates on each output, merged, collectors where the cascodes hold them
+    nx = 3 * point["nx_p1"]
+    return [
+        f"xl{output} vcas {output} l{output}tail vee npn13G2 Nx={nx}",
+        f"xl{output}ref vcas vref l{output}tail vee npn13G2 Nx={nx}",
+        f"il{output} l{output}tail vee {3 * point['switch_current_ua_p1']:.1f}u",
+    ]
+
+
+def gate_deck(corner, temperature, vcc):
+    point = design()
+    vtt = next(line for line in BENCH.read_text().splitlines() if line.startswith("bvtt "))
+    lines = ["ecl_bias feeding one cross-coupled stage"] + spice.corner_lines(corner) + [f".temp {temperature}", CDL.read_text()]
+    lines += [f"vvcc vcc 0 {vcc}", "vvee vee 0 0", vtt, "xbias vcc vee vtt vref vcs ecl_bias"]
+    lines += ["bin in 0 v='v(vref) + 0.15'", f"vcascode vcas 0 {vcc - 0.85:.4f}"]
+    lines += stage(point) + loads(point, "y") + loads(point, "yn")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let high_v = max(v(y), v(yn))",
+        "let low_v = min(v(y), v(yn))",
+        "let vref_v = v(vref)",
+        "print high_v low_v vref_v",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_nodes(path, nodes):
+    if not path.is_file():
+        raise BiasError(f"no waveform file {path}")
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(nodes) or data.shape[0] < 10:
+        raise BiasError(f"garbled waveform file {path}")
+    waves = {"time": data[:, 0]}
+    for index, node in enumerate(nodes):
+        waves[node] = data[:, 2 * index + 1]
+    return waves
+
+
+def stress(waves, found):
+    time = waves["time"]
+    worst = {}
+    for name, collector, base, emitter in found:
+        try:
+            c, b, e = waves[collector], waves[base], waves[emitter]
+        except KeyError as missing:
+            raise BiasError(f"{name}: node {missing} not in the waveforms") from None
+        for figure, values in (("vce", c - e), ("veb", e - b), ("vbc", b - c)):
+            index = int(numpy.argmax(values))
+            if figure not in worst or values[index] > worst[figure][0]:
+                worst[figure] = (float(values[index]), name, float(time[index] * 1e9))
+    return worst
+
+
+def misses(worst, limits=LIMITS):
+    missing = [figure for figure in limits if figure not in worst]
+    if missing:
+        raise BiasError("no value for " + ", ".join(missing))
+    return [f"{figure} {worst[figure][0]:.3f} V at {worst[figure][1]}" for figure in limits if worst[figure][0] > limits[figure]]
+
+
+def case(point):
+    corner, temperature, vcc = point
+    found = devices(CDL.read_text())
+    nodes = sorted({node for device in found for node in device[1:]})
+    name = tag("bias", corner, temperature, vcc)
+    row = {"corner": corner, "temperature": temperature, "vcc": vcc, "bench_run": name}
+    row.update(spice.run(bench_deck(corner, temperature, vcc, nodes=nodes), name, BENCH_FIGURES))
+    row["stress"] = stress(read_nodes(spice.folder(name) / "nodes.txt", nodes), found)
+    row["misses"] = misses(row["stress"])
+
+    gate = tag("bias_gate", corner, temperature, vcc)
+    levels = spice.run(gate_deck(corner, temperature, vcc), gate, GATE_FIGURES)
+    row["gate_run"] = gate
+    row["swing_mv"] = 1e3 * (levels["high_v"] - levels["low_v"])
+    middle = (levels["high_v"] + levels["low_v"]) / 2
+    row["mid_below_vcc_v"] = vcc - middle
+    row["vref_offset_pct"] = 100 * (levels["vref_v"] - middle) / (levels["high_v"] - levels["low_v"])
+    return row
+
+
+def main(arguments):
+    points = list(itertools.product(CORNERS, TEMPERATURES, SUPPLIES))
+    rows = spice.map_pool(case, points, workers=3)
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    (RESULTS / "sweep.json").write_text(json.dumps(rows, indent=1))
+    for row in rows:
+        print(
+            f"{row['corner']:8s} {row['temperature']:4d} {row['vcc']:.3f}"
+            f"  vref {row['vref_below_vcc_v']:.4f} below vcc  vcs {row['vcs_v']:.4f}  drop {row['vcs_flat_drop_v']:.4f}"
+            f"  swing {row['swing_mv']:.1f}  offset {row['vref_offset_pct']:+.1f} %  starts {row['starts']:.0f}"
+            f"  vce {row['stress']['vce'][0]:.3f}  vbc {row['stress']['vbc'][0]:.3f}  veb {row['stress']['veb'][0]:.3f}"
+            + ("  MISS " + "; ".join(row["misses"]) if row["misses"] else "")
+        )
+    return rows
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
