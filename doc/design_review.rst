@@ -110,3 +110,71 @@ Findings of the first review
      - serious
      - VCS comes from a diode-and-resistor path present as soon as VCC is.
      - ``bias_start`` row, supply study ramp
+
+Cases from the second review
+----------------------------
+
+A second review read the plan and the specification without simulating. Each case was run in the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R1
+     - Swing and centring rows judged on DC levels pass while the levels reached at speed miss both limits.
+     - serious
+     - The supply study reads the levels 20 ps before the next edge (plateau) beside the DC levels. At the 30 % off-branch share they agree within 7 mV, and VREF sits within 0.6 % of the plateau mid-swing. The levels read 150 ps after an edge measure the slew of a 0.3 pF load (53 to 60 mV of swing at 1.0 mW), so they miss 250 mV and the ±8 % window. Rows for the 150 ps levels and for the plateau levels stand in ``signoff/ecl.toml``. The 150 ps rows are listed misses.
+     - supply study, levels bench rows ``swing_fast_*``, ``swing_plateau_*``, ``vref_centring_fast``, ``vref_centring_plateau`` (order item 3)
+   * - R2
+     - Function is judged only at 3.3 V, so a chain that stops switching at a supply limit passes every row.
+     - serious
+     - Rows at 3.135 and 3.465 V were added for the swing, centring, pull-down and start-up figures, and the divider row at 3.135 V. The supply study switched every chain at 3.135, 3.3 and 3.465 V. ``bias_start_supply`` is met on the extracted ecl_bias. The other rows wait for their benches.
+     - ``bias_start_supply``, ``swing_*_supply``, ``vref_centring_supply``, ``pulldown_vbc_supply``, ``divides_low_supply``
+   * - R3
+     - The latch current source exceeds 0.45 V forward base to collector where the differential clock crosses.
+     - serious
+     - Confirmed by the supply study: 0.500 V at 3.135 V, -40 °C on the slow corner (0.476 V typical), with 0.369 V collector to emitter. 3.5 V ± 5 % fails the other end (1.604 V collector to emitter on the single-level source at 3.675 V, 125 °C). The study proposes 3.4 V ± 5 %, where both ends pass (1.501 V and 0.409 V). The locked corners stay at 3.3 V ± 5 % until a review changes them, so this case is open.
+     - supply study headroom tables; stress bench with the latch (order item 5)
+   * - R4
+     - The FI/FO = 3 comparison and the demonstrator have no gate with a fan-in of three.
+     - serious
+     - Three-input OR/NOR cells, cross-coupled and conventional at both power points, are added to the cell list. The power-delay bench and the demonstrator's gate chain use them.
+     - powerdelay bench, demonstrator (order items 4 and 7)
+
+Findings of the supply study
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - finding
+     - severity
+     - fix or reason
+     - covered by
+   * - S1
+     - With the off branch at 10 % of the on branch, the 1.0 mW chain is 60 % slower and at 125 °C it lies at the edge of the region where the chain stops switching.
+     - serious
+     - The design point holds the off branch at 30 %. The 10 % stretch row is missed.
+     - supply study, ``pulldown_off_on`` (order item 4)
+   * - S2
+     - At equal power and swing the cross-coupled chain is slower than the conventional one (224 against 196 ps at 1.0 mW, 93 against 79 ps at 3.0 mW), against the paper's loaded gain of 1.7 and 1.3.
+     - serious
+     - No fix yet. The speed-up capacitor variant is not studied. The gain rows are stretch rows and never a pass mark.
+     - ``gain_loaded_p1``, ``gain_loaded_p3`` (order item 4)
+   * - S3
+     - VREF rises 1.03 mV/°C with the levels, below the 1.2 mV/°C of the plan and the 1.5 mV/°C of the lecture notes, because VTT tracking holds the follower currents steady.
+     - minor
+     - VREF follows the measured levels, which is what centring needs. ecl_bias gives 1.09 to 1.11 mV/°C after extraction, inside the stretch row.
+     - ``vref_tempco``, levels bench ``vref_centring``
+   * - S4
+     - Sixteen 3 mW gates switching together in 50 ps move VREF by 34 to 44 mV and VCS by 13 to 15 mV in the schematic of ecl_bias.
+     - minor
+     - Open. Two 10 × 10 µm capacitors are too small to absorb the edge, and the levels bench must show whether the chain tolerates it.
+     - bias sweep (``benches/bias_sweep.py``), levels bench (order item 3)

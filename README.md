@@ -9,7 +9,7 @@ Every cell is drawn by a klayout.db script from one rule table (`tech/rules.toml
 | command | what it does |
 |---|---|
 | `make` | builds every view (GDS under `build/`, LEF into `lef/`) and reruns the supply study |
-| `make test` | runs the project's tests and the whole sign-off, `signoff run signoff/ecl.toml` |
+| `make test` | runs the project's tests, the device proof (`signoff run signoff/devices.toml --only drc,lvs,pex`) and the whole sign-off, `signoff run signoff/ecl.toml` |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -29,6 +29,8 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. `PDK_ROOT` and `PYTHON_EXE` 
 gdstk is not used, because klayout.db covers every drawing step.
 
 ## Status
+
+The library so far holds the rule table, the row template, the drawn devices and the bias cell ecl_bias, which passes DRC, abutment, LVS, extraction, LEF and originality in the sign-off, and starts within 1 µs at every corner after extraction. The supply study (`doc/supply.rst`) found that the latch current source exceeds 0.45 V forward base to collector at 3.135 V when the clock crosses, and proposes 3.4 V ± 5 %. The locked corners stay at 3.3 V ± 5 % until that proposal is reviewed.
 
 Items not yet met stand in `signoff/pending`, each with its reason, and CI prints that list. A release is cut only when the list is empty. The sign-off verdict of a run is its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
