@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case. The table gives the case, its severity, the change made to the plan (or the reason for none), and the test or run that covers it. Where the part is not built yet, the entry names the order item of the plan that builds it, and the item stands on ``signoff/pending``.
+Before any design work, reviewers who had only the requirements and the plan read it and worked concrete cases through it. Each finding below was shown with a failing case. The table gives the case, its severity, the change made to the plan (or the reason for none), and the test or run that covers it. Where the part is not built yet, the entry names the order item of the plan that builds it, and the item stands on ``signoff/pending``.
 
 Findings of the first review
 ----------------------------

@@ -88,7 +88,27 @@ A 2.4 µm VEE or VCC rail carries 1.2 mA. A 3 mW gate draws about 0.91 mA from V
 Substrate ties
 --------------
 
-A continuous tie of Activ and pSD runs under the VEE rail, contacted to it every 0.48 µm, so that abutted cells form one tie along the row. Every HBT also keeps the NPN substrate tie that the layout rules require (SG13G2 Layout Rules, section 6.1.3), connected to VEE. Ties of neighbouring HBTs may overlap (rule npnG2.f). No tap cells are needed.
+A tie of Activ and pSD runs under the VEE rail, contacted to it every 0.48 µm. Its Activ stops 0.2 µm short of each side edge, because the HBT ties join it and pSD must enclose an NPN tie by 0.2 µm (rule npnG2.c). The pSD under it runs to the edges, so abutted cells form one implant along the row.
+
+Every HBT keeps the NPN substrate tie that the layout rules require (SG13G2 Layout Rules, section 6.1.3). Ties of neighbouring HBTs may overlap (rule npnG2.f), and the cells use this: HBTs sit in three tiers whose tie rings share their sides, and the lowest tier's rings lie on the row tie. The rings carry no contacts of their own and reach VEE through the silicided Activ of the overlapping rings and the contacted row tie. No tap cells are needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tier
+     - first-emitter centre from the VEE edge
+     - orientation
+   * - 1
+     - 3.38 µm
+     - collector up
+   * - 2
+     - 10.04 µm
+     - flipped, collector down
+   * - 3
+     - 15.80 µm
+     - collector up
+
+Every implant of a cell stays 0.2 µm inside its side edges, so that the pSD of two cells placed back to back is either merged or at least 0.4 µm apart (rule pSD.b).
 
 Capacitors
 ----------

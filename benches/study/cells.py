@@ -34,13 +34,18 @@ def switch(point):
     ]
 
 
-def apd_stage(point):
-    lines = [".subckt apd a ref y yn vcc vee vtt vcs"] + switch(point)
-    lines += [
+def followers(point):
+    return [
         "vfy vcc cfy 0",
         "vfn vcc cfn 0",
         npn("fy", "cfy", "nr", "y", point["nx"]),
         npn("fn", "cfn", "na", "yn", point["nx"]),
+    ]
+
+
+def apd_stage(point):
+    lines = [".subckt apd a ref y yn vcc vee vtt vcs"] + switch(point) + followers(point)
+    lines += [
         npn("dy", "y", "yn", "ey", point["nx"]),
         npn("dn", "yn", "y", "en", point["nx"]),
         rppd("rdy", "ey", "vtt", point["pulldown_emitter_ohm"]),
@@ -51,12 +56,8 @@ def apd_stage(point):
 
 
 def conv_stage(point):
-    lines = [".subckt conv a ref y yn vcc vee vtt vcs"] + switch(point)
+    lines = [".subckt conv a ref y yn vcc vee vtt vcs"] + switch(point) + followers(point)
     lines += [
-        "vfy vcc cfy 0",
-        "vfn vcc cfn 0",
-        npn("fy", "cfy", "nr", "y", point["nx"]),
-        npn("fn", "cfn", "na", "yn", point["nx"]),
         rppd("rpy", "y", "vee", point["follower_ohm"]),
         rppd("rpn", "yn", "vee", point["follower_ohm"]),
         ".ends conv",

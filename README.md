@@ -30,7 +30,7 @@ gdstk is not used, because klayout.db covers every drawing step.
 
 ## Status
 
-The library so far holds the rule table, the row template, the drawn devices and the bias cell ecl_bias, which passes DRC, abutment, LVS, extraction, LEF and originality in the sign-off, and starts within 1 µs at every corner after extraction. The supply study (`doc/supply.rst`) found that the latch current source exceeds 0.45 V forward base to collector at 3.135 V when the clock crosses, and proposes 3.4 V ± 5 %. The locked corners stay at 3.3 V ± 5 % until that proposal is reviewed.
+The library so far holds the rule table, the row template, the drawn devices and the bias cell ecl_bias, which passes DRC, abutment, LVS, extraction, LEF and originality in the sign-off, and starts within 1 µs at every corner after extraction. The supply study (`doc/supply.rst`) found that the latch current source exceeds 0.45 V forward base to collector at 3.135 V when the clock crosses, and proposes 3.4 V ± 5 %. The locked corners stay at 3.3 V ± 5 % until a review of the plan changes them.
 
 Items not yet met stand in `signoff/pending`, each with its reason, and CI prints that list. A release is cut only when the list is empty. The sign-off verdict of a run is its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
