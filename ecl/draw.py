@@ -40,14 +40,6 @@ class Canvas:
         pins = {name: [(layer, trans * box) for layer, box in shapes] for name, shapes in device.pins.items()}
         return Placed(instance, pins)
 
-    def hwire(self, layer, x1, x2, y, width):
-        left, right = sorted((x1, x2))
-        return self.rect(layer, db.DBox(left, y - width / 2, right, y + width / 2))
-
-    def vwire(self, layer, x, y1, y2, width):
-        bottom, top = sorted((y1, y2))
-        return self.rect(layer, db.DBox(x - width / 2, bottom, x + width / 2, top))
-
     def cuts(self, lower, box, upper_box=None):
         """fills box with cuts between lower and the metal above, with the metals around them"""
         cut = CUTS[lower]

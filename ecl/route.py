@@ -64,9 +64,6 @@ class Router:
         self.claim(layer, net, box)
 
     # pieces
-    def pad(self, x, y, size=VIA_PAD):
-        return db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
     def via(self, lower, net, x, y, lower_height=VIA_PAD):
         """a cut at (x, y); pads on Metal2 and Metal3 run along the layer's direction to meet the minimum area"""
         long = {"Metal2": (VIA_PAD, LONG_PAD), "Metal3": (LONG_PAD, VIA_PAD)}
