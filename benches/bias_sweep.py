@@ -5,6 +5,8 @@ import tomllib
 
 import numpy
 
+from benches.study import cells
+from benches.study.design import tag
 from ecl import spice
 from ecl.paths import BUILD, ROOT, TECH
 
@@ -16,8 +18,6 @@ CORNERS = ("typical", "slow")
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (3.135, 3.3, 3.465)
 LIMITS = {"vce": 1.6, "veb": 1.0, "vbc": 0.45}
-RPPD_SHEET = 260.0
-RPPD_HEAD_UM = 35.0
 PORTS = {"VCC": "vccb", "VEE": "vee", "VTT": "vttb", "VREF": "vref", "VCS": "vcs"}
 
 BENCH_FIGURES = (
@@ -66,10 +66,6 @@ def probe(node):
     return f"v({PORTS[node]})" if node in PORTS else f"v(xbias.{node})"
 
 
-def tag(*parts):
-    return "_".join(str(part).replace("-", "m").replace(".", "p") for part in parts)
-
-
 def bench_deck(corner, temperature, vcc, extra=(), nodes=()):
     body = BENCH.read_text().replace("{vdd}", f"{vcc}")
     title, rest = body.split("\n", 1)
@@ -79,46 +75,15 @@ def bench_deck(corner, temperature, vcc, extra=(), nodes=()):
     return "\n".join(lines + [rest])
 
 
-def rppd(name, plus, minus, ohms):
-    width = 2.0 if ohms < 1000 else 1.0
-    length = (ohms - 2 * RPPD_HEAD_UM / width) * (width + 0.006) / RPPD_SHEET
-    return f"x{name} {plus} {minus} vee rppd w={width}u l={length:.3f}u b=0"
-
-
-def stage(point):
-    nx = point["nx_p1"]
-    current = point["switch_current_ua_p1"] * 1e-6
-    collector = point["collector_swing_mv"] * 1e-3 / current
-    level = point["level_resistor_drop_v"] / current
-    emitter = point["vcs_flat_drop_v"] / current
-    npn = "vee npn13G2 Nx=" + str(nx)
-    return [
-        f"xqa ca in tail {npn}",
-        f"xqr cr vref tail {npn}",
-        f"xka na vcc ca {npn}",
-        f"xkr nr vcc cr {npn}",
-        rppd("rca", "vcc", "na", collector),
-        rppd("rcr", "vcc", "nr", collector),
-        rppd("rlevel", "tail", "source", level),
-        f"xqs source vcs sourcee {npn}",
-        rppd("re", "sourcee", "vee", emitter),
-        f"xfy vcc nr y {npn}",
-        f"xfn vcc na yn {npn}",
-        f"xdy y yn ey {npn}",
-        f"xdn yn y en {npn}",
-        rppd("rdy", "ey", "vtt", point["pulldown_emitter_ohm_p1"]),
-        rppd("rdn", "en", "vtt", point["pulldown_emitter_ohm_p1"]),
-    ]
-
-
-def loads(point, output):
-    # inputs of three gates on each output, merged, collectors where the cascodes hold them
-    nx = 3 * point["nx_p1"]
-    return [
-        f"xl{output} vcas {output} l{output}tail vee npn13G2 Nx={nx}",
-        f"xl{output}ref vcas vref l{output}tail vee npn13G2 Nx={nx}",
-        f"il{output} l{output}tail vee {3 * point['switch_current_ua_p1']:.1f}u",
-    ]
+def stage_point(point):
+    return {
+        "nx": point["nx_p1"],
+        "switch_current_ua": point["switch_current_ua_p1"],
+        "collector_ohm": point["collector_ohm_p1"],
+        "level_ohm": point["level_ohm_p1"],
+        "source_emitter_ohm": point["source_emitter_ohm_p1"],
+        "pulldown_emitter_ohm": point["pulldown_emitter_ohm_p1"],
+    }
 
 
 def gate_deck(corner, temperature, vcc):
@@ -127,7 +92,10 @@ def gate_deck(corner, temperature, vcc):
     lines = ["ecl_bias feeding one cross-coupled stage"] + spice.corner_lines(corner) + [f".temp {temperature}", CDL.read_text()]
     lines += [f"vvcc vcc 0 {vcc}", "vvee vee 0 0", vtt, "xbias vcc vee vtt vref vcs ecl_bias"]
     lines += ["bin in 0 v='v(vref) + 0.15'", f"vcascode vcas 0 {vcc - 0.85:.4f}"]
-    lines += stage(point) + loads(point, "y") + loads(point, "yn")
+    stage = stage_point(point)
+    # each output drives the inputs of three gates
+    lines += cells.apd_stage(stage) + cells.load_gate(stage)
+    lines += ["xstage in vref y yn vcc vee vtt vcs apd", "xly y vref vcas vee load n=3", "xlyn yn vref vcas vee load n=3"]
     lines += [
         ".control",
         "set num_threads=1",

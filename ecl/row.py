@@ -71,6 +71,25 @@ class Row:
         canvas.rect("prBoundary", db.DBox(0, 0, width, height), "boundary")
         return width, height
 
+    def rail_center(self, net):
+        rail = self.row["rail"][net]
+        inside = rail["width_in_cell"]
+        return inside / 2 if rail["edge"] == "bottom" else self.height - inside / 2
+
+    def claim(self, router, width):
+        """hands the rails and every track, VDD too, to a router as metal of their nets"""
+        for net, rail in self.row["rail"].items():
+            center, half = self.rail_center(net), rail["width_in_cell"] / 2
+            router.claim(rail["layer"], net, db.DBox(0, center - half, width, center + half))
+        for net in TRACKS:
+            track = self.track(net)
+            half = track["width"] / 2
+            router.claim(track["layer"], net, db.DBox(0, track["center"] - half, width, track["center"] + half))
+
+    def tiers(self):
+        tiers = self.row["tiers"]
+        return list(zip(tiers["heights"], tiers["flipped"]))
+
     def pin_x(self, column):
         grid = self.row["pin_grid"]
         return grid["offset"] + column * grid["pitch"]

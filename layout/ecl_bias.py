@@ -46,9 +46,6 @@ CAPACITORS = [
     ("CREF", 10.0, 10.0, "VREF", "VCC"),
 ]
 
-# hbt tiers: first-emitter height and flip; rings of neighbouring tiers overlap
-TIER_Y = [(3.38, False), (10.04, True), (15.8, False)]
-FIRST_X = 3.55
 RING_SHARE = 0.5
 RESISTOR_GAP = 1.6
 RESISTOR_BOTTOM = 1.9
@@ -65,16 +62,17 @@ def ring_width(rules, nx):
     return outer[2] - outer[0] + (nx - 1) * table["pitch"]
 
 
-def place_hbts(canvas, rules, pins):
+def place_hbts(canvas, rules, template, pins):
     right = 0.0
-    outer_left = -rules.device("npn13G2")["stretched"]["tie_activ_outer"][0]
-    for tier, (y, flip) in zip(TIERS, TIER_Y):
-        x = FIRST_X
+    outer_left = -rules.device("npn13G2")["stretched"]["tie_psd_outer"][0]
+    ring_left = -rules.device("npn13G2")["stretched"]["tie_activ_outer"][0]
+    for tier, (y, flip) in zip(TIERS, template.tiers()):
+        x = template.row["tiers"]["edge_margin"] + outer_left
         for name, nx, collector, base, emitter in tier:
             placed = canvas.place(devices.npn(canvas.layout, nx, tie=(), rules=rules), x, y, mirror_x=flip)
             pins[name] = (placed, {"c": collector, "b": base, "e": emitter})
             width = ring_width(rules, nx)
-            right = max(right, x - outer_left + width)
+            right = max(right, x - ring_left + width)
             x += width - RING_SHARE
     return right
 
@@ -120,8 +118,7 @@ def bottom_plate_to_rail(canvas, router, plate, net, rail_y, x):
         router.claim(layer, net, stack)
 
 
-def place_capacitors(canvas, router, left, height, track):
-    rails = {"VEE": 0.6, "VCC": height - 0.6}
+def place_capacitors(canvas, router, left, template):
     # the VCS capacitor sits low and reaches its track from the left, the VREF one sits
     # high with its island under its lower edge
     spots = {"CCS": (left + 2.4, 2.5), "CREF": (left + 16.0, 9.9)}
@@ -131,10 +128,10 @@ def place_capacitors(canvas, router, left, height, track):
         plate_top = placed.pin("plus")
         plate_bottom = placed.pin("minus")
         if name == "CCS":
-            top_plate_to_track(canvas, router, plate_top, top, track(top), plate_bottom.left - 1.3)
+            top_plate_to_track(canvas, router, plate_top, top, template.track(top)["center"], plate_bottom.left - 1.3)
         else:
-            top_plate_to_track(canvas, router, plate_top, top, track(top), plate_top.left + 2.0)
-        bottom_plate_to_rail(canvas, router, plate_bottom, bottom, rails[bottom], plate_bottom.left + 2.0)
+            top_plate_to_track(canvas, router, plate_top, top, template.track(top)["center"], plate_top.left + 2.0)
+        bottom_plate_to_rail(canvas, router, plate_bottom, bottom, template.rail_center(bottom), plate_bottom.left + 2.0)
 
 
 def build(path):
@@ -142,29 +139,20 @@ def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     canvas = draw.Canvas(layout, rules, "ecl_bias")
+    template = row.Row(canvas)
     pins = {}
-    hbt_right = place_hbts(canvas, rules, pins)
+    hbt_right = place_hbts(canvas, rules, template, pins)
     resistor_left = hbt_right + 1.5
     resistor_right = place_resistors(canvas, rules, pins, resistor_left)
 
-    template = row.Row(canvas)
     sites = int(-(-(resistor_right + 1.0) // template.site["width"]))
     width, height = template.draw(sites)
     router = route.Router(canvas, width, height)
 
-    # fixed metal of the row
-    for net, rail in template.row["rail"].items():
-        inside = rail["width_in_cell"]
-        box = db.DBox(0, 0, width, inside) if rail["edge"] == "bottom" else db.DBox(0, height - inside, width, height)
-        router.claim("Metal1", net, box)
-    for net in row.TRACKS:
-        track = template.track(net)
-        half = track["width"] / 2
-        router.claim("Metal3", net, db.DBox(0, track["center"] - half, width, track["center"] + half))
-
+    template.claim(router, width)
     for placed, nets in pins.values():
         router.claim_device(placed, nets)
-    place_capacitors(canvas, router, resistor_left, height, lambda net: template.track(net)["center"])
+    place_capacitors(canvas, router, resistor_left, template)
 
     nets = {}
     for placed, terminals in pins.values():
@@ -172,9 +160,8 @@ def build(path):
             nets.setdefault(net, []).extend(placed.pins[terminal])
 
     # rails and tracks first, then the inner nets
-    rail_y = {"VEE": 0.6, "VCC": height - 0.6}
     for net in ("VEE", "VCC"):
-        router.to_track(net, nets.pop(net), "Metal1", rail_y[net])
+        router.to_track(net, nets.pop(net), "Metal1", template.rail_center(net))
     for net in ("VTT", "VREF", "VCS"):
         router.to_track(net, nets.pop(net), "Metal3", template.track(net)["center"])
     for net in sorted(nets, key=lambda n: -len(nets[n])):

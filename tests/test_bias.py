@@ -5,6 +5,7 @@ import numpy
 import pytest
 
 from benches import bias_sweep
+from benches.study import cells
 from ecl import spice
 
 CELL = bias_sweep.CDL.read_text()
@@ -39,7 +40,7 @@ def parameter(fields, name):
 
 def rppd_ohm(fields):
     width, length = parameter(fields, "w"), parameter(fields, "l")
-    return bias_sweep.RPPD_SHEET * length / (width + 0.006e-6) + 2 * bias_sweep.RPPD_HEAD_UM * 1e-6 / width
+    return cells.RPPD_SHEET * length / (width + 0.006e-6) + 2 * cells.RPPD_CONTACT_M / width
 
 
 def resistor(name):
