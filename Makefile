@@ -6,10 +6,15 @@ export PDK := ihp-sg13g2
 ROW_CELLS := ecl_bias
 CELLS := $(ROW_CELLS)
 
+# the study writes tech/design.toml and doc/supply.rst, so neither is an input
+STUDY_INPUTS := $(wildcard benches/study/*.py) ecl/spice.py ecl/paths.py ecl/design.py cdl/ecl_bias.cdl
+
+PICTURES := doc/images/ecl_bias.png
+
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 BUILT_LEF := build/lef/ecl_site.lef $(patsubst %,build/lef/%.lef,$(CELLS))
 
-.PHONY: all views gds lef devices study test pytest signoff signoff-devices clean
+.PHONY: all views gds lef devices study pictures test pytest signoff signoff-devices clean
 
 all: views study
 
@@ -35,8 +40,18 @@ build/lef/%.lef: build/gds/%.gds ecl/lef.py ecl/views.py
 devices:
 	$(PYTHON) layout/devices_test.py
 
-study:
+study: build/study/done
+
+build/study/done: $(STUDY_INPUTS)
+	@mkdir -p build/study
 	$(PYTHON) -m benches.study.run
+	touch $@
+
+# layout pictures for the documents, redrawn from the built GDS
+pictures: $(PICTURES)
+
+doc/images/%.png: build/gds/%.gds doc/picture.py
+	$(PYTHON) doc/picture.py $< $@
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)

@@ -3,7 +3,7 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from ecl.paths import BUILD
@@ -135,19 +135,54 @@ def _job(job):
         return error
 
 
+def status(name, result):
+    if isinstance(result, BaseException):
+        message = str(result)
+    elif isinstance(result, dict) and result.get("error"):
+        message = str(result["error"])
+    else:
+        return "ok"
+    lines = message.strip().splitlines() or [type(result).__name__]
+    message = lines[0].removeprefix(f"{name}: ")
+    return "error: " + message
+
+
+def label(item, result, index):
+    if isinstance(result, dict) and isinstance(result.get("deck"), str):
+        return result["deck"]
+    text = repr(item)
+    return text if len(text) <= 60 else f"item {index}"
+
+
+def gather(function, items, workers, describe):
+    if workers < 1:
+        raise SpiceError("a pool needs at least one worker")
+    items = list(items)
+    results = [None] * len(items)
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(function, item): index for index, item in enumerate(items)}
+
+        # report each job as it ends; results keep the input order
+        for count, future in enumerate(as_completed(futures), 1):
+            index = futures[future]
+            error = future.exception()
+            result = error if error else future.result()
+            name = describe(items[index], None if error else result, index)
+            print(f"{count}/{len(items)} {name} {status(name, result)}", flush=True)
+            if error:
+                pool.shutdown(cancel_futures=True)
+                raise error
+            results[index] = result
+    return results
+
+
 def run_pool(jobs, workers=3):
     jobs = [tuple(job) for job in jobs]
     names = [job[1] for job in jobs]
     if len(set(names)) != len(names):
         raise SpiceError("run names must be unique within a pool")
-    if workers < 1:
-        raise SpiceError("a pool needs at least one worker")
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(_job, jobs))
+    return gather(_job, jobs, workers, lambda job, result, index: job[1])
 
 
-def map_pool(function, items, workers=3):
-    if workers < 1:
-        raise SpiceError("a pool needs at least one worker")
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(function, items))
+def map_pool(function, items, workers=3, describe=label):
+    return gather(function, items, workers, describe)
