@@ -45,13 +45,23 @@ def followers(point):
 
 def apd_stage(point):
     lines = [".subckt apd a ref y yn vcc vee vtt vcs"] + switch(point) + followers(point)
-    lines += [
-        npn("dy", "y", "yn", "ey", point["nx"]),
-        npn("dn", "yn", "y", "en", point["nx"]),
-        rppd("rdy", "ey", "vtt", point["pulldown_emitter_ohm"]),
-        rppd("rdn", "en", "vtt", point["pulldown_emitter_ohm"]),
-        ".ends apd",
-    ]
+    capacitor = point.get("speedup_cap_ff", 0)
+    bleed = point.get("bleed_ohm", 0)
+    if capacitor < 0 or bleed < 0:
+        raise ValueError("negative speed-up capacitor or bleed resistor")
+    for side, collector, base in (("y", "y", "yn"), ("n", "yn", "y")):
+        # the ammeter sees resistor and capacitor current together
+        lines += [
+            npn("d" + side, collector, base, "e" + side, point["nx"]),
+            f"vpd{side} e{side} r{side} 0",
+            rppd("rd" + side, "r" + side, "vtt", point["pulldown_emitter_ohm"]),
+        ]
+        if capacitor:
+            # cap_cmim in the cell, an ideal capacitor here
+            lines.append(f"cd{side} r{side} vtt {capacitor:.4g}f")
+        if bleed:
+            lines.append(rppd("rb" + side, collector, "vtt", bleed))
+    lines.append(".ends apd")
     return lines
 
 

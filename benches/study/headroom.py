@@ -2,10 +2,13 @@ import numpy
 
 from benches.study import cells, chain
 from ecl import spice
+from ecl.paths import ROOT
 
 LIMITS = {"vce": 1.6, "veb": 1.0, "vbc": 0.45}
 LEVEL2_FOLLOWER_UA = 60
 RAMP_NS = 100
+# current sources of the cross-coupled latch and of its conventional twin
+LATCH_SOURCES = ("lqs", "cqs")
 
 
 class HeadroomError(RuntimeError):
@@ -17,6 +20,7 @@ class Netlist:
         self.point = point
         self.lines = []
         self.devices = []
+        self.loaded = set()
 
     def npn(self, name, role, collector, base, emitter, nx=None):
         self.devices.append((name, role, collector, base, emitter))
@@ -33,62 +37,85 @@ class Netlist:
         return sorted(found)
 
 
-def output_stage(net, prefix=""):
-    p = net.point
-    net.npn(prefix + "ka", "cascode", prefix + "na", "vcc", prefix + "ca")
-    net.npn(prefix + "kr", "cascode", prefix + "nr", "vcc", prefix + "cr")
+def output_stage(net, prefix="", point=None, y=None, yn=None):
+    p = point or net.point
+    y, yn = y or prefix + "y", yn or prefix + "yn"
+    net.npn(prefix + "ka", "cascode", prefix + "na", "vcc", prefix + "ca", p["nx"])
+    net.npn(prefix + "kr", "cascode", prefix + "nr", "vcc", prefix + "cr", p["nx"])
     net.resistor(prefix + "rca", "vcc", prefix + "na", p["collector_ohm"])
     net.resistor(prefix + "rcr", "vcc", prefix + "nr", p["collector_ohm"])
-    net.npn(prefix + "fy", "follower", "vcc", prefix + "nr", prefix + "y")
-    net.npn(prefix + "fn", "follower", "vcc", prefix + "na", prefix + "yn")
-    net.npn(prefix + "dy", "pull-down", prefix + "y", prefix + "yn", prefix + "ey")
-    net.npn(prefix + "dn", "pull-down", prefix + "yn", prefix + "y", prefix + "en")
-    net.resistor(prefix + "rdy", prefix + "ey", "vtt", p["pulldown_emitter_ohm"])
-    net.resistor(prefix + "rdn", prefix + "en", "vtt", p["pulldown_emitter_ohm"])
-    net.lines += [f"c{prefix}y {prefix}y 0 {chain.LOAD_PF}p", f"c{prefix}yn {prefix}yn 0 {chain.LOAD_PF}p"]
+    net.npn(prefix + "fy", "follower", "vcc", prefix + "nr", y, p["nx"])
+    net.npn(prefix + "fn", "follower", "vcc", prefix + "na", yn, p["nx"])
+    if p["kind"] == "conv":
+        net.resistor(prefix + "rpy", y, "vee", p["follower_ohm"])
+        net.resistor(prefix + "rpn", yn, "vee", p["follower_ohm"])
+    else:
+        net.npn(prefix + "dy", "pull-down", y, yn, prefix + "ey", p["nx"])
+        net.npn(prefix + "dn", "pull-down", yn, y, prefix + "en", p["nx"])
+        for side in ("y", "n"):
+            net.resistor(prefix + "rd" + side, prefix + "e" + side, "vtt", p["pulldown_emitter_ohm"])
+            if p.get("speedup_cap_ff"):
+                net.lines.append(f"c{prefix}d{side} {prefix}e{side} vtt {p['speedup_cap_ff']:.4g}f")
+        if p.get("bleed_ohm"):
+            net.resistor(prefix + "rby", y, "vtt", p["bleed_ohm"])
+            net.resistor(prefix + "rbn", yn, "vtt", p["bleed_ohm"])
+    for node in (y, yn):
+        if node not in net.loaded:
+            net.loaded.add(node)
+            net.lines.append(f"c{node} {node} 0 {chain.LOAD_PF}p")
+
+
+def switch(net, prefix, data, point):
+    nx = point["nx"]
+    net.npn(prefix + "qa", "switch", prefix + "ca", data, prefix + "tail", nx)
+    net.npn(prefix + "qr", "switch", prefix + "cr", "ref", prefix + "tail", nx)
+    net.resistor(prefix + "rlev", prefix + "tail", prefix + "src", point["level_ohm"])
+    net.npn(prefix + "qs", "current source", prefix + "src", "vcs", prefix + "es", nx)
+    net.resistor(prefix + "re", prefix + "es", "vee", point["source_emitter_ohm"])
 
 
 def buffer(net):
-    p = net.point
-    net.npn("qa", "switch", "ca", "a", "tail")
-    net.npn("qr", "switch", "cr", "ref", "tail")
-    net.resistor("rlev", "tail", "src", p["level_ohm"])
-    net.npn("qs", "current source", "src", "vcs", "es")
-    net.resistor("re", "es", "vee", p["source_emitter_ohm"])
+    switch(net, "", "a", net.point)
     output_stage(net)
 
 
-def latch(net):
-    p = net.point
-    level2_ohm = 1.6 / (LEVEL2_FOLLOWER_UA * 1e-6 * p["nx"])
-    for clock, node in (("g", "g2"), ("gn", "g2n")):
-        net.npn("d" + node, "level-2 diode", "vcc", "vcc", "c" + node)
-        net.npn("f" + node, "level-2 follower", "c" + node, clock, "l" + node)
+def dotted_pair(net, point):
+    # two gates of one variant with their in-phase outputs tied; gate q is held low, then high
+    for prefix, data in (("p", "a"), ("q", "b")):
+        switch(net, prefix, data, point)
+        output_stage(net, prefix, point, y="dot")
+
+
+def latch(net, prefix="l", point=None, clocks=("g", "gn"), data=("d", "dn")):
+    p = point or net.point
+    nx = p["nx"]
+    level2_ohm = 1.6 / (LEVEL2_FOLLOWER_UA * 1e-6 * nx)
+    for clock, node in zip(clocks, ("g2", "g2n")):
+        node = prefix + node
+        net.npn("d" + node, "level-2 diode", "vcc", "vcc", "c" + node, nx)
+        net.npn("f" + node, "level-2 follower", "c" + node, clock, "l" + node, nx)
         net.resistor("r" + node, "l" + node, "vee", level2_ohm)
-    net.npn("lqg", "clock switch", "ldtail", "lg2", "ltail")
-    net.npn("lqgn", "clock switch", "lhtail", "lg2n", "ltail")
-    net.npn("lqs", "current source", "ltail", "vcs", "les")
-    net.resistor("lre", "les", "vee", p["source_emitter_ohm"])
-    net.npn("lqd", "switch", "lca", "d", "ldtail")
-    net.npn("lqdn", "switch", "lcr", "dn", "ldtail")
-    net.npn("lqh", "switch", "lca", "ly", "lhtail")
-    net.npn("lqhn", "switch", "lcr", "lyn", "lhtail")
-    output_stage(net, "l")
+    net.npn(prefix + "qg", "clock switch", prefix + "dtail", "l" + prefix + "g2", prefix + "tail", nx)
+    net.npn(prefix + "qgn", "clock switch", prefix + "htail", "l" + prefix + "g2n", prefix + "tail", nx)
+    net.npn(prefix + "qs", "current source", prefix + "tail", "vcs", prefix + "es", nx)
+    net.resistor(prefix + "re", prefix + "es", "vee", p["source_emitter_ohm"])
+    net.npn(prefix + "qd", "switch", prefix + "ca", data[0], prefix + "dtail", nx)
+    net.npn(prefix + "qdn", "switch", prefix + "cr", data[1], prefix + "dtail", nx)
+    net.npn(prefix + "qh", "switch", prefix + "ca", prefix + "y", prefix + "htail", nx)
+    net.npn(prefix + "qhn", "switch", prefix + "cr", prefix + "yn", prefix + "htail", nx)
+    output_stage(net, prefix, p)
+
+
+BIAS_CDL = ROOT / "cdl" / "ecl_bias.cdl"
 
 
 def bias_lines(net, ramp):
-    p = net.point
     if not ramp:
-        return cells.bias(p)
-    # diode-and-resistor path from vcc, so vcs rises with vcc
-    flat = p["vcs_flat_drop_v"]
-    current = p["switch_current_ua"] / p["nx"] * 1e-6
-    return [
-        f"rbias vcc rep {(3.3 - 0.79 - flat) / current:.0f}",
-        cells.npn("rep", "rep", "rep", "flat"),
-        f"rflat flat vee {flat / current:.1f}",
-        "evcs vcs vee rep vee 1",
-    ]
+        return cells.bias(net.point)
+    # the bias cell itself makes VCS during the ramp; its VREF output is left on a node of its own
+    if not BIAS_CDL.is_file():
+        raise HeadroomError(f"no bias cell netlist at {BIAS_CDL}")
+    return [f".include {BIAS_CDL}", "xbias vcc vee vtt vref_bias vcs ecl_bias"]
 
 
 def deck(condition, ramp=False):
@@ -96,15 +123,21 @@ def deck(condition, ramp=False):
     net = Netlist(p)
     buffer(net)
     latch(net)
+    twin = chain.derive(condition["twin"])
+    latch(net, "c", twin, clocks=("cg", "cgn"), data=("cd", "cdn"))
+    dotted = chain.derive(condition["dotted"])
+    dotted_pair(net, dotted)
     vcc = condition["vcc"]
     high, low = condition["high_below_vcc"], condition["low_below_vcc"]
     middle = (high + low) / 2
+    twin_high, twin_low = condition["twin_high_below_vcc"], condition["twin_low_below_vcc"]
+    twin_middle = (twin_high + twin_low) / 2
     ref = condition["vref_below_vcc"]
 
     def level(name, below):
         return f"b{name} {name} 0 v='max(v(vcc) - {below:.4f}, 0)'"
 
-    title = "headroom, buffer and latch, " + ("vcc ramp" if ramp else "dc and switching")
+    title = "headroom, buffer, latches and dotted pair, " + ("vcc ramp" if ramp else "dc and switching")
     lines = cells.header(title, condition["corner"], condition["temperature"])
     if ramp:
         lines.append(f"vvcc vcc 0 pwl(0 0 {RAMP_NS}n {vcc} {3 * RAMP_NS}n {vcc})")
@@ -114,21 +147,33 @@ def deck(condition, ramp=False):
     lines += bias_lines(net, ramp)
 
     if ramp:
-        lines += [level("a", low), level("d", high), level("dn", low), level("g", high), level("gn", low)]
+        lines += [level("a", low), level("b", low), level("d", high), level("dn", low), level("g", high),
+                  level("gn", low), level("cd", twin_high), level("cdn", twin_low), level("cg", twin_high),
+                  level("cgn", twin_low)]
         stop = 3 * RAMP_NS
         step = "tran 0.2n"
     else:
         # input and data toggle with the clock high, then the clock crosses and holds at mid-swing
-        def wave(name, points):
-            pairs = " ".join(f"{t}n {vcc - below:.4f}" for t, below in points)
+        def wave(name, points, top=high, bottom=low, centre=middle):
+            below = {"high": top, "low": bottom, "middle": centre}
+            pairs = " ".join(f"{t}n {vcc - below[state]:.4f}" for t, state in points)
             return f"v{name} {name} 0 pwl({pairs})"
 
+        toggle = [(0, "low"), (1, "low"), (1.05, "high"), (3, "high"), (3.05, "low"), (5, "low"), (5.05, "high"),
+                  (12, "high")]
+        data = [(0, "high"), (2, "high"), (2.05, "low"), (4, "low"), (4.05, "high"), (12, "high")]
+        data_n = [(0, "low"), (2, "low"), (2.05, "high"), (4, "high"), (4.05, "low"), (12, "low")]
+        clock = [(0, "high"), (6, "high"), (6.05, "middle"), (8, "middle"), (8.05, "low"), (10, "low"),
+                 (10.05, "high"), (12, "high")]
+        clock_n = [(0, "low"), (6, "low"), (6.05, "middle"), (8, "middle"), (8.05, "high"), (10, "high"),
+                   (10.05, "low"), (12, "low")]
+        # gate q of the dotted pair stays low while a toggles, then goes high
+        second = [(0, "low"), (6, "low"), (6.05, "high"), (12, "high")]
+        twin = {"top": twin_high, "bottom": twin_low, "centre": twin_middle}
         lines += [
-            wave("a", [(0, low), (1, low), (1.05, high), (3, high), (3.05, low), (5, low), (5.05, high), (12, high)]),
-            wave("d", [(0, high), (2, high), (2.05, low), (4, low), (4.05, high), (12, high)]),
-            wave("dn", [(0, low), (2, low), (2.05, high), (4, high), (4.05, low), (12, low)]),
-            wave("g", [(0, high), (6, high), (6.05, middle), (8, middle), (8.05, low), (10, low), (10.05, high), (12, high)]),
-            wave("gn", [(0, low), (6, low), (6.05, middle), (8, middle), (8.05, high), (10, high), (10.05, low), (12, low)]),
+            wave("a", toggle), wave("b", second), wave("d", data), wave("dn", data_n), wave("g", clock),
+            wave("gn", clock_n), wave("cd", data, **twin), wave("cdn", data_n, **twin), wave("cg", clock, **twin),
+            wave("cgn", clock_n, **twin),
         ]
         stop = 12
         step = "tran 2p"
@@ -192,5 +237,91 @@ def run(condition, name, ramp=False):
     if not ramp:
         # clock pair held at mid-swing
         crossing = stress(waves, net, (7.5e-9, 8.0e-9))
-        result["crossing"] = {row["device"]: row for row in crossing if row["device"] in ("lqs", "lqg", "lqgn")}
+        result["crossing"] = {row["device"]: row for row in crossing if row["device"] in LATCH_SOURCES}
+    else:
+        result["ramp_sources"] = {row["device"]: row for row in rows if row["device"] in LATCH_SOURCES}
     return result
+
+
+def design_row(results, corner, temperature, vcc):
+    found = [row for row in results["cells"] if row["variant"] == "apd" and row["nx"] == 1 and row["corner"] == corner
+             and row["temperature"] == temperature and row["vcc"] == vcc]
+    if len(found) != 1:
+        raise HeadroomError(f"expected one plain 1.0 mW result at {corner}, {temperature} C, {vcc} V, found {len(found)}")
+    if "error" in found[0]:
+        raise HeadroomError(f"{found[0]['deck']}: no design point for the headroom bench: {found[0]['error']}")
+    return found[0]
+
+
+def condition_for(results, corner, temperature, vcc, rails_vcc=None):
+    """bench condition at vcc, with rails and levels (below VCC) from the design run at rails_vcc"""
+    row = design_row(results, corner, temperature, rails_vcc or vcc)
+    return {
+        "point": results["points"]["apd.p1"],
+        "dotted": results["points"]["apdc.p1"],
+        "corner": corner,
+        "temperature": temperature,
+        "vcc": vcc,
+        "vcc_minus_vtt": row["vcc_minus_vtt_v"],
+        "high_below_vcc": row["vcc"] - row["dc_high_v"],
+        "low_below_vcc": row["vcc"] - row["dc_low_v"],
+        "vref_below_vcc": row["vref_below_vcc_v"],
+    }
+
+
+def cases(results):
+    found = []
+    for corner in ("typical", "slow"):
+        for temperature in (-40, 27, 125):
+            for vcc in (3.23, 3.57):
+                condition = condition_for(results, corner, temperature, vcc)
+                for ramp in (False, True):
+                    name = tag("headroom", "ramp" if ramp else "switching", corner, temperature, vcc)
+                    found.append((condition, name, ramp))
+    return found
+
+
+# supply ranges compared at their tight ends: the low end cold, the high end hot
+RANGES = ((3.3, 5), (3.5, 5), (3.4, 5))
+
+
+def range_cases(results):
+    found = []
+    for nominal, tolerance in RANGES:
+        for end, temperature in ((1 - tolerance / 100, -40), (1 + tolerance / 100, 125)):
+            vcc = round(nominal * end, 3)
+            for corner in ("typical", "slow"):
+                condition = condition_for(results, corner, temperature, vcc, rails_vcc=3.4)
+                found.append((condition, tag("range", nominal, tolerance, corner, temperature, vcc), False))
+    return found
+
+
+def tag(*parts):
+    return "_".join(str(part).replace("-", "m").replace(".", "p") for part in parts)
+
+
+def twin_levels(condition, name):
+    """levels of the conventional 1.0 mW chain at the condition, for the twin latch inputs"""
+    from benches.study import design
+
+    row = design.conv_case((1, condition["corner"], condition["temperature"], condition["vcc"], None, name))
+    if "error" in row:
+        raise HeadroomError(f"{name}: {row['error']}")
+    return {
+        "twin": design.conv_point(1),
+        "twin_high_below_vcc": condition["vcc"] - row["dc_high_v"],
+        "twin_low_below_vcc": condition["vcc"] - row["dc_low_v"],
+    }
+
+
+def case(item):
+    condition, name, ramp = item
+    row = {key: condition[key] for key in ("corner", "temperature", "vcc")}
+    row.update({"deck": name, "ramp": ramp})
+    try:
+        condition = dict(condition, **twin_levels(condition, name + "_twin"))
+        row["twin_levels_below_vcc"] = (condition["twin_high_below_vcc"], condition["twin_low_below_vcc"])
+        row.update(run(condition, name, ramp))
+    except RuntimeError as error:
+        row["error"] = str(error)
+    return row

@@ -1,95 +1,79 @@
 import json
 import os
 import sys
+import time
 
-from benches.study import design, headroom, report
+from benches.study import chain, design, headroom, report
 from ecl import spice
 from ecl.paths import BUILD
 
 RESULTS = BUILD / "study"
+PARTS = ("sweep", "design", "window", "headroom", "ranges", "doc")
+
+
+def key(variant, nx):
+    return f"{variant}.p{nx}"
+
+
+def run_sweep(workers):
+    rows = {
+        "points": spice.map_pool(design.explore_case, design.sweep_cases(), workers),
+        "shares": spice.map_pool(design.share_case, design.share_cases(), workers),
+    }
+    save("sweep", rows)
+    return rows
 
 
 def run_design(workers):
-    apd, window, conv = design.cases()
+    points = design.size_cells(design.BLOCK, design.VARIANTS)
+    conditions = design.conditions()
+    replica = spice.map_pool(
+        design.replica_case, [(points["apd", 1], condition, "apd") for condition in conditions], workers
+    )
+    rails = {}
+    for condition, row in zip(conditions, replica):
+        if "error" in row:
+            raise RuntimeError(f"{row['deck']}: no rails for this condition: {row['error']}")
+        rails[condition] = {key: row[key] for key in ("vcc_minus_vtt_v", "vref_below_vcc_v")}
+    others = [
+        (variant, nx, points[variant, nx], condition, rails[condition], "apd")
+        for variant, nx in design.CELLS
+        if (variant, nx) != ("apd", 1)
+        for condition in conditions
+    ]
+    dots = [
+        (variant, nx, points[variant, nx], condition, rails[condition], both, "apd")
+        for variant, nx in design.CELLS
+        for both in (False, True)
+        for condition in conditions
+    ]
     results = {
-        "apd": spice.map_pool(design.apd_case, apd, workers),
-        "conv": spice.map_pool(design.conv_case, conv, workers),
-        "window": spice.map_pool(design.window_case, window, workers),
+        "block": design.BLOCK,
+        "variants": {variant: dict(values, cap_ff={f"p{nx}": cap for nx, cap in values["cap_ff"].items()})
+                     for variant, values in design.VARIANTS.items()},
+        "points": {key(*cell): chain.derive(point) for cell, point in points.items()},
+        "cells": replica + spice.map_pool(design.cell_case, others, workers),
+        "dots": spice.map_pool(design.dot_case, dots, workers),
     }
     save("design", results)
     return results
 
 
-def headroom_case(case):
-    condition, name, ramp = case
-    row = {key: condition[key] for key in ("corner", "temperature", "vcc")}
-    row.update({"deck": name, "ramp": ramp})
-    try:
-        row.update(headroom.run(condition, name, ramp))
-    except RuntimeError as error:
-        row["error"] = str(error)
-    return row
-
-
-def headroom_cases(results):
-    cases = []
-    for row in results["apd"]:
-        if row["nx"] != 1 or row["share_target_pct"] != design.SHARE_PCT or row["vcc"] == 3.3:
-            continue
-        if "error" in row:
-            raise RuntimeError(f"{row['deck']}: no design point for the headroom bench: {row['error']}")
-        condition = {
-            "point": design.apd_point(1),
-            "corner": row["corner"],
-            "temperature": row["temperature"],
-            "vcc": row["vcc"],
-            "vcc_minus_vtt": row["vcc_minus_vtt_v"],
-            "high_below_vcc": row["vcc"] - row["dc_high_v"],
-            "low_below_vcc": row["vcc"] - row["dc_low_v"],
-            "vref_below_vcc": row["vref_below_vcc_v"],
-        }
-        for ramp in (False, True):
-            name = design.tag("headroom", "ramp" if ramp else "switching", row["corner"], row["temperature"], row["vcc"])
-            cases.append((condition, name, ramp))
-    return cases
-
-
-RANGES = ((3.3, 5), (3.5, 5), (3.4, 5))
-
-
-def range_cases(results):
-    # the tightest low-supply case is cold, the tightest high-supply case hot
-    cases = []
-    for nominal, tolerance in RANGES:
-        for end, temperature in ((1 - tolerance / 100, -40), (1 + tolerance / 100, 125)):
-            vcc = round(nominal * end, 3)
-            for corner in design.CORNERS:
-                row = [item for item in results["apd"] if item["nx"] == 1 and item["share_target_pct"] == design.SHARE_PCT
-                       and item["corner"] == corner and item["temperature"] == temperature and item["vcc"] == 3.3][0]
-                condition = {
-                    "point": design.apd_point(1),
-                    "corner": corner,
-                    "temperature": temperature,
-                    "vcc": vcc,
-                    "vcc_minus_vtt": row["vcc_minus_vtt_v"],
-                    "high_below_vcc": 3.3 - row["dc_high_v"],
-                    "low_below_vcc": 3.3 - row["dc_low_v"],
-                    "vref_below_vcc": row["vref_below_vcc_v"],
-                }
-                name = design.tag("range", nominal, tolerance, corner, temperature, vcc)
-                cases.append((condition, name, False))
-    return cases
-
-
-def run_ranges(results, workers):
-    rows = spice.map_pool(headroom_case, range_cases(results), workers)
-    save("ranges", rows)
+def run_window(results, workers):
+    rows = spice.map_pool(design.window_case, design.window_cases(results), workers)
+    save("window", rows)
     return rows
 
 
 def run_headroom(results, workers):
-    rows = spice.map_pool(headroom_case, headroom_cases(results), workers)
+    rows = spice.map_pool(headroom.case, headroom.cases(results), workers)
     save("headroom", rows)
+    return rows
+
+
+def run_ranges(results, workers):
+    rows = spice.map_pool(headroom.case, headroom.range_cases(results), workers)
+    save("ranges", rows)
     return rows
 
 
@@ -106,13 +90,21 @@ def load(part):
 
 
 def main(arguments):
-    workers = int(os.environ.get("STUDY_WORKERS", "3"))
-    parts = arguments or ["design", "headroom", "ranges", "doc"]
+    workers = int(os.environ.get("STUDY_WORKERS", "4"))
+    parts = arguments or list(PARTS)
+    unknown = [part for part in parts if part not in PARTS]
+    if unknown:
+        raise SystemExit(f"unknown part {', '.join(unknown)}; parts are {', '.join(PARTS)}")
+    started = time.monotonic()
+    sweep = run_sweep(workers) if "sweep" in parts else load("sweep")
     results = run_design(workers) if "design" in parts else load("design")
+    window = run_window(results, workers) if "window" in parts else load("window")
     rows = run_headroom(results, workers) if "headroom" in parts else load("headroom")
     ranges = run_ranges(results, workers) if "ranges" in parts else load("ranges")
+    minutes = (time.monotonic() - started) / 60
+    print(f"study parts {', '.join(parts)} took {minutes:.1f} min", flush=True)
     if "doc" in parts:
-        report.write(results, rows, ranges)
+        report.write(sweep, results, window, rows, ranges)
 
 
 if __name__ == "__main__":
