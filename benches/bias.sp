@@ -1,6 +1,7 @@
 ecl_bias: start-up from a VCC ramp, VREF and VCS, VREF slope, load of 16 gates at 3 mW
 
 xbias vccb vee vttb vref vcs ecl_bias
+.include design_point.inc
 vsupply vcc vccb 0
 vsink vttb vtt 0
 vvee vee 0 0
@@ -8,7 +9,7 @@ vvcc vcc 0 dc {vdd} pwl(0 0 100n {vdd})
 
 * ideal vtt until ecl_vtt exists: the design point's VCC - VTT at 27 C and its slope,
 * held at 0 V while VCC is below it, because ecl_vtt is fed from VCC
-bvtt vtt 0 v=max(v(vcc) - (1.893 - 2.15m * (temper - 27)), 0)
+bvtt vtt 0 v=max(v(vcc) - (vcc_minus_vtt_v_27c - vtt_slope_mv_per_c * 1m * (temper - 27)), 0)
 
 * the corner's temperature, to restore it after the slope sweeps
 btemperature temperature 0 v=temper
@@ -18,13 +19,13 @@ btemperature temperature 0 v=temper
 * inputs 150 mV either side of the nominal VREF at each temperature, rising in 50 ps at 1.2 us
 * and falling in 200 ps at 1.3 us, after the start-up window
 vedge edge 0 pulse(0 1 1.2u 50p 200p 100n 1)
-bin in 0 v=max(v(vcc) - (0.898 - 1.03m * (temper - 27)) + 0.15 * (2 * v(edge) - 1), 0)
+bin in 0 v=max(v(vcc) - (vref_below_vcc_v_27c - vref_slope_mv_per_c * 1m * (temper - 27)) + 0.15 * (2 * v(edge) - 1), 0)
 bcascode cascode 0 v=max(v(vcc) - 0.85, 0)
-xgin cascode in tail vee npn13G2 Nx=3 m=16
-xgref cascode vref tail vee npn13G2 Nx=3 m=16
-xglevel tail source vee rppd w=1u l=4.42u b=0 m=16
-xgsource source vcs sourcee vee npn13G2 Nx=3 m=16
-xgemitter sourcee vee vee rppd w=2u l=1.29u b=0 m=16
+xgin cascode in tail vee npn13G2 Nx={apd_p3_nx} m=16
+xgref cascode vref tail vee npn13G2 Nx={apd_p3_nx} m=16
+xglevel tail source vee rppd w={apd_p3_level_w} l={apd_p3_level_l} b=0 m=16
+xgsource source vcs sourcee vee npn13G2 Nx={apd_p3_nx} m=16
+xgemitter sourcee vee vee rppd w={apd_p3_source_emitter_w} l={apd_p3_source_emitter_l} b=0 m=16
 
 .control
 set num_threads=1

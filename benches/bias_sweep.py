@@ -1,23 +1,23 @@
 import itertools
 import json
+import re
 import sys
-import tomllib
 
 import numpy
 
 from benches.study import cells
-from benches.study.design import tag
-from ecl import spice
-from ecl.paths import BUILD, ROOT, TECH
+from ecl import design, spice
+from ecl.paths import BUILD, ROOT
 
 BENCH = ROOT / "benches" / "bias.sp"
+POINT = ROOT / "benches" / "design_point.inc"
 CDL = ROOT / "cdl" / "ecl_bias.cdl"
 RESULTS = BUILD / "bias"
 
 CORNERS = ("typical", "slow")
 TEMPERATURES = (-40, 27, 125)
-SUPPLIES = (3.135, 3.3, 3.465)
 LIMITS = {"vce": 1.6, "veb": 1.0, "vbc": 0.45}
+GATES = 16
 PORTS = {"VCC": "vccb", "VEE": "vee", "VTT": "vttb", "VREF": "vref", "VCS": "vcs"}
 
 BENCH_FIGURES = (
@@ -44,8 +44,23 @@ class BiasError(RuntimeError):
     pass
 
 
-def design():
-    return tomllib.loads((TECH / "design.toml").read_text())
+def tag(*parts):
+    return "_".join(str(part).replace("-", "m").replace(".", "p") for part in parts)
+
+
+def supplies():
+    return design.load().vcc_range()
+
+
+def inline(text):
+    # the run folders are elsewhere, so the design point goes in as text, as signoff does
+    lines = []
+    for line in text.splitlines():
+        if line.split()[:2] == [".include", POINT.name]:
+            lines += POINT.read_text().splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def devices(text):
@@ -66,8 +81,11 @@ def probe(node):
     return f"v({PORTS[node]})" if node in PORTS else f"v(xbias.{node})"
 
 
-def bench_deck(corner, temperature, vcc, extra=(), nodes=()):
-    body = BENCH.read_text().replace("{vdd}", f"{vcc}")
+def bench_deck(corner, temperature, vcc, extra=(), nodes=(), gates=GATES):
+    body = inline(BENCH.read_text()).replace("{vdd}", f"{vcc}")
+    body, count = re.subn(rf"(?<= )m={GATES}$", f"m={gates}", body, flags=re.M)
+    if count != 5:
+        raise BiasError(f"the bench no longer loads the tracks with {GATES} gates")
     title, rest = body.split("\n", 1)
     if nodes:
         rest = rest.replace("print starts", "wrdata nodes.txt " + " ".join(probe(n) for n in nodes) + "\nprint starts", 1)
@@ -75,24 +93,13 @@ def bench_deck(corner, temperature, vcc, extra=(), nodes=()):
     return "\n".join(lines + [rest])
 
 
-def stage_point(point):
-    return {
-        "nx": point["nx_p1"],
-        "switch_current_ua": point["switch_current_ua_p1"],
-        "collector_ohm": point["collector_ohm_p1"],
-        "level_ohm": point["level_ohm_p1"],
-        "source_emitter_ohm": point["source_emitter_ohm_p1"],
-        "pulldown_emitter_ohm": point["pulldown_emitter_ohm_p1"],
-    }
-
-
 def gate_deck(corner, temperature, vcc):
-    point = design()
     vtt = next(line for line in BENCH.read_text().splitlines() if line.startswith("bvtt "))
     lines = ["ecl_bias feeding one cross-coupled stage"] + spice.corner_lines(corner) + [f".temp {temperature}", CDL.read_text()]
+    lines += POINT.read_text().splitlines()
     lines += [f"vvcc vcc 0 {vcc}", "vvee vee 0 0", vtt, "xbias vcc vee vtt vref vcs ecl_bias"]
     lines += ["bin in 0 v='v(vref) + 0.15'", f"vcascode vcas 0 {vcc - 0.85:.4f}"]
-    stage = stage_point(point)
+    stage = design.load().stage("apd", "p1")
     # each output drives the inputs of three gates
     lines += cells.apd_stage(stage) + cells.load_gate(stage)
     lines += ["xstage in vref y yn vcc vee vtt vcs apd", "xly y vref vcas vee load n=3", "xlyn yn vref vcas vee load n=3"]
@@ -161,19 +168,49 @@ def case(point):
     middle = (levels["high_v"] + levels["low_v"]) / 2
     row["mid_below_vcc_v"] = vcc - middle
     row["vref_offset_pct"] = 100 * (levels["vref_v"] - middle) / (levels["high_v"] - levels["low_v"])
+    # against the design point's mid-swing settled within a cycle
+    settled = design.load().vref_below_vcc(temperature)
+    row["vref_offset_settled_pct"] = 100 * (settled - row["vref_below_vcc_v"]) / (levels["high_v"] - levels["low_v"])
     return row
 
 
+def fanout_case(point):
+    corner, temperature, vcc, gates = point
+    name = tag("bias_fanout", corner, temperature, vcc, gates)
+    row = {"corner": corner, "temperature": temperature, "vcc": vcc, "gates": gates, "run": name}
+    row.update(spice.run(bench_deck(corner, temperature, vcc, gates=gates), name, BENCH_FIGURES))
+    return row
+
+
+def fanout(counts=(1, 16, 32, 64, 128)):
+    nominal = supplies()[1]
+    points = list(itertools.product(CORNERS, (-40, 125), (nominal,), counts))
+    rows = spice.map_pool(fanout_case, points, workers=2)
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    (RESULTS / "fanout.json").write_text(json.dumps(rows, indent=1))
+    for row in rows:
+        print(
+            f"{row['corner']:8s} {row['temperature']:4d} {row['vcc']:.2f} {row['gates']:4d} gates"
+            f"  vref {row['vref_below_vcc_v']:.4f} below vcc  vcs {row['vcs_v']:.4f}  vref step {row['vref_load_mv']:.2f} mV"
+            f"  kick vref {row['vref_kick_fast_mv']:.1f} / {row['vref_kick_slow_mv']:.1f}  vcs {row['vcs_kick_fast_mv']:.1f} / {row['vcs_kick_slow_mv']:.1f} mV"
+            f"  starts {row['starts']:.0f}"
+        )
+    return rows
+
+
 def main(arguments):
-    points = list(itertools.product(CORNERS, TEMPERATURES, SUPPLIES))
-    rows = spice.map_pool(case, points, workers=3)
+    if arguments == ["fanout"]:
+        return fanout()
+    points = list(itertools.product(CORNERS, TEMPERATURES, supplies()))
+    rows = spice.map_pool(case, points, workers=2)
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / "sweep.json").write_text(json.dumps(rows, indent=1))
     for row in rows:
         print(
             f"{row['corner']:8s} {row['temperature']:4d} {row['vcc']:.3f}"
             f"  vref {row['vref_below_vcc_v']:.4f} below vcc  vcs {row['vcs_v']:.4f}  drop {row['vcs_flat_drop_v']:.4f}"
-            f"  swing {row['swing_mv']:.1f}  offset {row['vref_offset_pct']:+.1f} %  starts {row['starts']:.0f}"
+            f"  swing {row['swing_mv']:.1f}  offset {row['vref_offset_pct']:+.1f} % dc {row['vref_offset_settled_pct']:+.1f} % settled"
+            f"  starts {row['starts']:.0f}"
             f"  vce {row['stress']['vce'][0]:.3f}  vbc {row['stress']['vbc'][0]:.3f}  veb {row['stress']['veb'][0]:.3f}"
             + ("  MISS " + "; ".join(row["misses"]) if row["misses"] else "")
         )

@@ -4,9 +4,8 @@ import re
 import numpy
 import pytest
 
-from benches import bias_sweep
-from benches.study import cells
-from ecl import spice
+from benches import bias_ramp, bias_sweep
+from ecl import design, spice
 
 CELL = bias_sweep.CDL.read_text()
 
@@ -38,27 +37,27 @@ def parameter(fields, name):
     raise KeyError(name)
 
 
-def rppd_ohm(fields):
-    width, length = parameter(fields, "w"), parameter(fields, "l")
-    return cells.RPPD_SHEET * length / (width + 0.006e-6) + 2 * cells.RPPD_CONTACT_M / width
-
-
 def resistor(name):
-    return rppd_ohm(next(fields for fields in instances("rppd") if fields[0] == name))
+    fields = next(fields for fields in instances("rppd") if fields[0] == name)
+    return design.rppd_ohm(parameter(fields, "w") * 1e6, parameter(fields, "l") * 1e6)
+
+
+def nominal():
+    return design.load().vcc_range()[1]
 
 
 @pytest.fixture(scope="module")
 def typical():
-    return spice.run(bias_sweep.bench_deck("typical", 27, 3.3), "test_bias_typical", bias_sweep.BENCH_FIGURES)
+    return spice.run(bias_sweep.bench_deck("typical", 27, nominal()), "test_bias_typical", bias_sweep.BENCH_FIGURES)
 
 
 def test_vref_tempco_against_replica_vbe(typical):
     followers = [fields for fields in instances("npn13G2") if fields[3] == "VREF"]
     emitters = sum(int(fields[6].split("=")[1]) for fields in followers)
     current = typical["vtt_sink_ma"] * 1e-3 / emitters
-    point = bias_sweep.design()
-    mean = math.sqrt(point["follower_current_ua_p1"] * point["off_follower_current_ua_p1"]) * 1e-6
-    assert current == pytest.approx(mean, rel=0.1)
+    # the follower current places VREF on the design point's settled mid-swing
+    assert typical["vref_below_vcc_v"] == pytest.approx(design.load().block["vref_below_vcc_v_27c"], abs=0.002)
+    assert 50e-6 < current < 200e-6
 
     # vref = vcc - half the collector swing - vbe of the follower, the swing being flat
     hand = (vbe(current, -40) - vbe(current, 125)) / 165 * 1e6
@@ -73,27 +72,35 @@ def test_starts_on_typical(typical):
 
 def test_starts_fails_when_vcs_is_late():
     # 20 nF on VCS takes tens of microseconds to charge from the follower
-    deck = bias_sweep.bench_deck("typical", 27, 3.3, extra=["clate vcs 0 20n"])
+    deck = bias_sweep.bench_deck("typical", 27, nominal(), extra=["clate vcs 0 20n"])
     late = spice.run(deck, "test_bias_late", bias_sweep.BENCH_FIGURES)
     assert late["starts"] == 0
     assert late["vcs_settle_ns"] > 1000
 
 
-def test_bench_vtt_follows_design_point():
-    point = bias_sweep.design()
-    line = next(line for line in bias_sweep.BENCH.read_text().splitlines() if line.startswith("bvtt "))
-    match = re.search(r"v\(vcc\) - \(([\d.]+) - ([\d.]+)m \* \(temper - 27\)\)", line)
-    assert match, line
-    assert float(match.group(1)) == point["vcc_minus_vtt_v_27c"]
-    assert float(match.group(2)) == point["vtt_slope_mv_per_c"]
+def test_bench_takes_the_design_point():
+    point = design.load()
+    deck = bias_sweep.bench_deck("typical", 27, nominal())
+    lines = deck.splitlines()
+    vtt = next(line for line in lines if line.startswith("bvtt "))
+    assert "vcc_minus_vtt_v_27c - vtt_slope_mv_per_c * 1m * (temper - 27)" in vtt
+    for key in ("vcc_minus_vtt_v_27c", "vtt_slope_mv_per_c", "vref_below_vcc_v_27c", "vref_slope_mv_per_c"):
+        assert f".param {key}={point.block[key]:.6g}" in lines
+    assert not any(line.startswith(".include") for line in lines)
+
+    # no design value typed into the bench
+    circuit = bias_sweep.BENCH.read_text().split(".control")[0]
+    typed = re.findall(r"\b\d+\.\d+m?\b", "\n".join(line for line in circuit.splitlines() if not line.startswith("*")))
+    assert typed == ["0.15", "0.85"]
 
 
 def test_replica_resistors_follow_design_point():
-    point = bias_sweep.design()
-    assert resistor("XRHALF") == pytest.approx(point["collector_ohm_p1"] / 2, rel=0.01)
-    assert resistor("XRSRC") == pytest.approx(point["source_emitter_ohm_p1"], rel=0.01)
-    assert resistor("XRFLAT") == pytest.approx(point["source_emitter_ohm_p1"], rel=0.01)
-    assert resistor("XRLOAD") == pytest.approx(point["source_emitter_ohm_p1"] / 4, rel=0.01)
+    stage = design.load().stage("apd", "p1")
+    assert resistor("XRHALF") == pytest.approx(stage["collector_ohm"] / 2, rel=0.01)
+    assert resistor("XRSRC") == pytest.approx(stage["source_emitter_ohm"], rel=0.01)
+    assert resistor("XRFLAT") == pytest.approx(stage["source_emitter_ohm"], rel=0.01)
+    assert resistor("XRLOAD") == pytest.approx(stage["source_emitter_ohm"] / 4, rel=0.01)
+    assert resistor("XRLEVEL") == pytest.approx(stage["level_ohm"], rel=0.01)
 
 
 def test_every_bulk_on_vee():
@@ -154,3 +161,74 @@ def test_garbled_waveform_file_raises(tmp_path):
         bias_sweep.read_nodes(path, ["a", "b", "c"])
     with pytest.raises(bias_sweep.BiasError, match="no waveform"):
         bias_sweep.read_nodes(tmp_path / "none.txt", ["a"])
+
+
+# ramp of VCC with a latch stack on VCS
+
+def test_ramp_deck_probes_every_hbt():
+    text, nodes, found = bias_ramp.deck("typical", 27, nominal())
+    cell = [device for device in found if not device[0].startswith("stack_")]
+    assert len(cell) == len(instances("npn13G2"))
+    for _, *terminals in found:
+        assert set(terminals) <= set(nodes)
+    assert "xbias.vcsb" in nodes and "ltail" in nodes
+    assert f"vvcc vcc 0 pwl(0 0 {bias_ramp.RAMP_NS}n {nominal()}" in text
+
+
+def test_ramp_inputs_sit_either_side_of_vref():
+    point = design.load()
+    for celsius in (-40, 27, 125):
+        high, low = bias_ramp.levels(point, celsius)
+        assert high < point.vref_below_vcc(celsius) < low
+        assert low - high == pytest.approx(point.stage("apd", "p1")["collector_swing_mv"] * 1e-3)
+
+
+def test_ramp_worst_of_a_missing_device_raises():
+    with pytest.raises(bias_sweep.BiasError, match="no device"):
+        bias_ramp.worst(waves(ca=[0, 0, 0], ba=[0, 0, 0], ea=[0, 0, 0]), [("XQA", "ca", "ba", "ea")], ["XQB"])
+
+
+def settled_deck(text, vcc):
+    # the ramp deck with VCC swept to its final value instead, for the settled state
+    circuit = text.split(".control")[0]
+    circuit = re.sub(r"vvcc vcc 0 pwl\([^)]*\)", "vvcc vcc 0 dc 0", circuit)
+    return circuit + "\n".join([
+        ".control",
+        "set num_threads=1",
+        f"dc vvcc 0 {vcc} {vcc / 40}",
+        "let last = length(v(vcc)) - 1",
+        "let latch_vbc_v = v(vcs)[last] - v(ltail)[last]",
+        "print latch_vbc_v",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def test_ramp_end_matches_a_dc_solution():
+    vcc = nominal()
+    ramp = bias_ramp.case(("typical", 27, vcc, bias_ramp.RAMP_NS), prefix="test_bias_ramp")
+    text, nodes, _ = bias_ramp.deck("typical", 27, vcc)
+    found = bias_sweep.read_nodes(spice.folder(ramp["run"]) / "nodes.txt", nodes)
+    end = found["vcs"][-1] - found["ltail"][-1]
+    settled = spice.run(settled_deck(text, vcc), "test_bias_ramp_dc", ("latch_vbc_v",))
+    assert end == pytest.approx(settled["latch_vbc_v"], abs=0.003)
+    # the worst point of the ramp lies below the 0.45 V limit and above the settled state
+    assert settled["latch_vbc_v"] <= ramp["sources"]["stack_lqs"]["vbc"][0] < 0.45
+
+
+def test_ramp_catches_a_vcs_without_clamp():
+    # the clamp diode opened, so VCS rises with the replica alone
+    cell = bias_sweep.CDL.read_text().replace("XQCA vcsb vcsb ctail", "XQCA ctail ctail ctail")
+    assert cell != bias_sweep.CDL.read_text()
+    open_clamp = bias_ramp.case(("slow", -40, design.load().vcc_range()[0], bias_ramp.RAMP_NS), cell, prefix="test_bias_ramp_open")
+    assert open_clamp["sources"]["stack_lqs"]["vbc"][0] > 0.6
+
+
+def test_gate_count_needs_the_bench_load(tmp_path, monkeypatch):
+    deck = bias_sweep.bench_deck("typical", 27, nominal(), gates=32)
+    assert deck.count(" m=32\n") == 5 and " m=16\n" not in deck
+    changed = tmp_path / "bias.sp"
+    changed.write_text(bias_sweep.BENCH.read_text().replace("m=16", "m=8"))
+    monkeypatch.setattr(bias_sweep, "BENCH", changed)
+    with pytest.raises(bias_sweep.BiasError, match="16 gates"):
+        bias_sweep.bench_deck("typical", 27, nominal())
