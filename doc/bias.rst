@@ -1,7 +1,7 @@
 Bias cell ecl_bias
 ==================
 
-``ecl_bias`` makes VREF and VCS for the row tracks. VREF comes from a replica of the cross-coupled output stage and follows the output levels of the cross-coupled family with temperature. VCS is one replica VBE above VEE plus a nearly flat drop of about 0.1 V, so every current source of the library carries the design point's tail current with its emitter resistor dropping that flat voltage. Both are made from resistor and diode paths fed from VCC, so they exist as soon as VCC does and have no dead state at power-up. The schematic is ``cdl/ecl_bias.cdl``, written by hand.
+``ecl_bias`` makes VREF and VCS for the row tracks. VREF comes from a replica of the cross-coupled output stage at the design point (``tech/design.toml``, table ``apd.p1``) and sits on the mid-swing of the levels settled within a cycle, following them with temperature. VCS is one replica VBE above VEE plus a nearly flat drop of 0.1 V, so every current source of the library carries the design point's tail current with its emitter resistor dropping that flat voltage. While VCC rises from 0 V, a clamp holds VCS down to what the room of a series-gated stack allows, so no current source saturates during power-up and none is left without VCS once its stack can conduct. The schematic is ``cdl/ecl_bias.cdl``, written by hand.
 
 .. list-table::
    :header-rows: 1
@@ -11,7 +11,7 @@ Bias cell ecl_bias
      - function
    * - VCC
      - supply
-     - 3.3 V ± 5 %
+     - 3.4 V ± 5 %
    * - VEE
      - supply
      - 0 V, bulk of every device
@@ -20,19 +20,32 @@ Bias cell ecl_bias
      - termination rail made by ``ecl_vtt``, into which the replica followers sink
    * - VREF
      - output
-     - reference of single-ended inputs, about VCC - 0.899 V at 27 °C
+     - reference of single-ended inputs, VCC - 0.938 V at 27 °C
    * - VCS
      - output
-     - base voltage of every current source, about VEE + 0.902 V at 27 °C
+     - base voltage of every current source, VEE + 0.877 V at 27 °C
+
+The figures in the port table are those of the typical corner at 3.4 V (run ``build/spice/bias_typical_27_3p4``).
+
+Layout
+------
+
+The cell is 89.76 µm wide (187 sites) and 22.68 µm high, 2035.8 µm² (``ecl_bias.area_um2`` of the sign-off run below). The HBTs sit in the three tiers of the row template on the left, the resistors stand side by side on the right, and the two cap_cmim lie over the resistors. ``layout/ecl_bias.py`` draws it, and ``make gds lef`` builds ``build/gds/ecl_bias.gds`` and the LEF.
+
+.. figure:: images/ecl_bias.png
+
+   Layout of ``ecl_bias``, made by ``$PYTHON_EXE doc/picture.py build/gds/ecl_bias.gds doc/images/ecl_bias.png``.
 
 Circuit
 -------
 
-VCS is built in three steps. A three-diode rail (``rail``, about 2.47 V at 27 °C) is fed from VCC through XRFEED. From that rail XRTOP feeds a diode pair and a flat-drop resistor, XQTOP, XQREP and XRFLAT. XQREP and XRFLAT are a replica of a 1 mW current source (one emitter at 147 µA, 680 Ω), so its base node ``vcsi`` is the VCS that the library needs. Because the current in XRTOP is set by one VBE of the rail against the diode path below it, the flat drop depends only weakly on VCC, and it falls slightly with temperature. This partly offsets the rise of the follower part of the output swing (the VBE difference of the on and off followers). The output follower XQOUT (four emitters) has its base one diode above ``vcsi`` and runs at the same current density as XQTOP, so VCS equals ``vcsi``. Its emitter load is XQLOAD with XRLOAD, a four-emitter copy of the replica source that holds the follower's current at four times the replica current. XROUT keeps XQOUT below 1.6 V collector to emitter at 3.465 V.
+VCS is built in three steps. A three-diode rail (``rail``) is fed from VCC through XRFEED. From that rail XRTOP1 and XRTOP2 feed a diode pair and a flat-drop resistor, XQTOP, XQREP and XRFLAT. XQREP and XRFLAT are a replica of a 1.0 mW current source (one emitter at 65 µA, 1538 Ω), so its base node ``vcsi`` is the VCS that the library needs. Because the current in XRTOP1 and XRTOP2 is set by one VBE of the rail against the diode path below it, the flat drop depends only weakly on VCC. The output followers XQOUT and XQOUT2 (five emitters) have their base one diode above ``vcsi``. Their load is XQLOAD with XRLOAD, a four-emitter copy of the replica source, and XRBLEED, about five replica currents in all, so the followers run at the density of XQTOP and VCS equals ``vcsi``.
 
-VREF is built like the output stage. XQSRC with XRSRC is a current source of a 1 mW gate, biased from VCS, so it carries the design point's tail current at every corner and temperature. That current flows through the cascode XQCAS (base at VCC) and XRHALF, which is half of the gate's collector resistor, so the node ``half`` sits half a collector swing below VCC. XRLEVEL plays the level resistor of the gates and keeps XQSRC below 1.6 V. Two four-emitter followers, XQFOL1 and XQFOL2, drive VREF. They are terminated to VTT through XRTERM, like the followers of the gates, and each emitter carries about 66 µA, the geometric mean of the design point's on and off follower currents (120 µA and 36 µA a 1 mW emitter). VREF is then half a collector swing plus the mean of the two follower VBEs below VCC, which is the mid-swing of the DC levels. The design point gives VCC - VREF = 0.898 V at 27 °C, and the cell gives 0.899 V.
+The follower collector is fed through the diode XQODIO and XROUT. While the clamp holds VCS low the follower carries little current, and the diode keeps it below 1.6 V collector to emitter. XRBYP1 and XRBYP2 bypass the diode at very low current, because at VCC near 1 V the diode drop alone would saturate the follower. XRBLEED keeps enough current in the follower during the ramp for the diode to conduct.
 
-XCREF holds VREF to VCC and XCCS holds VCS to VEE against switching kick-back.
+VREF is built like the reference side of a gate. XQSRC with XRSRC is a current source of a 1.0 mW gate, biased from VCS, so it carries the design point's tail current at every corner and temperature. That current flows through XRLEVEL (the gate's level resistor), the switch XQSW with its base on VREF, the cascode XQCAS with its base at VCC, and XRHALF, half of the gate's collector resistor, so the node ``half`` sits half a collector swing below VCC. The followers XQFOL1 and XQFOL2 (eight emitters) drive VREF and are terminated to VTT through XRTERM. XRTERM sets about 108 µA an emitter at 27 °C, which puts VCC - VREF on the design point's settled mid-swing, 0.9382 V. That current is close to the geometric mean of the design point's on and off follower currents (110.7 µA).
+
+The ramp clamp compares ``vcsb``, the base node of the VCS followers, with ``cref``. XQCM with XRCM1 and XRCM2 multiplies its VBE by about 1.5 and hangs ``cref`` that far below VCC, with XRCB drawing its current. XQCA (diode-connected, from ``vcsb``) and XQCB (base on ``cref``, collector through the diode XQCD) share the tail XRCT. At the full supply ``cref`` lies well above ``vcsb`` and XQCB carries the tail. While VCC rises, ``cref`` is the lower of the two, XQCA takes the tail current from ``vcsb`` and holds it at ``cref``, so VCS follows VCC about 1.5 VBE plus one follower VBE below it, which is the room of a latch stack (data level, level-2 follower, clock switch). At VCC below about 2 V, XQCA and XRCT alone hold ``vcsb`` near one VBE above VEE, so VCS stays at a few hundred millivolts while the stacks have no room at all (0.36 V at VCC = 2.0 V on the slow corner at -40 °C, run ``build/spice/bias_ramp_slow_m40_3p23_100ns`` below). XCREF holds VREF to VCC and XCCS holds VCS to VEE against switching kick-back.
 
 .. list-table::
    :header-rows: 1
@@ -43,18 +56,18 @@ XCREF holds VREF to VCC and XCCS holds VCS to VEE against switching kick-back.
      - value at res_typ
    * - XRFEED
      - feed of the three-diode rail
-     - rppd 1 × 7.47 µm
-     - 2.00 kΩ
+     - rppd 1 × 17.91 µm
+     - 4.70 kΩ
    * - XQRAIL1, XQRAIL2, XQRAIL3
      - three-diode rail
      - npn13G2, Nx = 1 each
      -
-   * - XRTOP
-     - sets the replica current from the rail
-     - rppd 0.5 × 9.80 µm
-     - 5.18 kΩ
+   * - XRTOP1, XRTOP2
+     - set the replica current from the rail
+     - rppd 0.5 × 10.85 µm each
+     - 5.72 kΩ each
    * - XQTOP
-     - diode matching the VBE of the VCS follower
+     - diode matching the VBE of the VCS followers
      - npn13G2, Nx = 1
      -
    * - XQREP
@@ -63,72 +76,114 @@ XCREF holds VREF to VCC and XCCS holds VCS to VEE against switching kick-back.
      -
    * - XRFLAT
      - replica of a source emitter resistor (flat drop)
-     - rppd 2 × 4.98 µm
-     - 680 Ω
-   * - XQOUT
-     - VCS follower
-     - npn13G2, Nx = 4
+     - rppd 1 × 5.68 µm
+     - 1538 Ω
+   * - XQOUT, XQOUT2
+     - VCS followers
+     - npn13G2, Nx = 4 and Nx = 1
      -
+   * - XQODIO
+     - collector diode of the followers (VCE limit during the ramp)
+     - npn13G2, Nx = 1
+     -
+   * - XRBYP1, XRBYP2
+     - bypass of XQODIO at low current
+     - rppd 0.5 × 18.80 µm each
+     - 9.80 kΩ each
    * - XROUT
-     - collector resistor of the VCS follower (VCE limit)
-     - rppd 1 × 8.63 µm
-     - 2.30 kΩ
+     - collector resistor of the followers (VCE limit)
+     - rppd 1 × 7.47 µm
+     - 2.00 kΩ
    * - XQLOAD
-     - load of the VCS follower, copy of the replica source
+     - load of the followers, copy of the replica source
      - npn13G2, Nx = 4
      -
    * - XRLOAD
      - emitter resistor of XQLOAD
-     - rppd 2 × 1.04 µm
-     - 170 Ω
+     - rppd 2 × 2.70 µm
+     - 385 Ω
+   * - XRBLEED
+     - bleed of the followers
+     - rppd 0.5 × 18.80 µm
+     - 9.80 kΩ
    * - XCCS
      - VCS decoupling to VEE
      - cap_cmim 10 × 10 µm
      - about 150 fF
+   * - XQCM
+     - VBE multiplier of the clamp reference
+     - npn13G2, Nx = 1
+     -
+   * - XRCM1, XRCM2
+     - its ratio
+     - rppd 0.5 × 9.20 µm, 0.5 × 18.80 µm
+     - 4.87 kΩ, 9.80 kΩ
+   * - XRCB
+     - current of the clamp reference
+     - rppd 0.5 × 18.80 µm
+     - 9.80 kΩ
+   * - XQCA, XQCB
+     - clamp pair
+     - npn13G2, Nx = 1 each
+     -
+   * - XQCD
+     - collector diode of XQCB (VCE limit)
+     - npn13G2, Nx = 1
+     -
+   * - XRCT
+     - clamp tail
+     - rppd 0.5 × 11.40 µm
+     - 6.00 kΩ
    * - XQSRC
-     - replica switch current, a 1 mW source
+     - replica switch current, a 1.0 mW source
      - npn13G2, Nx = 1
      -
    * - XRSRC
      - its emitter resistor
-     - rppd 2 × 4.98 µm
-     - 680 Ω
+     - rppd 1 × 5.68 µm
+     - 1538 Ω
    * - XRLEVEL
-     - level resistor (VCE limit of XQSRC)
-     - rppd 0.5 × 18.80 µm
-     - 9.80 kΩ
+     - level resistor of a 1.0 mW gate
+     - rppd 0.5 × 17.68 µm
+     - 9.23 kΩ
+   * - XQSW
+     - reference switch, base on VREF
+     - npn13G2, Nx = 1
+     -
    * - XQCAS
      - cascode, base at VCC
      - npn13G2, Nx = 1
      -
    * - XRHALF
      - half of the gate's collector resistor
-     - rppd 2 × 6.03 µm
-     - 817 Ω
+     - rppd 1 × 8.36 µm
+     - 2.23 kΩ
    * - XQFOL1, XQFOL2
      - replica followers, VREF
      - npn13G2, Nx = 4 each
      -
    * - XRTERM
      - termination of the replica followers to VTT
-     - rppd 1 × 7.05 µm
-     - 1.89 kΩ
+     - rppd 1 × 5.88 µm
+     - 1.59 kΩ
    * - XCREF
      - VREF decoupling to VCC
      - cap_cmim 10 × 10 µm
      - about 150 fF
 
-The cell has 11 npn13G2 (23 emitters), 9 rppd and 2 cap_cmim. Every npn13G2 and rppd has its bulk on VEE. Resistor values follow the kit's rppd model (260 Ω/sq at res_typ, 35 Ω·µm at each end). XRHALF, XRSRC, XRFLAT and XRLOAD are held to the design point in ``tech/design.toml`` by ``tests/test_bias.py``. The cell draws 1.71 mA from VCC at 3.3 V and 27 °C on the typical corner, of which 0.53 mA ends in VTT.
+The cell has 18 npn13G2 (30 emitters), 17 rppd and 2 cap_cmim. Every npn13G2 and rppd has its bulk on VEE. Resistor values follow the kit's rppd model (260 Ω/sq at res_typ, 35 Ω·µm at each end). ``tests/test_bias.py`` holds XRHALF, XRSRC, XRFLAT, XRLOAD and XRLEVEL to the design point in ``tech/design.toml``. The cell draws 1.96 mA from VCC at 3.4 V and 27 °C on the typical corner, of which 0.86 mA ends in VTT, and 1.70 to 2.05 mA over all corners, temperatures and supplies (runs of the sweep below).
 
 VTT in the benches
 ------------------
 
-VTT is an input of ``ecl_bias``. Until ``ecl_vtt`` exists, ``benches/bias.sp`` drives it from an ideal source at the design point's VCC - VTT of 1.893 V at 27 °C, falling 2.15 mV/°C, and held at 0 V while VCC is below that difference, because ``ecl_vtt`` is fed from VCC. The same source feeds the runs of ``benches/bias_sweep.py``. The figures below therefore do not include the output resistance or start-up of ``ecl_vtt``.
+VTT is an input of ``ecl_bias``. It comes from ``ecl_vtt``, a later cell. Until ``ecl_vtt`` exists, ``benches/bias.sp`` drives it from an ideal source at the design point's VCC - VTT of 2.2998 V at 27 °C, falling 2.092 mV/°C, and held at 0 V while VCC is below that difference, because ``ecl_vtt`` is fed from VCC. The same source feeds the runs of ``benches/bias_sweep.py`` and ``benches/bias_ramp.py``. The figures below therefore do not include the output resistance or start-up of ``ecl_vtt``.
+
+The decks take every design-point value from ``benches/design_point.inc``, a list of ``.param`` lines that ``python -m ecl.design spice benches/design_point.inc`` writes from ``tech/design.toml``. ``tests/test_design.py`` compares the committed file with a fresh generation.
 
 Bias bench
 ----------
 
-``benches/bias.sp`` is the signoff deck of the bench ``bias``. It instantiates ``ecl_bias`` with a load of 16 gates at 3 mW on VREF and VCS (input, reference and source devices of each gate, merged by ``m``, with the reference collectors at a cascode level and the level resistors in place). The gate inputs sit 150 mV either side of the design point's VREF at each temperature. It prints these figures:
+``benches/bias.sp`` is the sign-off deck of the bench ``bias``. It instantiates ``ecl_bias`` with a load of 16 gates at 3.0 mW (table ``apd.p3``) on VREF and VCS (input, reference and source devices of each gate, merged by ``m``, with the reference collectors at a cascode level and the level resistors in place). The gate inputs sit 150 mV either side of the design point's VREF at each temperature. It prints these figures:
 
 .. list-table::
    :header-rows: 1
@@ -152,12 +207,12 @@ Bias bench
    * - vref_tempco_uv_per_c
      - VREF slope from -40 °C to 125 °C, from two more DC sweeps inside the deck at those temperatures (``option temp``), whatever the corner's temperature
 
-The deck's own -40 °C and 125 °C points equal the signoff runs at those temperatures (0.96998 V and 0.78668 V below VCC on the typical corner in ``signoff sim signoff/ecl.toml bias --schematic``), so the temperature change takes effect, and the ideal VTT source follows it through ``temper``. The deck then returns to the corner's temperature, read from a source that follows ``temper``, before the transient. The DC values are the last point of a sweep of VCC from 0 V, because a plain operating point from zero failed to converge at some corners (self-heating of the HBTs), and the start-up transient begins from the unpowered state (``uic``).
+The DC values are the last point of a sweep of VCC from 0 V, because a plain operating point from zero failed to converge at some corners (self-heating of the HBTs), and the start-up transient begins from the unpowered state (``uic``).
 
 Results
 -------
 
-All figures below are schematic figures of ``cdl/ecl_bias.cdl`` with the kit's models (ngspice 45). The table of levels comes from ``benches/bias_sweep.py``, which runs ``benches/bias.sp`` (runs ``build/spice/bias_CORNER_TEMPERATURE_VCC``) and one cross-coupled 1 mW stage at the design point of ``tech/design.toml``, fed by the cell, with its input 150 mV above VREF and a load of three gate inputs on each output (runs ``build/spice/bias_gate_CORNER_TEMPERATURE_VCC``). The swing is the DC swing of that stage, and the VREF offset is VREF less its mid-swing, over the swing.
+The table below comes from ``benches/bias_sweep.py``, which runs ``benches/bias.sp`` on the schematic (runs ``build/spice/bias_CORNER_TEMPERATURE_VCC``) and one cross-coupled 1.0 mW stage at the design point, fed by the cell, with its input 150 mV above VREF and a load of three gate inputs on each output (runs ``build/spice/bias_gate_CORNER_TEMPERATURE_VCC``). The swing is the DC swing of that stage. The DC offset is VREF less the stage's DC mid-swing, and the settled offset is VREF less the design point's settled mid-swing at that temperature (``vref_below_vcc_v_27c`` and ``vref_slope_mv_per_c``), both over the swing.
 
 .. list-table::
    :header-rows: 1
@@ -169,170 +224,189 @@ All figures below are schematic figures of ``cdl/ecl_bias.cdl`` with the kit's m
      - VCS (V)
      - flat drop (mV)
      - swing (mV)
-     - VREF offset (%)
+     - DC offset (%)
+     - settled offset (%)
      - supply (mA)
    * - typical
      - -40
-     - 3.135
-     - 0.9658
-     - 0.9630
-     - 100.0
-     - 264.2
+     - 3.23
+     - 1.0025
+     - 0.9443
+     - 101.8
+     - 301.0
      - -0.3
-     - 1.60
-   * - typical
-     - -40
-     - 3.300
-     - 0.9700
-     - 0.9673
-     - 103.3
-     - 274.4
-     - -0.5
-     - 1.69
-   * - typical
-     - -40
-     - 3.465
-     - 0.9735
-     - 0.9708
-     - 105.9
-     - 283.1
-     - -0.7
-     - 1.78
-   * - typical
-     - 27
-     - 3.135
-     - 0.8956
-     - 0.8983
-     - 97.4
-     - 263.8
-     - +0.0
-     - 1.62
-   * - typical
-     - 27
-     - 3.300
-     - 0.8995
-     - 0.9024
-     - 100.4
-     - 273.5
-     - -0.2
-     - 1.71
-   * - typical
-     - 27
-     - 3.465
-     - 0.9028
-     - 0.9060
-     - 102.9
-     - 282.1
-     - -0.4
-     - 1.80
-   * - typical
-     - 125
-     - 3.135
-     - 0.7832
-     - 0.7949
-     - 93.8
-     - 257.1
-     - +2.0
-     - 1.64
-   * - typical
-     - 125
-     - 3.300
-     - 0.7867
-     - 0.7989
-     - 96.5
-     - 266.1
-     - +1.6
-     - 1.73
-   * - typical
-     - 125
-     - 3.465
-     - 0.7900
-     - 0.8027
-     - 99.0
-     - 274.6
-     - +1.4
-     - 1.82
-   * - slow
-     - -40
-     - 3.135
-     - 0.9700
-     - 0.9673
-     - 99.7
-     - 264.0
-     - -0.7
-     - 1.46
-   * - slow
-     - -40
-     - 3.300
-     - 0.9744
-     - 0.9718
-     - 103.2
-     - 274.6
-     - -0.9
-     - 1.55
-   * - slow
-     - -40
-     - 3.465
-     - 0.9780
-     - 0.9755
-     - 106.0
-     - 283.5
-     - -1.0
-     - 1.63
-   * - slow
-     - 27
-     - 3.135
-     - 0.9011
-     - 0.9036
-     - 97.2
-     - 263.3
-     - -0.6
-     - 1.48
-   * - slow
-     - 27
-     - 3.300
-     - 0.9051
-     - 0.9078
-     - 100.3
-     - 273.3
-     - -0.8
-     - 1.56
-   * - slow
-     - 27
-     - 3.465
-     - 0.9085
-     - 0.9115
-     - 103.0
-     - 282.2
-     - -1.0
-     - 1.65
-   * - slow
-     - 125
-     - 3.135
-     - 0.7907
-     - 0.8015
-     - 93.7
-     - 256.0
-     - +1.1
-     - 1.50
-   * - slow
-     - 125
-     - 3.300
-     - 0.7942
-     - 0.8057
-     - 96.5
-     - 265.2
-     - +0.8
-     - 1.59
-   * - slow
-     - 125
-     - 3.465
-     - 0.7976
-     - 0.8095
-     - 99.0
-     - 273.8
      - +0.6
-     - 1.67
+     - 1.88
+   * - typical
+     - -40
+     - 3.40
+     - 1.0067
+     - 0.9478
+     - 104.5
+     - 309.9
+     - -0.3
+     - -0.8
+     - 1.96
+   * - typical
+     - -40
+     - 3.57
+     - 1.0100
+     - 0.9505
+     - 106.5
+     - 317.0
+     - -0.4
+     - -1.8
+     - 2.05
+   * - typical
+     - 27
+     - 3.23
+     - 0.9345
+     - 0.8737
+     - 98.3
+     - 292.7
+     - -0.2
+     - +1.3
+     - 1.87
+   * - typical
+     - 27
+     - 3.40
+     - 0.9382
+     - 0.8770
+     - 100.6
+     - 300.8
+     - -0.2
+     - +0.0
+     - 1.96
+   * - typical
+     - 27
+     - 3.57
+     - 0.9414
+     - 0.8798
+     - 102.6
+     - 307.9
+     - -0.2
+     - -1.1
+     - 2.04
+   * - typical
+     - 125
+     - 3.23
+     - 0.8259
+     - 0.7615
+     - 93.3
+     - 277.4
+     - +0.8
+     - +5.7
+     - 1.87
+   * - typical
+     - 125
+     - 3.40
+     - 0.8294
+     - 0.7649
+     - 95.5
+     - 285.2
+     - +0.7
+     - +4.3
+     - 1.95
+   * - typical
+     - 125
+     - 3.57
+     - 0.8330
+     - 0.7682
+     - 97.7
+     - 292.9
+     - +0.7
+     - +3.0
+     - 2.03
+   * - slow
+     - -40
+     - 3.23
+     - 1.0077
+     - 0.9483
+     - 101.5
+     - 300.8
+     - -0.6
+     - -1.2
+     - 1.71
+   * - slow
+     - -40
+     - 3.40
+     - 1.0122
+     - 0.9521
+     - 104.4
+     - 310.4
+     - -0.6
+     - -2.6
+     - 1.79
+   * - slow
+     - -40
+     - 3.57
+     - 1.0156
+     - 0.9549
+     - 106.5
+     - 317.7
+     - -0.6
+     - -3.6
+     - 1.86
+   * - slow
+     - 27
+     - 3.23
+     - 0.9414
+     - 0.8789
+     - 98.1
+     - 292.4
+     - -0.7
+     - -1.1
+     - 1.70
+   * - slow
+     - 27
+     - 3.40
+     - 0.9452
+     - 0.8823
+     - 100.5
+     - 300.6
+     - -0.7
+     - -2.3
+     - 1.78
+   * - slow
+     - 27
+     - 3.57
+     - 0.9485
+     - 0.8852
+     - 102.6
+     - 307.9
+     - -0.8
+     - -3.3
+     - 1.85
+   * - slow
+     - 125
+     - 3.23
+     - 0.8350
+     - 0.7681
+     - 93.0
+     - 276.1
+     - -0.2
+     - +2.4
+     - 1.70
+   * - slow
+     - 125
+     - 3.40
+     - 0.8385
+     - 0.7716
+     - 95.3
+     - 284.0
+     - -0.2
+     - +1.1
+     - 1.77
+   * - slow
+     - 125
+     - 3.57
+     - 0.8421
+     - 0.7749
+     - 97.5
+     - 291.7
+     - -0.2
+     - -0.1
+     - 1.84
 
 Slopes from -40 °C to 125 °C. The first VREF column is the deck's ``vref_tempco_uv_per_c`` in the 27 °C run, the second the slope between the separate -40 °C and 125 °C runs of the sweep.
 
@@ -343,67 +417,65 @@ Slopes from -40 °C to 125 °C. The first VREF column is the deck's ``vref_tempc
      - VCC (V)
      - VREF, deck (mV/°C)
      - VREF, sweep (mV/°C)
-     - mid-swing of the stage (mV/°C)
+     - DC mid-swing of the stage (mV/°C)
      - VCS (mV/°C)
      - flat drop (µV/°C)
    * - typical
-     - 3.135
-     - 1.107
-     - 1.107
-     - 1.074
-     - -1.019
-     - -37
-   * - typical
-     - 3.300
-     - 1.111
-     - 1.111
-     - 1.079
-     - -1.020
-     - -41
-   * - typical
-     - 3.465
-     - 1.112
-     - 1.112
-     - 1.081
-     - -1.019
-     - -42
-   * - slow
-     - 3.135
-     - 1.087
-     - 1.087
-     - 1.063
-     - -1.005
-     - -37
-   * - slow
-     - 3.300
-     - 1.092
-     - 1.092
-     - 1.068
-     - -1.007
-     - -41
-   * - slow
-     - 3.465
-     - 1.094
-     - 1.094
+     - 3.23
      - 1.071
-     - -1.006
-     - -42
+     - 1.071
+     - 1.051
+     - -1.108
+     - -52
+   * - typical
+     - 3.40
+     - 1.074
+     - 1.074
+     - 1.055
+     - -1.108
+     - -54
+   * - typical
+     - 3.57
+     - 1.073
+     - 1.073
+     - 1.054
+     - -1.104
+     - -54
+   * - slow
+     - 3.23
+     - 1.047
+     - 1.047
+     - 1.037
+     - -1.092
+     - -51
+   * - slow
+     - 3.40
+     - 1.052
+     - 1.052
+     - 1.042
+     - -1.094
+     - -55
+   * - slow
+     - 3.57
+     - 1.052
+     - 1.052
+     - 1.042
+     - -1.091
+     - -55
 
-The VREF slope is 1.09 to 1.11 mV/°C. It follows the slope of the DC mid-swing of the stage to within 0.033 mV/°C, and VREF stays within 2.0 % of the swing of the mid-swing at every corner, temperature and supply above. The design point gives 1.03 mV/°C. The ``vref_tempco`` row of the locked limits (1000 to 2000 µV/°C, stretch) is met on the schematic at both corners, 1110.9 µV/°C on the typical corner at 27 °C and 1091.7 µV/°C on the slow corner at 125 °C, in ``signoff sim signoff/ecl.toml bias --schematic``. It is below the 1.5 mV/°C of the lecture notes ("Emitter-Coupled Logic (ECL)", ECL: Temperature Effects), because the npn13G2 VBE at 66 µA falls only about 1.04 mV/°C.
+VREF stays within 0.8 % of the swing of the stage's DC mid-swing at every corner, temperature and supply, and within -3.6 % to +5.7 % of the design point's settled mid-swing. The largest settled offset (typical corner, 125 °C, 3.23 V) comes from the VREF slope, 1.05 to 1.07 mV/°C against the design point's 0.985 mV/°C, and from the supply, because the design point gives the settled mid-swing at 3.4 V only. The DC swing of the stage stays between 276.1 and 317.7 mV, and the flat drop between 93.0 and 106.5 mV, highest at -40 °C and 3.57 V.
 
-As a hand check, ``tests/test_bias.py`` computes the VBE of the replica follower at its measured current (66.0 µA an emitter) at -40 °C and 125 °C from the model card's saturation current, emission coefficient and its slope, activation energy and saturation-current exponent. The resulting VREF slope, 1041 µV/°C, is within 15 % of the 1111 µV/°C of the deck on the typical corner at 27 °C (run ``build/spice/test_bias_typical``). Most of the remaining 7 % comes from the flat drop, which falls about 41 µV/°C and lowers the drop across XRHALF at 125 °C, and from the follower current, which falls with VREF - VTT.
+As a hand check, ``tests/test_bias.py`` computes the VBE of the replica follower at its measured current (107.7 µA an emitter) at -40 °C and 125 °C from the model card's saturation current, emission coefficient and its slope, activation energy and saturation-current exponent. The resulting VREF slope, 996 µV/°C, is within 15 % of the 1074 µV/°C of the deck on the typical corner at 27 °C and 3.4 V (run ``build/spice/test_bias_typical``). Most of the remaining 8 % comes from the flat drop, which falls about 54 µV/°C and lowers the drop across XRHALF at 125 °C.
 
-The DC swing of the stage stays between 256.0 and 283.5 mV. The flat drop is 93.7 to 106.0 mV over all corners, temperatures and supplies, highest at -40 °C and 3.465 V, and lowest at 125 °C and 3.135 V. The smallest swing (slow corner, 125 °C, 3.135 V) is 6 mV from the 250 mV limit, and 265 mV at 3.3 V.
-
-Start-up
+Sign-off
 --------
 
-``starts`` is 1 at both corners, -40, 27 and 125 °C and 3.135, 3.3 and 3.465 V, in the sweep and in ``signoff sim signoff/ecl.toml bias --schematic`` (rows ``bias_start`` and ``bias_start_supply``). VREF, VCS and VTT enter their 1 % band between 86 and 100 ns after the start of the ramp, that is at its end, and stay there. A variant with 20 nF added on VCS (run ``build/spice/test_bias_late``, made by ``tests/test_bias.py``) is still outside the band at 1189 ns, the end of the window, and gives ``starts = 0``.
+``signoff run signoff/ecl.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,spec`` passes drc, abutment, lvs (37 devices and 5 ports), pex, lef, original and rebuilt for ``ecl_bias``. On the extracted netlist, ``bias_start`` is 1 at both corners, -40, 27 and 125 °C and 3.23, 3.4 and 3.57 V (18 runs, ``build/signoff/ecl/spec/bias``), and ``vref_tempco`` is 1052.5 and 1074.4 µV/°C on the slow and typical corners. The extracted DC values of VREF and VCS equal the schematic ones within 0.11 mV. VREF, VCS and VTT enter their 1 % band between 83 and 99 ns after the start of the ramp, that is before its end, and stay there. A variant with 20 nF added on VCS (run ``build/spice/test_bias_late``, made by ``tests/test_bias.py``) is still outside the band at the end of the window and gives ``starts = 0``.
 
-Device voltages
----------------
+Start-up and the VCC ramp
+-------------------------
 
-The sweep records the collector, base and emitter of every npn13G2 in the cell through the whole transient of each run (the VCC ramp from 0 V, the DC state and the switching of the 16 load gates) and reports the worst of each.
+``benches/bias_ramp.py`` ramps VCC from 0 V in 100 ns with ``ecl_bias`` (from its CDL) feeding a 1.0 mW cross-coupled buffer and a series-gated latch at the design point (source with 0.1 V emitter drop, clock pair driven by level-2 followers with diodes in their collectors, data and hold pairs with cascodes, 0.3 pF on each output). The data and clock inputs follow VCC at the design point's levels, half a collector swing either side of VREF, with the clock high. It records every HBT of the cell and of the stack and reports the worst of each over the whole run (runs ``build/spice/bias_ramp_CORNER_TEMPERATURE_VCC_100ns``).
 
 .. list-table::
    :header-rows: 1
@@ -411,165 +483,171 @@ The sweep records the collector, base and emitter of every npn13G2 in the cell t
    * - corner
      - °C
      - VCC (V)
-     - VCE max (V)
-     - forward VBC max (V)
+     - latch source, forward VBC (V) at VCC
+     - buffer source, forward VBC (V)
+     - buffer source, VCE (V)
+     - cell, forward VBC (V)
+     - cell, VCE (V)
+   * - typical
+     - -40
+     - 3.23
+     - 0.400 at 2.90 V
+     - 0.059
+     - 1.226
+     - 0.203 (XQOUT)
+     - 1.283 (XQCM)
+   * - typical
+     - -40
+     - 3.57
+     - 0.401 at 2.92 V
+     - 0.058
+     - 1.224
+     - 0.202 (XQOUT)
+     - 1.292 (XQCM)
+   * - typical
+     - 27
+     - 3.23
+     - 0.357 at 2.68 V
+     - 0.029
+     - 1.105
+     - 0.162 (XQOUT)
+     - 1.195 (XQCM)
+   * - typical
+     - 27
+     - 3.57
+     - 0.358 at 2.64 V
+     - 0.029
+     - 1.286
+     - 0.162 (XQOUT)
+     - 1.205 (XQCM)
+   * - typical
+     - 125
+     - 3.23
+     - 0.306 at 2.22 V
+     - 0.041
+     - 1.216
+     - 0.138 (XQCAS)
+     - 1.099 (XQOUT)
+   * - typical
+     - 125
+     - 3.57
+     - 0.305 at 2.24 V
+     - 0.040
+     - 1.518
+     - 0.146 (XQCAS)
+     - 1.404 (XQOUT)
+   * - slow
+     - -40
+     - 3.23
+     - 0.399 at 2.93 V
+     - 0.052
+     - 1.233
+     - 0.202 (XQOUT)
+     - 1.289 (XQCM)
+   * - slow
+     - -40
+     - 3.57
+     - 0.395 at 2.96 V
+     - 0.051
+     - 1.235
+     - 0.204 (XQOUT)
+     - 1.299 (XQCM)
+   * - slow
+     - 27
+     - 3.23
+     - 0.353 at 2.71 V
+     - 0.026
+     - 1.118
+     - 0.161 (XQOUT)
+     - 1.203 (XQCM)
+   * - slow
+     - 27
+     - 3.57
+     - 0.355 at 2.67 V
+     - 0.025
+     - 1.280
+     - 0.162 (XQOUT)
+     - 1.214 (XQCM)
+   * - slow
+     - 125
+     - 3.23
+     - 0.301 at 2.26 V
+     - 0.037
+     - 1.210
+     - 0.140 (XQCAS)
+     - 1.084 (XQOUT)
+   * - slow
+     - 125
+     - 3.57
+     - 0.300 at 2.28 V
+     - 0.036
+     - 1.512
+     - 0.148 (XQCAS)
+     - 1.388 (XQOUT)
+
+The latch source stays below 0.401 V of forward base-collector bias during the ramp, at VCC between 2.2 and 3.0 V, against 0.45 V. With a 2 µs ramp the worst is 0.400 V (runs ``build/spice/bias_ramp_CORNER_TEMPERATURE_VCC_2000ns``). With the clamp opened (XQCA taken off ``vcsb``), the same bench gives 0.893 V at VCC = 2.48 V on the slow corner at -40 °C and 3.23 V (run ``build/spice/test_bias_ramp_open_slow_m40_3p23_100ns``, made by ``tests/test_bias.py``), like the 0.911 V of the supply study. At the full supply the clamp lowers VCS by 0.4 mV on the slow corner at -40 °C and 3.23 V (0.9485 V against 0.9489 V in the same two runs). No HBT of the cell passes 0.204 V of forward base-collector bias or 1.404 V collector to emitter during the ramp. The buffer source reaches 1.518 V collector to emitter at 3.57 V and 125 °C on the typical corner, once the supply is up. That figure belongs to the design point's level resistor, not to the ramp.
+
+Device voltages
+---------------
+
+``benches/bias_sweep.py`` also records the collector, base and emitter of every npn13G2 in the cell through the whole transient of the bias bench (the VCC ramp from 0 V, the DC state and the switching of the 16 load gates). Over the 18 runs the largest collector-to-emitter voltage is 1.450 V (XQOUT at the 50 ps input edge, typical corner, 125 °C, 3.57 V), below the 1.6 V limit and just above the 1.4 V stretch. The largest forward base-to-collector voltage is 0.246 V (XQOUT at the 200 ps input edge, slow corner, -40 °C, 3.23 V), and the largest reverse emitter-to-base voltage is 0.336 V (XQCA, typical corner, 125 °C, 3.57 V). These figures cover only the devices of ``ecl_bias``. The stress bench of the library covers every cell.
+
+Load and fan-out
+----------------
+
+``python -m benches.bias_sweep fanout`` runs the bias bench at 3.4 V with 1, 16, 32, 64 and 128 gates at 3.0 mW on the tracks, on both corners at -40 °C and 125 °C (runs ``build/spice/bias_fanout_CORNER_TEMPERATURE_3p4_GATES``). The table gives the worst of the four runs at each count. The DC shifts are against the run with one gate. The switch current is that of the gates on VCS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gates at 3.0 mW
+     - switch current (mA)
+     - VCS droop (mV)
+     - VREF shift (mV)
      - VREF load step (mV)
-     - VREF kick, 50 / 200 ps (mV)
-     - VCS kick, 50 / 200 ps (mV)
-   * - typical
-     - -40
-     - 3.135
-     - 0.979 (XQFOL1)
-     - 0.283 (XQSRC)
-     - 0.12
-     - 34 / 9
-     - 13 / 7
-   * - typical
-     - -40
-     - 3.300
-     - 1.052 (XQOUT)
-     - 0.283 (XQSRC)
-     - 0.12
-     - 35 / 10
-     - 14 / 7
-   * - typical
-     - -40
-     - 3.465
-     - 1.178 (XQOUT)
-     - 0.284 (XQSRC)
-     - 0.11
-     - 36 / 10
-     - 14 / 7
-   * - typical
-     - 27
-     - 3.135
-     - 1.003 (XQOUT)
-     - 0.236 (XQSRC)
+     - VREF kick, 50 ps (mV)
+     - VREF kick, 200 ps (mV)
+     - VCS kick, 50 ps (mV)
+   * - 16
+     - 3.1
+     - 1.0
+     - 0.4
      - 0.49
-     - 37 / 11
-     - 13 / 7
-   * - typical
-     - 27
-     - 3.300
-     - 1.124 (XQOUT)
-     - 0.236 (XQSRC)
-     - 0.52
-     - 38 / 11
-     - 14 / 7
-   * - typical
-     - 27
-     - 3.465
-     - 1.252 (XQOUT)
-     - 0.237 (XQSRC)
-     - 0.68
-     - 38 / 10
-     - 14 / 9
-   * - typical
-     - 125
-     - 3.135
-     - 1.108 (XQOUT)
-     - 0.171 (XQSRC)
-     - 1.11
-     - 36 / 13
-     - 13 / 7
-   * - typical
-     - 125
-     - 3.300
-     - 1.232 (XQOUT)
-     - 0.171 (XQSRC)
-     - 1.11
-     - 37 / 13
-     - 13 / 7
-   * - typical
-     - 125
-     - 3.465
-     - 1.361 (XQOUT)
-     - 0.172 (XQSRC)
-     - 1.05
-     - 38 / 13
-     - 13 / 7
-   * - slow
-     - -40
-     - 3.135
-     - 0.981 (XQFOL1)
-     - 0.279 (XQSRC)
-     - 0.32
-     - 39 / 12
-     - 14 / 8
-   * - slow
-     - -40
-     - 3.300
-     - 1.029 (XQOUT)
-     - 0.278 (XQSRC)
-     - 0.34
-     - 41 / 12
-     - 14 / 8
-   * - slow
-     - -40
-     - 3.465
-     - 1.152 (XQOUT)
-     - 0.278 (XQSRC)
-     - 0.36
-     - 42 / 12
-     - 15 / 9
-   * - slow
-     - 27
-     - 3.135
-     - 0.980 (XQOUT)
-     - 0.228 (XQSRC)
-     - 0.86
-     - 42 / 13
-     - 14 / 10
-   * - slow
-     - 27
-     - 3.300
-     - 1.098 (XQOUT)
-     - 0.230 (XQSRC)
-     - 0.90
-     - 43 / 14
-     - 14 / 9
-   * - slow
-     - 27
-     - 3.465
-     - 1.220 (XQOUT)
-     - 0.228 (XQSRC)
-     - 0.96
-     - 44 / 14
-     - 15 / 9
-   * - slow
-     - 125
-     - 3.135
-     - 1.085 (XQSRC)
-     - 0.168 (XQOUT)
-     - 2.04
-     - 41 / 16
-     - 14 / 9
-   * - slow
-     - 125
-     - 3.300
-     - 1.203 (XQSRC)
-     - 0.168 (XQOUT)
-     - 2.08
-     - 42 / 16
-     - 14 / 9
-   * - slow
-     - 125
-     - 3.465
-     - 1.328 (XQOUT)
-     - 0.168 (XQOUT)
-     - 2.06
-     - 43 / 16
-     - 14 / 9
+     - 30 to 35
+     - 12 to 15
+     - 13 to 14
+   * - 32
+     - 6.2
+     - 2.0
+     - 0.9
+     - 0.92
+     - 44 to 52
+     - 19 to 23
+     - 17 to 18
+   * - 64
+     - 12.5
+     - 4.0
+     - 1.7
+     - 1.81
+     - 57 to 69
+     - 28 to 40
+     - 19 to 21
+   * - 128
+     - 25.0
+     - 7.5
+     - 3.0
+     - 3.49
+     - 67 to 81
+     - 37 to 57
+     - 21 to 22
 
-Over all 18 runs the largest collector-to-emitter voltage is 1.361 V (XQOUT at the 50 ps input edge, typical corner, 125 °C, 3.465 V), below both the 1.6 V limit and the 1.4 V stretch. The largest forward base-to-collector voltage is 0.284 V (XQSRC during the ramp, typical corner, -40 °C, 3.465 V). No emitter rises above its base. These figures cover only the devices of ``ecl_bias``. The stress bench of the library covers every cell.
-
-The VREF load step, the change when the 16 reference devices turn off, is 0.11 to 2.1 mV. The kick-back of 16 gates whose inputs all rise together in 50 ps reaches 34 to 44 mV on VREF and 13 to 15 mV on VCS, and VREF is back within 5 mV 220 ps after the edge (run ``build/spice/bias_typical_27_3p3``). With 200 ps edges it is 9 to 16 mV on VREF and 7 to 10 mV on VCS. The peak is set by the output impedance of the emitter followers at high frequency rather than by their DC resistance, so more follower current helps little, and the two 10 × 10 µm capacitors hold only about 150 fF each.
+The DC load is small. Each source draws only its base current from VCS, and each reference device its base current from VREF, so 16 gates lower VCS by 1.0 mV (1 % of the flat drop, so about 1 % of every tail current) and move VREF by 0.4 mV. The DC limit of about 2 mV on VCS, 2 % of the tail currents, is reached at 32 gates. The kick-back when the inputs of every gate switch together is larger: 30 to 35 mV on VREF with 50 ps edges for 16 gates, 10 to 12 % of the swing, and 44 to 52 mV for 32 gates. One ``ecl_bias`` is therefore rated for 16 gates at 3.0 mW (3.1 mA of switch current, or 48 gates at 1.0 mW), the load of its bench, although the DC load alone would allow 32. The sign-off runs on the extracted netlist give 26 to 33 mV of VREF kick and 12 to 14 mV of VCS kick for 16 gates.
 
 Misses and open items
 ---------------------
 
-- The kick-back of 16 gates switching together (34 to 44 mV on VREF with 50 ps edges, 9 to 16 mV with 200 ps edges) is well above a few millivolts.
-- The layout, the extracted netlist and the runs of the bench on it.
+- The kick-back of 16 gates switching together (26 to 33 mV on VREF with 50 ps edges after extraction) is well above a few millivolts.
 - ``ecl_vtt``. VTT is ideal in every figure above, and ``bias.vtt_load_mv`` (row ``vtt_load``) is not printed by this deck.
-- Centring against a 3 mW stage, and against the levels reached 150 ps after an edge in a loaded chain. VREF is centred on the DC mid-swing of the 1 mW stage.
+- Centring on the settled levels of a loaded chain at every corner. VREF is set on the design point's settled mid-swing at 27 °C and 3.4 V, and its slope is 0.06 to 0.09 mV/°C above the design point's.
+- The replica runs at the switch current of the plain cross-coupled point (65 µA). A source at another current per emitter on the same VCS (the speed-up capacitor variant's 100 µA) sees a VBE about 11 mV higher, so its emitter resistor must drop 0.089 V rather than 0.1 V.
 - Mismatch (no sampled runs).

@@ -17,27 +17,42 @@ TIERS = [
     [("QRAIL3", 1, "rail1", "rail1", "VEE"),
      ("QREP", 1, "vcsi", "vcsi", "flat"),
      ("QSRC", 1, "level", "VCS", "srce"),
+     ("QCA", 1, "vcsb", "vcsb", "ctail"),
+     ("QCB", 1, "cdio", "cref", "ctail"),
      ("QLOAD", 4, "VCS", "VCS", "load")],
     [("QRAIL2", 1, "rail2", "rail2", "rail1"),
+     ("QRAIL1", 1, "rail", "rail", "rail2"),
      ("QTOP", 1, "vcsb", "vcsb", "vcsi"),
-     ("QCAS", 1, "half", "VCC", "casc")],
-    [("QRAIL1", 1, "rail", "rail", "rail2"),
      ("QOUT", 4, "vcsc", "vcsb", "VCS"),
-     ("QFOL1", 4, "VCC", "half", "VREF"),
-     ("QFOL2", 4, "VCC", "half", "VREF")],
+     ("QOUT2", 1, "vcsc", "vcsb", "VCS"),
+     ("QSW", 1, "casc", "VREF", "swe"),
+     ("QCAS", 1, "half", "VCC", "casc")],
+    [("QFOL1", 4, "VCC", "half", "VREF"),
+     ("QFOL2", 4, "VCC", "half", "VREF"),
+     ("QODIO", 1, "VCC", "VCC", "vcsd"),
+     ("QCD", 1, "VCC", "VCC", "cdio"),
+     ("QCM", 1, "VCC", "cmb", "cref")],
 ]
 
 # resistors left to right: name, w, l, plus, minus
 RESISTORS = [
-    ("RLEVEL", 0.5, 18.8, "casc", "level"),
-    ("RTOP", 0.5, 9.8, "rail", "vcsb"),
-    ("RFEED", 1.0, 7.47, "VCC", "rail"),
-    ("ROUT", 1.0, 8.63, "VCC", "vcsc"),
-    ("RTERM", 1.0, 7.05, "VREF", "VTT"),
-    ("RHALF", 2.0, 6.03, "VCC", "half"),
-    ("RFLAT", 2.0, 4.98, "flat", "VEE"),
-    ("RSRC", 2.0, 4.98, "srce", "VEE"),
-    ("RLOAD", 2.0, 1.04, "load", "VEE"),
+    ("RLOAD", 2.0, 2.70, "load", "VEE"),
+    ("RSRC", 1.0, 5.68, "srce", "VEE"),
+    ("RFLAT", 1.0, 5.68, "flat", "VEE"),
+    ("RLEVEL", 0.5, 17.68, "level", "swe"),
+    ("RTOP1", 0.5, 10.85, "rail", "rtop"),
+    ("RTOP2", 0.5, 10.85, "vcsb", "rtop"),
+    ("RFEED", 1.0, 17.91, "rail", "VCC"),
+    ("RBYP1", 0.5, 18.8, "byp", "VCC"),
+    ("RBYP2", 0.5, 18.8, "byp", "vcsd"),
+    ("ROUT", 1.0, 7.47, "vcsc", "vcsd"),
+    ("RTERM", 1.0, 5.88, "VREF", "VTT"),
+    ("RHALF", 1.0, 8.36, "half", "VCC"),
+    ("RBLEED", 0.5, 18.8, "VEE", "VCS"),
+    ("RCT", 0.5, 11.40, "VEE", "ctail"),
+    ("RCB", 0.5, 18.8, "VEE", "cref"),
+    ("RCM2", 0.5, 18.8, "cref", "cmb"),
+    ("RCM1", 0.5, 9.2, "cmb", "VCC"),
 ]
 
 # decoupling capacitors: name, w, l, top plate, bottom plate
@@ -51,7 +66,7 @@ RESISTOR_GAP = 1.6
 RESISTOR_BOTTOM = 1.9
 
 # free Metal3 heights for buses, between the rails and the bias tracks
-BANDS = [1.92, 2.4, 2.88, 3.36, 3.84, 4.32, 4.8, 5.28, 5.76,
+BANDS = [1.92, 2.4, 2.88, 3.36, 3.84, 4.32, 4.8, 5.28, 5.76, 7.44,
          8.88, 9.36, 9.84, 10.32, 10.8, 11.28, 11.76, 12.24, 12.72,
          16.08, 18.24, 18.72, 19.2, 19.68, 20.16, 20.64, 21.12]
 
@@ -103,7 +118,7 @@ def top_plate_to_track(canvas, router, plate, net, track_y, x):
     canvas.rect("Metal5", db.DBox(x - island, track_y - island, x + island, track_y + island))
     stack = db.DBox(x - 0.35, track_y - 0.25, x + 0.35, track_y + 0.25)
     canvas.stack("Metal3", "Metal5", stack)
-    router.claim("Metal3", net, stack)
+    router.claim("Metal3", net + "/stack", stack)
 
 
 def bottom_plate_to_rail(canvas, router, plate, net, rail_y, x):
@@ -114,8 +129,9 @@ def bottom_plate_to_rail(canvas, router, plate, net, rail_y, x):
     else:
         canvas.rect("Metal5", db.DBox(x - 1.0, plate.top - 0.5, x + 1.0, stack.top))
     canvas.stack("Metal1", "Metal5", stack)
+    # claimed apart from its net, so that risers of the rail keep their via spacing from it
     for layer in ("Metal1", "Metal2", "Metal3"):
-        router.claim(layer, net, stack)
+        router.claim(layer, net + "/stack", stack)
 
 
 def place_capacitors(canvas, router, left, template):
@@ -132,6 +148,24 @@ def place_capacitors(canvas, router, left, template):
         else:
             top_plate_to_track(canvas, router, plate_top, top, template.track(top)["center"], plate_top.left + 2.0)
         bottom_plate_to_rail(canvas, router, plate_bottom, bottom, template.rail_center(bottom), plate_bottom.left + 2.0)
+
+
+def close_gaps(canvas, router):
+    """fills gaps narrower than the spacing rule between routed shapes of one net, which the
+    router leaves where a riser runs beside a pin of its own net"""
+    layout = canvas.layout
+    for layer, shapes in router.shapes.items():
+        gap = canvas.rules["M1_b" if layer == "Metal1" else "Mn_b"]
+        by_net = {}
+        for net, box in shapes:
+            if net != "obstruction" and "/" not in net:
+                by_net.setdefault(net, db.Region()).insert(box.to_itype(layout.dbu))
+        half = int(round(gap / 2 / layout.dbu)) + 1
+        for region in by_net.values():
+            region.merge()
+            fill = region.sized(half).sized(-half) - region
+            if not fill.is_empty():
+                canvas.cell.shapes(canvas.index(layer)).insert(fill)
 
 
 def build(path):
@@ -164,8 +198,15 @@ def build(path):
         router.to_track(net, nets.pop(net), "Metal1", template.rail_center(net))
     for net in ("VTT", "VREF", "VCS"):
         router.to_track(net, nets.pop(net), "Metal3", template.track(net)["center"])
-    for net in sorted(nets, key=lambda n: -len(nets[n])):
+
+    # widest nets first, so that short ones fill the gaps between them
+    def span(net):
+        xs = [pin.center().x for _, pin in nets[net]]
+        return max(xs) - min(xs)
+
+    for net in sorted(nets, key=lambda n: (-span(n), n)):
         router.to_bus(net, nets[net], BANDS)
+    close_gaps(canvas, router)
 
     layout.write(str(path))
 
