@@ -133,13 +133,13 @@ A second review read the plan and the specification without simulating. Each cas
    * - R2
      - Function is judged only at 3.3 V, so a chain that stops switching at a supply limit passes every row.
      - serious
-     - Rows at 3.135 and 3.465 V were added for the swing, centring, pull-down and start-up figures, and the divider row at 3.135 V. The supply study switched every chain at 3.135, 3.3 and 3.465 V. ``bias_start_supply`` is met on the extracted ecl_bias. The other rows wait for their benches.
-     - ``bias_start_supply``, ``swing_*_supply``, ``vref_centring_supply``, ``pulldown_vbc_supply``, ``divides_low_supply``
+     - The locked rows now run the swing, centring, pull-down, start-up and VTT load figures at 3.23, 3.4 and 3.57 V, the device voltages at 3.23 and 3.57 V and the divider at all three supplies, so the project's own rows at the supply limits were removed. The supply study switched every chain of the new design point at the three supplies.
+     - supply study matrix, locked rows ``swing_low``, ``swing_high``, ``vref_centring``, ``pulldown_vbc``, ``bias_start``, ``divides``
    * - R3
      - The latch current source exceeds 0.45 V forward base to collector where the differential clock crosses.
      - serious
-     - Confirmed by the supply study: 0.500 V at 3.135 V, -40 °C on the slow corner (0.476 V typical), with 0.369 V collector to emitter. 3.5 V ± 5 % fails the other end (1.604 V collector to emitter on the single-level source at 3.675 V, 125 °C). The study proposes 3.4 V ± 5 %, where both ends pass (1.501 V and 0.409 V). The locked corners stay at 3.3 V ± 5 % until a review changes them, so this case is open.
-     - supply study headroom tables; stress bench with the latch (order item 5)
+     - Confirmed by the first supply study (0.500 V at 3.135 V, -40 °C, slow), where 3.5 V ± 5 % failed the other end with 1.604 V collector to emitter. The supply moved to 3.4 V ± 5 %. At the new design point the latch source reaches 0.407 V and its conventional twin 0.405 V at 3.23 V, -40 °C, slow, and the worst collector-emitter voltage is 1.573 V at 3.57 V, 125 °C.
+     - supply study headroom and range tables (``headroom_switching_slow_m40_3p23``, ``range_3p4_5_*``), stress bench with the latch (order item 5)
    * - R4
      - The FI/FO = 3 comparison and the demonstrator have no gate with a fan-in of three.
      - serious
@@ -161,20 +161,65 @@ Findings of the supply study
    * - S1
      - With the off branch at 10 % of the on branch, the 1.0 mW chain is 60 % slower and at 125 °C it lies at the edge of the region where the chain stops switching.
      - serious
-     - The design point holds the off branch at 30 %. The 10 % stretch row is missed.
-     - supply study, ``pulldown_off_on`` (order item 4)
+     - The first point held the off branch at 30 %. The point at 3.4 V holds it at 60 %, where the plain buffer is fastest and the dotted output stays centred (finding 21), so the 10 % stretch row is missed further.
+     - supply study sweep, ``pulldown_off_on`` (order item 4)
    * - S2
      - At equal power and swing the cross-coupled chain is slower than the conventional one (224 against 196 ps at 1.0 mW, 93 against 79 ps at 3.0 mW), against the paper's loaded gain of 1.7 and 1.3.
      - serious
-     - No fix yet. The speed-up capacitor variant is not studied. The gain rows are stretch rows and never a pass mark.
-     - ``gain_loaded_p1``, ``gain_loaded_p3`` (order item 4)
+     - The design point was chosen again (finding 20). The gain rows are stretch rows and never a pass mark.
+     - supply study delay table, ``gain_loaded_*`` rows (order item 4)
    * - S3
      - VREF rises 1.03 mV/°C with the levels, below the 1.2 mV/°C of the plan and the 1.5 mV/°C of the lecture notes, because VTT tracking holds the follower currents steady.
      - minor
-     - VREF follows the measured levels, which is what centring needs. ecl_bias gives 1.09 to 1.11 mV/°C after extraction, inside the stretch row.
+     - VREF follows the measured levels, which is what centring needs. At the point of 3.4 V the study gives 0.98 mV/°C and ecl_bias 1.05 to 1.07 mV/°C after extraction, inside the stretch row.
      - ``vref_tempco``, levels bench ``vref_centring``
    * - S4
-     - Sixteen 3 mW gates switching together in 50 ps move VREF by 34 to 44 mV and VCS by 13 to 15 mV in the schematic of ecl_bias.
+     - Sixteen 3 mW gates switching together in 50 ps move VREF by 34 to 44 mV and VCS by 13 to 15 mV in the schematic of the first ecl_bias.
      - minor
-     - Open. Two 10 × 10 µm capacitors are too small to absorb the edge, and the levels bench must show whether the chain tolerates it.
+     - Open. At the point of 3.4 V the extracted cell gives 26 to 33 mV on VREF and 12 to 14 mV on VCS. One ecl_bias is rated for 16 gates at 3.0 mW. Two 10 × 10 µm capacitors are too small to absorb the edge, and the levels bench must show whether the chain tolerates it.
      - bias sweep (``benches/bias_sweep.py``), levels bench (order item 3)
+
+Findings of the review of the changed plan
+------------------------------------------
+
+The plan changed when the first supply study moved the supply to 3.4 V ± 5 % and found the first design point slower than the baseline. One reviewer read the changed plan with the study's results. Finding 20 came from reading the study and a probe on its own stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - 20
+     - A pull-down emitter resistor of 2.8 kΩ bounds the dynamic pull-down current near its 0.1 mA standby current, so the pull-down works as a current sink and the cross-coupled chain ran at 0.87 and 0.85 times the speed of the baseline. A 0.3 pF capacitor across each resistor gave about 86 ps against 219 ps on the study's stage.
+     - serious
+     - The design point was chosen again over R_D, C_D, VCC - VTT, the share and the collector swing, with standby and peak pull-down currents reported for each point, single-ended delays timed at VREF crossings, and a conventional baseline at its fastest split. The capacitor variant reaches 2.61 and 2.05 times the baseline at 1.0 and 3.0 mW, with peak pull-down currents eight to ten times the standby current. The plain buffer stays at 0.88 and 0.83, because without C_D its peak current equals its standby current, and it beats the baseline only with a swing below the window. That miss is listed.
+     - supply study sweep and delay tables (``apd_x_*``, ``apd_apd_p1_typical_27_3p4``, ``apd_apdc_p1_typical_27_3p4``, ``base_p1_s30_w280_r1``, ``base_p3_s32p5_w280_r0``), ``gain_loaded_*`` stretch rows (order item 4)
+   * - 21
+     - With one input high and one low, the low gate's on pull-down also loads the dotted node of an emitter-dot OR, so the dotted swing falls by about VT·ln(1 + share) and VREF sat +8.8 to +11.2 % off the dotted mid-swing at the first point.
+     - serious
+     - The share was chosen with the dotted output in both data states as a condition. At 45 % and 52 % the plain dotted output left the ±8 % window at 125 °C. At the chosen 60 % the dotted swing is at least 261 mV and VREF at most +7.7 % off the dotted mid-swing, at every corner, temperature and supply.
+     - supply study dotted table (``apd_dot_one_*``, ``apd_dot_both_*``); levels bench with ecl_dotor2_apd_p1 (later cells)
+   * - 22
+     - VREF centred on the levels 150 ps after an edge sits +23.8 % off the DC mid-swing of the plain 1.0 mW buffer, and the capacitor variant's 150 ps mid-swing differs from the plain one by about 57 mV, so one VREF cannot be centred at speed for both.
+     - serious
+     - VREF is centred on the settled levels within the cycle. The 150 ps figures are printed and their rows stay listed misses. At the new point VREF lies -3.3 to 0.0 % off the settled mid-swing of every cell.
+     - supply study levels matrix; levels bench ``swing_plateau_*``, ``vref_centring_plateau`` and ``*_fast`` rows (order items 3 and 4)
+   * - 23
+     - With a different share for each variant, one ecl_vtt set for the capacitor variant would leave the plain 1.0 mW buffer at 0.82 mW and near the non-switching window at 125 °C.
+     - serious
+     - One VCC - VTT (2.300 V at 27 °C, falling 2.09 mV/°C) and one share (60 %) serve all four cross-coupled cells. R_D, C_D and the switch current are chosen per cell within that, and the four cells draw 1.000, 3.000, 0.999 and 2.999 mW.
+     - supply study matrix and window tables; power rows of every cross-coupled cell (order item 4)
+   * - 24
+     - VTT - VEE spans about 1.19 to 1.90 V at the first point. A shunt cascode with its base referenced to VEE has a window of about 56 mV between saturating the shunt and saturating the cascode, and the VTT load row ran only at 3.4 V.
+     - serious
+     - The cascode base is referenced to VTT, and the locked ``vtt_load`` row runs at 3.23, 3.4 and 3.57 V up to 12 mA. The new point moves the range to 0.78 V (3.23 V, -40 °C, slow) to 1.48 V (3.57 V, 125 °C), so ecl_vtt must sink 12 mA with 0.78 V across it, and its shunt stays below 1.6 V without help from a cascode. That range is a condition of ecl_vtt.
+     - ecl_vtt and the stress bench with it at 0 and 12 mA (order item 2); supply study rails table
+   * - 25
+     - Minor cases: stale rail values in the plan; 16 gates at 0.7 mA need 11.2 mA; the conventional twin latch's source reached 0.433 V forward base to collector at the clock crossing and was not in the study; the converter's rows ran at one supply; the divider's full swing was undefined; the first point drew 1.031 and 3.098 mW at 3.4 V.
+     - minor
+     - The rails table of the supply study gives the new values. ``vtt_load`` runs to 12 mA. The twin latch joined the headroom study (0.405 V at the clock crossing, 0.400 V during the ramp). The converter rows run at three supplies and the divider row defines its swing as ±200 mV of Q - Q_N in the locked limits. The point was centred at 3.4 V.
+     - supply study headroom, crossing and ramp tables; locked ``vtt_load``, ``cmos_*`` and ``divides`` rows (later order items)

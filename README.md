@@ -1,17 +1,31 @@
 # ECL cell library for IHP SG13G2
 
-Emitter-coupled logic cells on the npn13G2 HBT of IHP SG13G2 for the front-end logic of a radar chip. The logic cells use the cross-coupled active-pull-down output stage of Chuang, Wu and Anderson ("High-Speed Low-Power Cross-Coupled Active-Pull-Down ECL Circuit"), and a conventional dual-phase family is drawn beside them as the baseline. The library works from -40 °C to 125 °C at VCC - VEE = 3.3 V ± 5 %.
+Emitter-coupled logic cells on the npn13G2 HBT of IHP SG13G2 for the front-end logic of a radar chip. The logic cells will use the cross-coupled active-pull-down output stage of Chuang, Wu and Anderson ("High-Speed Low-Power Cross-Coupled Active-Pull-Down ECL Circuit"), with a conventional dual-phase family beside them as the baseline. The library works from -40 °C to 125 °C at VCC - VEE = 3.4 V ± 5 % (3.23 to 3.57 V).
 
-Every cell is drawn by a klayout.db script from one rule table (`tech/rules.toml`) and one row template (`tech/row.toml`). Schematics are hand-written CDL, never extracted. Figures come from ngspice 45 runs on the netlist that `signoff extract` writes.
+Every cell is drawn by a klayout.db script from one rule table (`tech/rules.toml`) and one row template (`tech/row.toml`). Schematics are hand-written CDL, never extracted. Sign-off figures come from ngspice 45 runs on the netlist that `signoff extract` writes.
+
+## What exists today
+
+| part | state |
+|---|---|
+| rule table, row template, site LEF | done, the rule table is compared with the kit's DRC values by a test |
+| drawn devices (npn13G2 Nx 1 to 4, rppd, cap_cmim) | eight test cells pass the kit's DRC, LVS and extraction |
+| design point of the output stage | schematic study at 3.4 V ± 5 % (`doc/supply.rst`), written to `tech/design.toml` |
+| ecl_bias | layout, CDL, LEF and bias bench, signed off for DRC, abutment, LVS, extraction, LEF and originality; starts at every corner, temperature and supply after extraction |
+| every other cell, Liberty, routed block | not built, each listed in `signoff/pending` |
+
+The figures of the design point (`doc/supply.rst`) are schematic figures. The capacitor variant of the cross-coupled buffer is 2.61 and 2.05 times as fast as the conventional buffer at 1.0 and 3.0 mW there, and the plain variant 0.88 and 0.83 times. The bias cell's figures (`doc/bias.rst`) are schematic figures, and its start-up row is met on the extracted netlist. VTT is still an ideal source in every bench, because ecl_vtt is not built.
 
 ## Set-up
 
-| command | what it does |
-|---|---|
-| `make` | builds every view (GDS under `build/`, LEF into `lef/`) and reruns the supply study |
-| `make test` | runs the project's tests, the device proof (`signoff run signoff/devices.toml --only drc,lvs,pex`) and the whole sign-off, `signoff run signoff/ecl.toml` |
+| command | what it does | time on the 8-core machine |
+|---|---|---|
+| `make` | builds every view (GDS under `build/`, LEF into `lef/`) and reruns the schematic study when its inputs have changed, printing a line per finished run | about 2 s, plus about 12 min when the study reruns |
+| `make test` | runs the project's tests, the device proof (`signoff run signoff/devices.toml --only drc,lvs,pex`) and the whole sign-off, `signoff run signoff/ecl.toml` | TIME_TEST |
 
-`.ci/run` installs what the tests use and calls `make test`.
+`.ci/run` installs what the tests use (after `apt-get update`) and calls `make test`. `PDK_ROOT` and `PYTHON_EXE` (a Python with the klayout module) must be set. The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. Other commands: `$PYTHON_EXE -m benches.study.baseline` sizes the conventional baseline (about 4 min), `$PYTHON_EXE -m benches.bias_sweep` runs the bias cell over corners, and `make pictures` draws the layout pictures of the manual.
+
+The specification's limits are locked. `signoff/ecl.limits.toml` is a copy of the file in `../shared/lock`, made with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares the two, so the project reads `../shared` through the sign-off. It is never edited here.
 
 ## Tools
 
@@ -19,18 +33,14 @@ Every cell is drawn by a klayout.db script from one rule table (`tech/rules.toml
 |---|---|
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, spec benches, faults); only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 | benches and the supply study, with the kit's models |
-| KLayout (klayout.db in Python) | layout scripts and LEF writer |
+| KLayout (klayout.db in Python) | layout scripts, LEF writer, layout pictures |
 | Magic, netgen | called by `signoff` for extraction and LVS |
 | OpenROAD | routed block (not built yet) |
 | Python 3.11 with pytest | tests; `make test` puts pytest in a venv under `build/` |
 
-The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. `PDK_ROOT` and `PYTHON_EXE` (a Python with the klayout module) must be set.
-
 gdstk is not used, because klayout.db covers every drawing step.
 
-## Status
-
-The library so far holds the rule table, the row template, the drawn devices and the bias cell ecl_bias, which passes DRC, abutment, LVS, extraction, LEF and originality in the sign-off, and starts within 1 µs at every corner after extraction. The supply study (`doc/supply.rst`) found that the latch current source exceeds 0.45 V forward base to collector at 3.135 V when the clock crosses, and proposes 3.4 V ± 5 %. The locked corners stay at 3.3 V ± 5 % until a review of the plan changes them.
+## Open items
 
 Items not yet met stand in `signoff/pending`, each with its reason, and CI prints that list. A release is cut only when the list is empty. The sign-off verdict of a run is its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -39,10 +49,10 @@ Items not yet met stand in `signoff/pending`, each with its reason, and CI print
 | path | contents |
 |---|---|
 | `tech/` | rule table, row template, design point |
-| `ecl/` | Python package: tables, devices, row, LEF writer, ngspice runner |
+| `ecl/` | Python package: tables, design point, devices, row, LEF writer, ngspice runner |
 | `layout/` | one klayout.db script for each cell |
-| `cdl/`, `verilog/`, `lef/`, `lib/` | views |
-| `benches/` | SPICE decks of the specification rows and the supply study |
-| `signoff/` | sign-off configuration, locked limits (`ecl.limits.toml`, copied from the lock and never edited), pending list |
-| `doc/` | reference manual (reStructuredText) |
-| `tests/` | pytest tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
+| `cdl/`, `verilog/`, `lef/` | views |
+| `benches/` | SPICE decks of the specification rows, the supply study and the bias sweep |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `doc/` | reference manual (reStructuredText) and its picture script |
+| `tests/` | pytest tests, `cases/` written here, `faults/` planted bugs |
