@@ -42,7 +42,12 @@ devices:
 
 study: build/study/done
 
-build/study/done: $(STUDY_INPUTS)
+# the study's ratios and conventional tables read the baseline's chosen splits
+build/study/baseline.json: $(STUDY_INPUTS)
+	@mkdir -p build/study
+	$(PYTHON) -m benches.study.baseline
+
+build/study/done: $(STUDY_INPUTS) build/study/baseline.json
 	@mkdir -p build/study
 	$(PYTHON) -m benches.study.run
 	touch $@
