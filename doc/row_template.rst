@@ -83,7 +83,7 @@ The kit gives its current-density limits for 11 years at 105 °C (SG13G2 Process
    * - contact
      - 0.15 mA each
 
-A 2.4 µm VEE or VCC rail carries 1.2 mA. A 3 mW gate draws about 0.91 mA from VCC, so the block places its TopMetal2 supply straps, with their via stacks down to the rails, close enough that no rail segment carries more than that.
+A 2.4 µm VEE or VCC rail carries 1.2 mA. A 3 mW gate draws about 0.88 mA from VCC at 3.4 V, so the block places its TopMetal2 supply straps, with their via stacks down to the rails, close enough that no rail segment carries more than that.
 
 Substrate ties
 --------------
