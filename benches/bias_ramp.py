@@ -5,6 +5,7 @@ import sys
 import numpy
 
 from benches import bias_sweep
+from benches.study import headroom
 from ecl import design, spice
 from ecl.paths import BUILD
 
@@ -12,73 +13,10 @@ RESULTS = BUILD / "bias"
 CORNERS = ("typical", "slow")
 TEMPERATURES = (-40, 27, 125)
 RAMP_NS = 100
-LOAD_PF = 0.3
 
 FIGURES = ("vcs_v", "vcc_v")
-
-
-class Stack:
-    """a 1 mW buffer and a series-gated latch on the design point, as transistor lists for the
-    stress figures"""
-
-    def __init__(self, point):
-        self.point = point
-        self.stage = point.stage("apd", "p1")
-        self.lines = []
-        self.devices = []
-
-    def npn(self, name, collector, base, emitter, nx=None):
-        self.devices.append((name, collector, base, emitter))
-        self.lines.append(f"xq{name} {collector} {base} {emitter} vee npn13G2 Nx={nx or self.stage['nx']}")
-
-    def resistor(self, name, plus, minus, ohms):
-        width, length = design.rppd_size(ohms)
-        self.lines.append(f"xr{name} {plus} {minus} vee rppd w={width}u l={length}u b=0")
-
-    def output_stage(self, prefix):
-        stage = self.stage
-        self.npn(prefix + "ka", prefix + "na", "vcc", prefix + "ca")
-        self.npn(prefix + "kr", prefix + "nr", "vcc", prefix + "cr")
-        self.resistor(prefix + "ca", "vcc", prefix + "na", stage["collector_ohm"])
-        self.resistor(prefix + "cr", "vcc", prefix + "nr", stage["collector_ohm"])
-        self.npn(prefix + "fy", "vcc", prefix + "nr", prefix + "y")
-        self.npn(prefix + "fn", "vcc", prefix + "na", prefix + "yn")
-        self.npn(prefix + "dy", prefix + "y", prefix + "yn", prefix + "ey")
-        self.npn(prefix + "dn", prefix + "yn", prefix + "y", prefix + "en")
-        self.resistor(prefix + "dy", prefix + "ey", "vtt", stage["pulldown_emitter_ohm"])
-        self.resistor(prefix + "dn", prefix + "en", "vtt", stage["pulldown_emitter_ohm"])
-        if stage["speedup_cap_ff"]:
-            self.lines += [
-                f"c{prefix}dy {prefix}ey vtt {stage['speedup_cap_ff']}f",
-                f"c{prefix}dn {prefix}en vtt {stage['speedup_cap_ff']}f",
-            ]
-        self.lines += [f"c{prefix}y {prefix}y 0 {LOAD_PF}p", f"c{prefix}yn {prefix}yn 0 {LOAD_PF}p"]
-
-    def buffer(self):
-        stage = self.stage
-        self.npn("qa", "ca", "a", "tail")
-        self.npn("qr", "cr", "vref", "tail")
-        self.resistor("lev", "tail", "src", stage["level_ohm"])
-        self.npn("qs", "src", "vcs", "es")
-        self.resistor("e", "es", "vee", stage["source_emitter_ohm"])
-        self.output_stage("")
-
-    def latch(self):
-        stage = self.stage
-        latch = self.point.extra["latch"]
-        for clock, node in (("g", "g2"), ("gn", "g2n")):
-            self.npn("d" + node, "vcc", "vcc", "c" + node)
-            self.npn("f" + node, "c" + node, clock, "l" + node)
-            self.resistor(node, "l" + node, "vee", latch["level2_load_ohm_p1"])
-        self.npn("lqg", "ldtail", "lg2", "ltail")
-        self.npn("lqgn", "lhtail", "lg2n", "ltail")
-        self.npn("lqs", "ltail", "vcs", "les")
-        self.resistor("le", "les", "vee", stage["source_emitter_ohm"])
-        self.npn("lqd", "lca", "d", "ldtail")
-        self.npn("lqdn", "lcr", "dn", "ldtail")
-        self.npn("lqh", "lca", "ly", "lhtail")
-        self.npn("lqhn", "lcr", "lyn", "lhtail")
-        self.output_stage("l")
+# the cell's VREF drives the reference node of the study's stack
+PORT_NODES = {"VCC": "vcc", "VEE": "vee", "VTT": "vtt", "VREF": "ref", "VCS": "vcs"}
 
 
 def levels(point, temperature):
@@ -91,7 +29,7 @@ def levels(point, temperature):
 def cell_devices(cell):
     # terminals as probed from the bench: ports by their bench nodes, the rest inside xbias
     def node(name):
-        return name.lower() if name in bias_sweep.PORTS else f"xbias.{name}"
+        return PORT_NODES.get(name, f"xbias.{name}")
 
     return [(name, *(node(terminal) for terminal in terminals)) for name, *terminals in bias_sweep.devices(cell)]
 
@@ -99,11 +37,13 @@ def cell_devices(cell):
 def deck(corner, temperature, vcc, ramp_ns=RAMP_NS, cell=None):
     cell = cell or bias_sweep.CDL.read_text()
     point = design.load()
-    stack = Stack(point)
-    stack.buffer()
-    stack.latch()
+
+    # the study's buffer and latch on the design point's 1.0 mW stage
+    stack = headroom.Netlist(dict(point.stage("apd", "p1"), kind="apd"))
+    headroom.buffer(stack)
+    headroom.latch(stack)
     high, low = levels(point, temperature)
-    devices = [(f"stack_{name}", *terminals) for name, *terminals in stack.devices] + cell_devices(cell)
+    devices = [(f"stack_{name}", *terminals) for name, _, *terminals in stack.devices] + cell_devices(cell)
     nodes = ["vcc"] + sorted({node for _, *terminals in devices for node in terminals} - {"vcc"})
 
     def level(name, below):
@@ -116,7 +56,7 @@ def deck(corner, temperature, vcc, ramp_ns=RAMP_NS, cell=None):
         f"vvcc vcc 0 pwl(0 0 {ramp_ns}n {vcc} {3 * ramp_ns}n {vcc})",
         "vvee vee 0 0",
         "bvtt vtt 0 v=max(v(vcc) - (vcc_minus_vtt_v_27c - vtt_slope_mv_per_c * 1m * (temper - 27)), 0)",
-        "xbias vcc vee vtt vref vcs ecl_bias",
+        "xbias vcc vee vtt ref vcs ecl_bias",
         level("a", high),
         level("d", high),
         level("dn", low),

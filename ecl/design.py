@@ -1,8 +1,8 @@
 import math
 import sys
-import tomllib
 from pathlib import Path
 
+from ecl import tables
 from ecl.paths import ROOT, TECH
 
 FAMILIES = ("apd", "apdc", "conv")
@@ -99,13 +99,7 @@ class Design:
 
 def load(path=None):
     path = Path(path or TECH / "design.toml")
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
-    return Design(data, path)
+    return Design(tables.read_toml(path, DesignError), path)
 
 
 def rppd_size(ohms):
@@ -115,12 +109,17 @@ def rppd_size(ohms):
         raise DesignError(f"no rppd for {ohms!r} ohm")
     width = 1.0 if ohms >= 1000 else 2.0
     while True:
-        length = (ohms - 2 * RPPD_END_OHM_UM / width) * (width + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM
+        length = rppd_length(ohms, width)
         if length >= RPPD_SHORTEST_UM:
             return width, round(length, 2)
         if width >= 16:
             raise DesignError(f"{ohms} ohm is too small for rppd")
         width *= 2
+
+
+def rppd_length(ohms, width):
+    """body length in um of an rppd of that value and width at res_typ, unrounded"""
+    return (ohms - 2 * RPPD_END_OHM_UM / width) * (width + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM
 
 
 def rppd_ohm(width, length):

@@ -78,15 +78,19 @@ class Rules:
         return round(math.floor(value / self.grid + 1e-6) * self.grid, 6)
 
 
+def read_toml(path, error=None):
+    error = error or TableError
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: {problem}") from None
+
+
 def load(path=None):
     path = Path(path or TECH / "rules.toml")
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise TableError(f"{path}: no such file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise TableError(f"{path}: {error}") from None
-    return Rules(data, path)
+    return Rules(read_toml(path), path)
 
 
 def kit_root(kit=KIT):

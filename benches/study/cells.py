@@ -1,17 +1,12 @@
-from ecl import spice
-
-# rppd end contacts and sheet resistance at res_typ, from the kit's model card
-RPPD_SHEET = 260.0
-RPPD_CONTACT_M = 35e-6
+from ecl import design, spice
 
 
 def rppd(name, plus, minus, ohms):
-    width = 2e-6 if ohms < 1000 else 1e-6
-    contacts = 2 * RPPD_CONTACT_M / width
-    length = (ohms - contacts) * (width + 0.006e-6) / RPPD_SHEET
-    if length < 0.4e-6:
-        raise ValueError(f"{name}: {ohms:.0f} ohm is too short for rppd at {width * 1e6:.0f} um")
-    return f"x{name} {plus} {minus} vee rppd w={width:.3g} l={length:.4g}"
+    width = 2.0 if ohms < 1000 else 1.0
+    length = design.rppd_length(ohms, width)
+    if length < 0.4:
+        raise ValueError(f"{name}: {ohms:.0f} ohm is too short for rppd at {width:.0f} um")
+    return f"x{name} {plus} {minus} vee rppd w={width * 1e-6:.3g} l={length * 1e-6:.4g}"
 
 
 def npn(name, collector, base, emitter, nx=1):
