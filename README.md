@@ -20,7 +20,7 @@ The figures of the design point (`doc/supply.rst`) are schematic figures. The ca
 
 | command | what it does | time on the 8-core machine |
 |---|---|---|
-| `make` | builds every view (GDS under `build/`, LEF into `lef/`) and reruns the conventional baseline and the schematic study when their inputs have changed, printing a line per finished run | about 2 s, plus about 12 min when the study reruns (12.4 min from a clean clone with `STUDY_WORKERS=6`, the baseline included, which left every committed file unchanged) |
+| `make` | builds every view (GDS under `build/`, LEF into `lef/`) and reruns the conventional baseline and the schematic study when their inputs have changed, printing a line per finished run | about 2 s, plus 12 to 14 min when the study reruns (12.4 and 13.9 min in two runs from a clean clone with `STUDY_WORKERS` at 6 and 7, the baseline included, each leaving every committed file unchanged) |
 | `make test` | runs the project's tests, the device proof (`signoff run signoff/devices.toml --only drc,lvs,pex`) and the whole sign-off, `signoff run signoff/ecl.toml` | about 1 min (62 s from a clean clone in `.ci/run`) |
 
 `.ci/run` installs what the tests use (after `apt-get update`) and calls `make test`. `PDK_ROOT` and `PYTHON_EXE` (a Python with the klayout module) must be set. The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. Other commands: `$PYTHON_EXE -m benches.bias_sweep` runs the bias cell over corners, and `make pictures` draws the layout pictures of the manual.
