@@ -7,7 +7,7 @@ ROW_CELLS := ecl_bias
 CELLS := $(ROW_CELLS)
 
 # the study writes tech/design.toml and doc/supply.rst, so neither is an input
-STUDY_INPUTS := $(wildcard benches/study/*.py) ecl/spice.py ecl/paths.py ecl/design.py ecl/tables.py cdl/ecl_bias.cdl
+STUDY_INPUTS := $(wildcard benches/study/*.py) ecl/spice.py ecl/paths.py ecl/design.py ecl/tables.py cdl/ecl_bias.cdl ecl/stress.py
 
 PICTURES := doc/images/ecl_bias.png
 

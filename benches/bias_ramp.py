@@ -4,6 +4,7 @@ import sys
 
 import numpy
 
+import ecl.stress
 from benches import bias_sweep
 from benches.study import headroom
 from ecl import design, spice
@@ -31,7 +32,7 @@ def cell_devices(cell):
     def node(name):
         return PORT_NODES.get(name, f"xbias.{name}")
 
-    return [(name, *(node(terminal) for terminal in terminals)) for name, *terminals in bias_sweep.devices(cell)]
+    return [(name, *(node(terminal) for terminal in terminals)) for name, *terminals in ecl.stress.read_hbts(cell, "ecl_bias")]
 
 
 def deck(corner, temperature, vcc, ramp_ns=RAMP_NS, cell=None):

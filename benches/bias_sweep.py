@@ -5,6 +5,7 @@ import sys
 
 import numpy
 
+import ecl.stress
 from benches.study import cells
 from ecl import design, spice
 from ecl.paths import BUILD, ROOT
@@ -16,7 +17,6 @@ RESULTS = BUILD / "bias"
 
 CORNERS = ("typical", "slow")
 TEMPERATURES = (-40, 27, 125)
-LIMITS = {"vce": 1.6, "veb": 1.0, "vbc": 0.45}
 GATES = 16
 PORTS = {"VCC": "vccb", "VEE": "vee", "VTT": "vttb", "VREF": "vref", "VCS": "vcs"}
 
@@ -61,20 +61,6 @@ def inline(text):
         else:
             lines.append(line)
     return "\n".join(lines)
-
-
-def devices(text):
-    found = []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or "npn13G2" not in fields:
-            continue
-        if len(fields) != 7 or fields[5] != "npn13G2" or not fields[6].startswith("Nx="):
-            raise BiasError(f"unreadable npn13G2 line: {line.strip()!r}")
-        found.append((fields[0], fields[1], fields[2], fields[3]))
-    if not found:
-        raise BiasError("no npn13G2 in the netlist")
-    return found
 
 
 def probe(node):
@@ -131,35 +117,19 @@ def read_nodes(path, nodes):
 
 def stress(waves, found):
     time = waves["time"]
-    worst = {}
-    for name, collector, base, emitter in found:
-        try:
-            c, b, e = waves[collector], waves[base], waves[emitter]
-        except KeyError as missing:
-            raise BiasError(f"{name}: node {missing} not in the waveforms") from None
-        for figure, values in (("vce", c - e), ("veb", e - b), ("vbc", b - c)):
-            index = int(numpy.argmax(values))
-            if figure not in worst or values[index] > worst[figure][0]:
-                worst[figure] = (float(values[index]), name, float(time[index] * 1e9))
-    return worst
-
-
-def misses(worst, limits=LIMITS):
-    missing = [figure for figure in limits if figure not in worst]
-    if missing:
-        raise BiasError("no value for " + ", ".join(missing))
-    return [f"{figure} {worst[figure][0]:.3f} V at {worst[figure][1]}" for figure in limits if worst[figure][0] > limits[figure]]
+    return {figure: (peak.value, peak.device, float(time[peak.at] * 1e9))
+            for figure, peak in ecl.stress.worst(ecl.stress.peaks(waves, found)).items()}
 
 
 def case(point):
     corner, temperature, vcc = point
-    found = devices(CDL.read_text())
+    found = ecl.stress.read_hbts(CDL.read_text(), "ecl_bias")
     nodes = sorted({node for device in found for node in device[1:]})
     name = tag("bias", corner, temperature, vcc)
     row = {"corner": corner, "temperature": temperature, "vcc": vcc, "bench_run": name}
     row.update(spice.run(bench_deck(corner, temperature, vcc, nodes=nodes), name, BENCH_FIGURES))
     row["stress"] = stress(read_nodes(spice.folder(name) / "nodes.txt", nodes), found)
-    row["misses"] = misses(row["stress"])
+    row["misses"] = ecl.stress.misses(row["stress"])
 
     gate = tag("bias_gate", corner, temperature, vcc)
     levels = spice.run(gate_deck(corner, temperature, vcc), gate, GATE_FIGURES)

@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 from benches import bias_ramp, bias_sweep
-from ecl import design, spice
+from ecl import design, spice, stress
 
 CELL = bias_sweep.CDL.read_text()
 
@@ -121,9 +121,9 @@ TWO = [("XQA", "ca", "ba", "ea"), ("XQB", "cb", "bb", "eb")]
 
 def test_stress_just_past_each_limit():
     under = waves(ca=[1.599, 0, 0], ba=[0, 0, 0.449], ea=[0, 0.999, 0], cb=[0, 0, 0], bb=[0, 0, 0], eb=[0, 0, 0])
-    assert bias_sweep.misses(bias_sweep.stress(under, TWO)) == []
+    assert stress.misses(bias_sweep.stress(under, TWO)) == []
     over = waves(ca=[1.601, 0, 0], ba=[0, 0, 0.451], ea=[0, 1.001, 0], cb=[0, 0, 0], bb=[0, 0, 0], eb=[0, 0, 0])
-    found = bias_sweep.misses(bias_sweep.stress(over, TWO))
+    found = stress.misses(bias_sweep.stress(over, TWO))
     assert [miss.split()[0] for miss in found] == ["vce", "veb", "vbc"]
 
 
@@ -137,21 +137,8 @@ def test_stress_picks_the_worst_device_in_either_order(order):
 
 
 def test_stress_missing_node_raises():
-    with pytest.raises(bias_sweep.BiasError, match="not in the waveforms"):
+    with pytest.raises(stress.StressError, match="not in the waveforms"):
         bias_sweep.stress(waves(ca=[0, 0, 0], ba=[0, 0, 0]), TWO[:1])
-
-
-def test_misses_without_a_figure_raises():
-    with pytest.raises(bias_sweep.BiasError, match="no value for veb"):
-        bias_sweep.misses({"vce": (1.0, "XQA", 0.0), "vbc": (0.1, "XQA", 0.0)})
-
-
-def test_garbled_netlist_raises():
-    with pytest.raises(bias_sweep.BiasError, match="unreadable"):
-        bias_sweep.devices("XQ1 c b e npn13G2 Nx=1\n")
-    with pytest.raises(bias_sweep.BiasError, match="no npn13G2"):
-        bias_sweep.devices("XR1 a b VEE rppd w=1u l=2u b=0\n")
-    assert len(bias_sweep.devices(CELL)) == len(instances("npn13G2"))
 
 
 def test_garbled_waveform_file_raises(tmp_path):

@@ -3,6 +3,7 @@ import pytest
 
 from benches.study import cells, chain, design, headroom, report
 from ecl import design as point_file
+from ecl import stress
 
 
 def square(time, period, start, delay, low, high, edge=50e-12):
@@ -256,10 +257,19 @@ def test_worst_picks_the_greater_in_either_order(first, second, device):
     assert value > headroom.LIMITS["vce"]
 
 
+def test_stress_in_a_held_window_keeps_its_own_time():
+    rows = headroom.stress(device_waves(1.7, 1.2), Devices, hold=(0.5e-9, 2e-9))
+    assert [(row["vce"], row["vce_at_ns"]) for row in rows] == [(pytest.approx(0.5), 1.0), (pytest.approx(0.5), 1.0)]
+
+
 def test_stress_fails_on_a_missing_node():
     waves = device_waves(1.0, 1.0)
     del waves["v(c2)"]
-    with pytest.raises(headroom.HeadroomError):
+    with pytest.raises(stress.StressError, match="c2 not in the waveforms"):
+        headroom.stress(waves, Devices)
+    waves = device_waves(1.0, 1.0)
+    del waves["v(vcc)"]
+    with pytest.raises(stress.StressError, match="vcc"):
         headroom.stress(waves, Devices)
 
 

@@ -1,10 +1,9 @@
-import numpy
-
+import ecl.stress
 from benches.study import cells, chain
 from ecl import spice
 from ecl.paths import ROOT
 
-LIMITS = {"vce": 1.6, "veb": 1.0, "vbc": 0.45}
+LIMITS = ecl.stress.LIMITS
 LEVEL2_FOLLOWER_UA = 60
 RAMP_NS = 100
 # current sources of the cross-coupled latch and of its conventional twin
@@ -194,26 +193,19 @@ def deck(condition, ramp=False):
 
 def stress(waves, net, hold=None):
     time = waves["time"]
-    keep = numpy.ones(len(time), bool) if hold is None else (time >= hold[0]) & (time <= hold[1])
-
-    def node(name):
-        if name == "0":
-            return numpy.zeros(len(time))
-        key = f"v({name})"
-        if key not in waves:
-            raise HeadroomError(f"node {name} missing from the waveforms")
-        return waves[key]
-
+    keep = None if hold is None else (time >= hold[0]) & (time <= hold[1])
+    nodes = {name[2:-1]: values for name, values in waves.items() if name.startswith("v(") and name.endswith(")")}
+    if "vcc" not in nodes:
+        raise ecl.stress.StressError("node vcc not in the waveforms")
+    found = ecl.stress.peaks(nodes, [(name, *terminals) for name, _, *terminals in net.devices], keep)
     rows = []
-    for name, role, collector, base, emitter in net.devices:
-        c, b, e = node(collector)[keep], node(base)[keep], node(emitter)[keep]
-        figures = {"vce": c - e, "veb": e - b, "vbc": b - c}
+    for (name, role, *_), peaks in zip(net.devices, found):
         row = {"device": name, "role": role}
-        for figure, values in figures.items():
-            index = int(numpy.argmax(values))
-            row[figure] = float(values[index])
-            row[figure + "_at_ns"] = float(time[keep][index] * 1e9)
-            row[figure + "_vcc"] = float(node("vcc")[keep][index])
+        for figure in ecl.stress.FIGURES:
+            peak = peaks[figure]
+            row[figure] = peak.value
+            row[figure + "_at_ns"] = float(time[peak.at] * 1e9)
+            row[figure + "_vcc"] = float(nodes["vcc"][peak.at])
         rows.append(row)
     return rows
 
@@ -221,11 +213,11 @@ def stress(waves, net, hold=None):
 def worst(rows):
     by_role = {}
     for row in rows:
-        entry = by_role.setdefault(row["role"], {})
-        for figure in ("vce", "veb", "vbc"):
-            if figure not in entry or row[figure] > entry[figure][0]:
-                entry[figure] = (row[figure], row["device"], row[figure + "_at_ns"], row[figure + "_vcc"])
-    return by_role
+        by_role.setdefault(row["role"], []).append(
+            {figure: ecl.stress.Peak(row[figure], row["device"], (row[figure + "_at_ns"], row[figure + "_vcc"]))
+             for figure in ecl.stress.FIGURES})
+    return {role: {figure: (peak.value, peak.device, *peak.at) for figure, peak in ecl.stress.worst(peaks).items()}
+            for role, peaks in by_role.items()}
 
 
 def run(condition, name, ramp=False):

@@ -1,0 +1,2 @@
+.SUBCKT ecl_bias VCC VEE VTT VREF VCS
+XQCAS half VCC casc VEE npn13G2 Nx=1
