@@ -4,7 +4,7 @@ TEST_PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
 ROW_CELLS := ecl_bias
-CELLS := $(ROW_CELLS)
+CELLS := $(ROW_CELLS) ecl_bias_fixed
 
 # the study writes tech/design.toml and doc/supply.rst, so neither is an input
 STUDY_INPUTS := $(wildcard benches/study/*.py) ecl/spice.py ecl/paths.py ecl/design.py ecl/tables.py cdl/ecl_bias.cdl ecl/stress.py

@@ -651,3 +651,113 @@ Misses and open items
 - Centring on the settled levels of a loaded chain at every corner. VREF is set on the design point's settled mid-swing at 27 °C and 3.4 V, and its slope is 0.06 to 0.09 mV/°C above the design point's.
 - The replica runs at the switch current of the plain cross-coupled point (65 µA). A source at another current per emitter on the same VCS (the speed-up capacitor variant's 100 µA) sees a VBE about 11 mV higher, so its emitter resistor must drop 0.089 V rather than 0.1 V.
 - Mismatch (no sampled runs).
+
+Comparison twin ecl_bias_fixed
+------------------------------
+
+``ecl_bias_fixed`` makes VCS exactly as ``ecl_bias`` does and holds VREF_FIXED at the 27 °C value of ``ecl_bias``, VCC - 0.9382 V (``vref_below_vcc_v_27c``), at every temperature. It serves only to compare a block fed with a fixed reference against one fed with the tracking VREF. It is a block, not a row cell (LEF CLASS BLOCK), and its output has its own name and its own Metal3 height, so it can never drive the VREF track of a row. It has no VTT port. The schematic is ``cdl/ecl_bias_fixed.cdl``, written by hand, and ``layout/ecl_bias_fixed.py`` draws the layout from the tables of ``ecl/cell.py``, the module that also draws ``ecl_bias``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - VCC
+     - supply
+     - 3.4 V ± 5 %
+   * - VEE
+     - supply
+     - 0 V, bulk of every device
+   * - VREF_FIXED
+     - output
+     - fixed reference, VCC - 0.938 V from -40 to 125 °C; Metal3 pin at 11.28 µm, 0.6 µm wide
+   * - VCS
+     - output
+     - base voltage of every current source, as in ``ecl_bias``
+
+The VCS section is that of ``ecl_bias`` device for device, from XRFEED to XCCS. The VREF replica is replaced by a flat current and one resistor. XQSRC1 to XQSRC8 (32 emitters) have their bases on VCS and share the emitter resistor XRSRC. They carry 1.0 mA, 31 µA an emitter against the 65 µA of XQREP, so their emitter drop is the flat drop plus VT·ln(2.1), 0.120 V at 27 °C. That second term rises by about 64 µV/°C and cancels the fall of the flat drop (about -54 µV/°C). The current flows through XRLEVEL, the cascode XQCAS and XRSTR, and VREF_FIXED is the collector of XQCAS, so VCC - VREF_FIXED is the source drop times XRSTR over XRSRC. Both resistors are rppd of nearly one length (4.03 and 4.0 µm), so the end resistance takes the same share of each and the ratio holds over the resistor corners. The hand value, 0.1197 V × 942.8 Ω / 120.06 Ω = 0.9402 V, lies within 0.3 % of the extracted 0.9376 V (run ``build/signoff/fix_sim_bias_fixed/spec/bias_fixed/typ_27C_temp_27.0_vdd_3.4``).
+
+The base of XQCAS sits at ``tap``, 0.75 V below VCC at 3.4 V, from the divider XRTAP and XRTAPB1 to XRTAPB3 (90 µA). A tap of XRSTR itself would follow the source current, which stays near zero while the clamp holds VCS down during the VCC ramp, and a design run with such a tap put 2.0 V collector to emitter on the sources at -40 °C. The divider carries none of the source current, so the cascode and the sources share the supply while VCS is clamped. At DC the cascode is forward biased 0.20 to 0.23 V base to collector, and XRLEVEL (0.6 V) keeps the sources below 1.32 V collector to emitter at 3.57 V and 125 °C. XCREF (24 × 17 µm) holds VREF_FIXED to VCC against kick-back, because the node is a resistor node. Its output resistance is XRSTR, 943 Ω at res_typ. Drawing 10 µA from VREF_FIXED moves it by 9.38 mV on the typical corner at 27 °C (run ``build/spice/test_bias_fixed_rout``, made by ``tests/test_bias_fixed.py``), 938 Ω. The current of 1.0 mA is chosen for that resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - role
+     - size
+     - value at res_typ
+   * - XQSRC1 to XQSRC8
+     - flat current source, base on VCS
+     - npn13G2, Nx = 4 each
+     -
+   * - XRSRC
+     - their emitter resistor
+     - rppd 9.24 × 4.00 µm
+     - 120.1 Ω
+   * - XRLEVEL
+     - level resistor (VCE limit of the sources)
+     - rppd 1.845 × 4.00 µm
+     - 600 Ω
+   * - XQCAS
+     - cascode, collector on VREF_FIXED
+     - npn13G2, Nx = 2
+     -
+   * - XRSTR
+     - from VCC to VREF_FIXED
+     - rppd 1.18 × 4.03 µm
+     - 943 Ω
+   * - XRTAP, XRTAPB1 to XRTAPB3
+     - divider for the cascode base
+     - rppd 0.5 × 15.92 µm, 0.5 × 18.80 µm each
+     - 8.33 kΩ, 9.80 kΩ each
+   * - XCREF
+     - VREF_FIXED decoupling to VCC
+     - cap_cmim 24 × 17 µm
+     - about 0.6 pF
+
+The cell has 22 npn13G2 (53 emitters), 20 rppd and 2 cap_cmim, and is 124.32 µm wide and 22.68 µm high, 2819.6 µm² (``ecl_bias_fixed.area_um2``). It keeps the rails, the substrate tie and the VCS track of the row template, and has no VREF or VTT track.
+
+The bench ``benches/bias_fixed.sp`` (bench ``bias_fixed``) follows the bias bench. It loads VREF_FIXED and VCS with the same 16 gates at 3.0 mW, with their inputs 150 mV either side of VCC - 0.9382 V at every temperature, and prints ``vref_fixed_below_vcc_v`` at the corner's temperature, ``vref_fixed_cold_below_vcc_v`` and ``vref_fixed_hot_below_vcc_v`` at -40 and 125 °C, ``vref_fixed_tempco_uv_per_c`` (positive when VREF_FIXED rises with temperature), ``vcs_v``, ``supply_ma``, ``starts``, the settling times, the load step and the kick-back, with the meanings of the bias bench.
+
+The table gives VCC - VREF of ``ecl_bias`` from the bias bench (run ``build/signoff/fix_sim_bias``, ``signoff sim build/cfg/fix_.toml bias``) beside VCC - VREF_FIXED from the twin's bench (run ``build/signoff/fix_sim_bias_fixed``, ``signoff sim build/cfg/fix_.toml bias_fixed --at temp=-40,27,125 --at vdd=3.23,3.4,3.57``), both on the extracted netlists at 3.4 V, each in the folder ``CORNER_temp_T_vdd_3.4`` of its run. The figures of ``ecl_bias`` still use the bench's ideal VTT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - °C
+     - ecl_bias, VCC - VREF (V)
+     - ecl_bias_fixed, VCC - VREF_FIXED (V)
+   * - typical
+     - -40
+     - 1.0066
+     - 0.9386
+   * - typical
+     - 27
+     - 0.9381
+     - 0.9376
+   * - typical
+     - 125
+     - 0.8293
+     - 0.9374
+   * - slow
+     - -40
+     - 1.0121
+     - 0.9380
+   * - slow
+     - 27
+     - 0.9451
+     - 0.9353
+   * - slow
+     - 125
+     - 0.8385
+     - 0.9322
+
+The slope of VREF_FIXED from -40 to 125 °C is 7.3 µV/°C on the typical corner and 35.5 µV/°C on the slow corner at 3.4 V, against 1074.4 and 1052.5 µV/°C for VREF. A separate run at -40 °C gives the same VCC - VREF_FIXED as the deck's own sweep at -40 °C in the 27 °C run (0.93864 V in both). On the schematic (run ``build/signoff/fix_sim_bias_fixed_schematic``) the values lie within 0.7 mV of the extracted ones.
+
+VCC - VREF_FIXED scales with the flat drop, which rises with VCC. At 27 °C on the typical corner it is 0.9164, 0.9376 and 0.9560 V at 3.23, 3.4 and 3.57 V, a change of 39.6 mV over the supply range, where VCC - VREF of ``ecl_bias`` changes by 7.0 mV (0.9344 to 0.9413 V, same runs). Over the 18 extracted runs VCC - VREF_FIXED lies between 0.9112 and 0.9578 V, and the cell draws 1.79 to 2.28 mA from VCC (2.12 mA on the typical corner at 27 °C and 3.4 V). ``starts`` is 1 in all 18 runs. VREF_FIXED enters its 1 % band between 96 and 99 ns after the start of the ramp and VCS between 83 and 98 ns. The 16 reference devices move VREF_FIXED by 2.0 to 9.5 mV when they turn off, their base current times the output resistance, largest on the slow corner at 125 °C where the gain of the HBTs is lowest. The kick-back of the 16 gates is 19 to 26 mV on VREF_FIXED with 50 ps edges and 17 to 25 mV with 200 ps edges, and 8.8 to 12.3 mV on VCS.
+
+Design runs of the bench on the schematic and the extracted netlist with every npn13G2 recorded through the transient (ramp, DC state and switching, runs ``build/spice/fix_s_cdl_CORNER_T_VCC`` and ``build/spice/fix_s_ext_CORNER_T_VCC``, both corners, three temperatures and supplies) give at most 1.446 V collector to emitter (XQOUT of the VCS section, typical corner, 125 °C, 3.57 V, as in ``ecl_bias``), 1.436 V on the twin's own devices (XQCAS during the ramp, slow corner, -40 °C, 3.4 V) and 1.409 V on XQSRC1, 0.237 V forward base to collector (XQOUT) and 0.336 V reverse emitter to base (XQCA). These are inside the 1.6, 0.45 and 1.0 V limits, and the first three exceed the 1.4 V stretch. They come from design runs, not from the stress bench of the library.
+
+``signoff run build/cfg/fix_.toml --only drc,lvs,pex,lef,original,abutment`` passes drc, lvs (44 devices and 4 ports), pex, lef and original for ``ecl_bias_fixed``, and drc, lvs, lef and abutment for ``ecl_bias`` as drawn through ``ecl/cell.py`` (run ``build/signoff/fix_``).
