@@ -3,18 +3,18 @@ VENV := build/venv
 TEST_PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-ROW_CELLS := ecl_bias
+ROW_CELLS := ecl_bias ecl_vtt
 CELLS := $(ROW_CELLS) ecl_bias_fixed
 
 # the study writes tech/design.toml and doc/supply.rst, so neither is an input
 STUDY_INPUTS := $(wildcard benches/study/*.py) ecl/spice.py ecl/paths.py ecl/design.py ecl/tables.py cdl/ecl_bias.cdl ecl/stress.py
 
-PICTURES := doc/images/ecl_bias.png
+PICTURES := doc/images/ecl_bias.png doc/images/ecl_vtt.png
 
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 BUILT_LEF := build/lef/ecl_site.lef $(patsubst %,build/lef/%.lef,$(CELLS))
 
-.PHONY: all views gds lef devices study pictures test pytest signoff signoff-devices clean
+.PHONY: all views gds lef devices study pictures test pytest signoff signoff-devices stress-deck stress-check clean
 
 all: views study
 
@@ -25,6 +25,9 @@ gds: $(GDS)
 build/gds/%.gds: layout/%.py ecl/*.py tech/rules.toml tech/row.toml
 	@mkdir -p build/gds
 	$(PYTHON) -m layout.$* build/gds/$*.gds
+
+# the script reads its devices from the schematic
+build/gds/ecl_vtt.gds: cdl/ecl_vtt.cdl
 
 lef: $(BUILT_LEF)
 	cp $(BUILT_LEF) lef/
@@ -62,7 +65,7 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir --quiet pytest
 
-test: pytest signoff-devices signoff
+test: pytest stress-check signoff-devices signoff
 
 pytest: $(VENV)/bin/python
 	$(TEST_PYTHON) -m pytest -q tests
@@ -70,6 +73,16 @@ pytest: $(VENV)/bin/python
 # each drawn device alone, in the kit's DRC and in LVS with its size
 signoff-devices: devices
 	signoff run signoff/devices.toml --only drc,lvs,pex
+
+# the stress deck probes every HBT of the extracted cells; it is generated, committed, and
+# compared with a fresh generation before the sign-off runs it
+stress-deck: $(GDS)
+	signoff extract signoff/ecl.toml
+	$(PYTHON) -m ecl.stress deck benches/stress.sp
+
+stress-check: $(GDS)
+	signoff extract signoff/ecl.toml
+	$(PYTHON) -m ecl.stress check benches/stress.sp
 
 signoff: $(GDS) $(BUILT_LEF)
 	signoff run signoff/ecl.toml

@@ -1,15 +1,20 @@
-ecl_bias: start-up from a VCC ramp, VREF and VCS, VREF slope, load of 16 gates at 3 mW
+ecl_bias: start-up from a VCC ramp, VREF and VCS, VREF slope, load of 16 gates at 3 mW, VTT load
 
 xbias vccb vee vttb vref vcs ecl_bias
+xvtt vccv vee vtt vref vcs ecl_vtt
 .include design_point.inc
 vsupply vcc vccb 0
+vsupply_vtt vcc vccv 0
 vsink vttb vtt 0
 vvee vee 0 0
-vvcc vcc 0 dc {vdd} pwl(0 0 100n {vdd})
 
-* ideal vtt until ecl_vtt exists: the design point's VCC - VTT at 27 C and its slope,
-* held at 0 V while VCC is below it, because ecl_vtt is fed from VCC
-bvtt vtt 0 v=max(v(vcc) - (vcc_minus_vtt_v_27c - vtt_slope_mv_per_c * 1m * (temper - 27)), 0)
+* one sweep variable: VCC rises with it to {vdd} at 1, then the load of the row's followers,
+* pushed into VTT from VCC, rises to 12 mA at 2, so the load never meets a VCC that is still
+* low; VCC starts a few mV up, where the loop of ecl_vtt converges, and the transient ramps
+* it in 100 ns
+vsweep sweep 0 dc 0 pwl(0 0 100n 1)
+bvcc vcc 0 v={vdd} * min(max(v(sweep), 0.004), 1)
+bload vcc vtt i=12m * max(v(sweep) - 1, 0)
 
 * the corner's temperature, to restore it after the slope sweeps
 btemperature temperature 0 v=temper
@@ -31,37 +36,38 @@ xgemitter sourcee vee vee rppd w={apd_p3_source_emitter_w} l={apd_p3_source_emit
 set num_threads=1
 set band = 0.01
 
-* dc at the corner, as the end of a sweep of VCC from 0 V, which converges where a plain op
-* from zero can fail (self-heating of the HBTs)
-let supply = @vvcc[dc]
-let step = supply / 40
-set supply_v = $&supply
-set sweep_step = $&step
-dc vvcc 0 $supply_v $sweep_step
-let points = length(v(vcc)) - 1
-set last = $&points
-let vref_v = v(vref)[$last]
-let vref_below_vcc_v = v(vcc)[$last] - vref_v
-let vcs_v = v(vcs)[$last]
-let vcs_flat_drop_v = v(xbias.flat)[$last]
-let vtt_v = v(vtt)[$last]
-let supply_ma = i(vsupply)[$last] * 1e3
-let vtt_sink_ma = i(vsink)[$last] * 1e3
-print vref_v vref_below_vcc_v vcs_v vcs_flat_drop_v vtt_v supply_ma vtt_sink_ma
+* dc at the corner as the end of the sweep, which converges where a plain op from zero can fail
+* (self-heating of the HBTs), then VTT at 12 mA of load
+dc vsweep 0 2 0.025
+set top = 40
+set end = 80
+let vref_v = v(vref)[$top]
+let vref_below_vcc_v = v(vcc)[$top] - vref_v
+let vcs_v = v(vcs)[$top]
+let vcs_flat_drop_v = v(xbias.flat)[$top]
+let vtt_v = v(vtt)[$top]
+let supply_ma = i(vsupply)[$top] * 1e3
+let vtt_sink_ma = i(vsink)[$top] * 1e3
+let vtt_supply_ma = i(vsupply_vtt)[$top] * 1e3
+let vtt_below_vcc_v = v(vcc)[$top] - vtt_v
+print vref_v vref_below_vcc_v vcs_v vcs_flat_drop_v vtt_v vtt_below_vcc_v supply_ma vtt_sink_ma vtt_supply_ma
+let vtt_loaded_v = v(vtt)[$end]
+let vtt_load_mv = abs(vtt_loaded_v - vtt_v) * 1e3
+print vtt_loaded_v vtt_load_mv
 set vref_final = $&vref_v
 set vcs_final = $&vcs_v
 set vtt_final = $&vtt_v
-let corner_celsius = v(temperature)[$last]
+let corner_celsius = v(temperature)[$top]
 set corner_temperature = $&corner_celsius
 
 * vref slope from two more sweeps at -40 and 125 C, then back to the corner's temperature
 option temp=-40
-dc vvcc 0 $supply_v $sweep_step
-let vref_cold_below_vcc_v = v(vcc)[$last] - v(vref)[$last]
+dc vsweep 0 1 0.025
+let vref_cold_below_vcc_v = v(vcc)[$top] - v(vref)[$top]
 set vref_cold = $&vref_cold_below_vcc_v
 option temp=125
-dc vvcc 0 $supply_v $sweep_step
-let vref_hot_below_vcc_v = v(vcc)[$last] - v(vref)[$last]
+dc vsweep 0 1 0.025
+let vref_hot_below_vcc_v = v(vcc)[$top] - v(vref)[$top]
 let vref_tempco_uv_per_c = ($vref_cold - vref_hot_below_vcc_v) / 165 * 1e6
 echo "vref_cold_below_vcc_v = $vref_cold"
 print vref_hot_below_vcc_v vref_tempco_uv_per_c

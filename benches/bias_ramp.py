@@ -50,14 +50,14 @@ def deck(corner, temperature, vcc, ramp_ns=RAMP_NS, cell=None):
     def level(name, below):
         return f"b{name} {name} 0 v='max(v(vcc) - {below:.4f}, 0)'"
 
-    lines = [f"ecl_bias feeding a buffer and a latch while VCC ramps from 0 V in {ramp_ns} ns"]
-    lines += spice.corner_lines(corner) + [f".temp {temperature}", cell]
+    lines = [f"ecl_bias and ecl_vtt feeding a buffer and a latch while VCC ramps from 0 V in {ramp_ns} ns"]
+    lines += spice.corner_lines(corner) + [f".temp {temperature}", cell, bias_sweep.VTT_CDL.read_text()]
     lines += bias_sweep.POINT.read_text().splitlines()
     lines += [
         f"vvcc vcc 0 pwl(0 0 {ramp_ns}n {vcc} {3 * ramp_ns}n {vcc})",
         "vvee vee 0 0",
-        "bvtt vtt 0 v=max(v(vcc) - (vcc_minus_vtt_v_27c - vtt_slope_mv_per_c * 1m * (temper - 27)), 0)",
         "xbias vcc vee vtt ref vcs ecl_bias",
+        "xvtt vcc vee vtt ref vcs ecl_vtt",
         level("a", high),
         level("d", high),
         level("dn", low),

@@ -13,6 +13,7 @@ from ecl.paths import BUILD, ROOT
 BENCH = ROOT / "benches" / "bias.sp"
 POINT = ROOT / "benches" / "design_point.inc"
 CDL = ROOT / "cdl" / "ecl_bias.cdl"
+VTT_CDL = ROOT / "cdl" / "ecl_vtt.cdl"
 RESULTS = BUILD / "bias"
 
 CORNERS = ("typical", "slow")
@@ -24,8 +25,11 @@ BENCH_FIGURES = (
     "vref_below_vcc_v",
     "vcs_v",
     "vcs_flat_drop_v",
+    "vtt_below_vcc_v",
     "supply_ma",
     "vtt_sink_ma",
+    "vtt_supply_ma",
+    "vtt_load_mv",
     "starts",
     "vref_settle_ns",
     "vcs_settle_ns",
@@ -75,15 +79,16 @@ def bench_deck(corner, temperature, vcc, extra=(), nodes=(), gates=GATES):
     title, rest = body.split("\n", 1)
     if nodes:
         rest = rest.replace("print starts", "wrdata nodes.txt " + " ".join(probe(n) for n in nodes) + "\nprint starts", 1)
-    lines = [title] + spice.corner_lines(corner) + [f".temp {temperature}", CDL.read_text()] + list(extra)
+    lines = [title] + spice.corner_lines(corner) + [f".temp {temperature}", CDL.read_text(), VTT_CDL.read_text()]
+    lines += list(extra)
     return "\n".join(lines + [rest])
 
 
 def gate_deck(corner, temperature, vcc):
-    vtt = next(line for line in BENCH.read_text().splitlines() if line.startswith("bvtt "))
-    lines = ["ecl_bias feeding one cross-coupled stage"] + spice.corner_lines(corner) + [f".temp {temperature}", CDL.read_text()]
+    lines = ["ecl_bias and ecl_vtt feeding one cross-coupled stage"] + spice.corner_lines(corner)
+    lines += [f".temp {temperature}", CDL.read_text(), VTT_CDL.read_text()]
     lines += POINT.read_text().splitlines()
-    lines += [f"vvcc vcc 0 {vcc}", "vvee vee 0 0", vtt, "xbias vcc vee vtt vref vcs ecl_bias"]
+    lines += [f"vvcc vcc 0 {vcc}", "vvee vee 0 0", "xbias vcc vee vtt vref vcs ecl_bias", "xvtt vcc vee vtt vref vcs ecl_vtt"]
     lines += ["bin in 0 v='v(vref) + 0.15'", f"vcascode vcas 0 {vcc - 0.85:.4f}"]
     stage = design.load().stage("apd", "p1")
     # each output drives the inputs of three gates
@@ -179,6 +184,7 @@ def main(arguments):
         print(
             f"{row['corner']:8s} {row['temperature']:4d} {row['vcc']:.3f}"
             f"  vref {row['vref_below_vcc_v']:.4f} below vcc  vcs {row['vcs_v']:.4f}  drop {row['vcs_flat_drop_v']:.4f}"
+            f"  vtt {row['vtt_below_vcc_v']:.4f} below vcc, {row['vtt_load_mv']:.1f} mV at 12 mA"
             f"  swing {row['swing_mv']:.1f}  offset {row['vref_offset_pct']:+.1f} % dc {row['vref_offset_settled_pct']:+.1f} % settled"
             f"  starts {row['starts']:.0f}"
             f"  vce {row['stress']['vce'][0]:.3f}  vbc {row['stress']['vbc'][0]:.3f}  veb {row['stress']['veb'][0]:.3f}"

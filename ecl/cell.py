@@ -1,3 +1,5 @@
+import math
+import re
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -10,6 +12,15 @@ RESISTOR_BOTTOM = 1.9
 RESISTOR_MARGIN = 1.5
 RIGHT_MARGIN = 1.0
 RAILS = ("VEE", "VCC")
+# shunt strips and pins stay inside the cell's top and bottom edges, so rows can meet
+SHUNT_EDGE = 0.25
+SHUNT_PIN_EDGE = 0.4
+# both Metal4 pins of a shunt are wider than 10 um, which needs the kit's Mn.f space of 0.6 um
+SHUNT_PIN_GAP = 1.0
+SHUNT_SPINE = 0.5
+SHUNT_STRIP = 0.6
+# the name of the shunt's base spine among the pins
+SPINE = "SHUNT.b"
 
 
 class CellError(Exception):
@@ -21,14 +32,23 @@ class Plan:
     """what a bias-type cell holds and where; the tables follow layout/ecl_bias.py
 
     tiers: hbts by tier, left to right, as (name, Nx, collector, base, emitter)
-    resistors: left to right, as (name, w, l, plus, minus)
+    resistors: left to right, as (name, w, l, plus, minus); one too long for the row is drawn as
+        pieces in series
     capacitors: (name, w, l, top plate, bottom plate)
     spots: capacitor name to (x from the left of the resistor row, y, island, offset); the island
         of the top plate sits "beside" the bottom plate or "over" the top plate, offset from the
-        left edge of that plate
+        left edge of that plate; a top plate on a net of no track takes a fifth item, the height of
+        its island, and reaches the router there
     tracks: nets joined to the row template's Metal3 tracks
     own_tracks: nets joined to full-width Metal3 pins of their own, as net: (center, width)
     reserved: row tracks kept free of other nets, all of them in a row cell
+    shunt: hbts in parallel right of the resistors, strapped to two Metal4 pins (see Shunt)
+    sections: further groups of hbt tiers and resistors, as (tiers, resistors), each placed right
+        of the one before, so that the nets of a group stay within it
+    wires: net to the width of its risers, stubs and bus, in um; its via pads are as wide and hold
+        as many cuts as fit, and its Metal1 pins are lifted to Metal2 straps as tall (see
+        route.Router.lift); a join between pieces of a resistor is as tall as the wider of its ends
+    pin_wires: "DEVICE.terminal" to the width of one pin's way, in place of its net's
     """
 
     name: str
@@ -40,6 +60,69 @@ class Plan:
     tracks: tuple = ("VTT", "VREF", "VCS")
     own_tracks: dict = field(default_factory=dict)
     reserved: tuple = row.TRACKS
+    shunt: "Shunt" = None
+    sections: list = field(default_factory=list)
+    wires: dict = field(default_factory=dict)
+    pin_wires: dict = field(default_factory=dict)
+    # filled by build: the router's report of each pin's way, the height of each resistor join and
+    # the contacts at each resistor end
+    wiring: dict = field(default=None, init=False, repr=False)
+
+
+@dataclass
+class Shunt:
+    """hbts in parallel that carry a large current; their collectors go up to a Metal4 pin over them,
+    their emitters along Metal2 and Metal3 strips to a Metal4 pin of the given width beside them,
+    and their bases join a Metal1 spine on the left that the router reaches
+
+    tiers: hbts by tier, left to right, as (name, Nx, collector, base, emitter), all on the same nets
+    column: width of the emitter's Metal4 pin
+    """
+
+    tiers: list
+    column: float
+    # filled by build: the Metal4 pins, the strips and the via counts on the current path
+    report: dict = field(default=None, init=False, repr=False)
+
+    def nets(self):
+        found = {(c, b, e) for tier in self.tiers for _, _, c, b, e in tier}
+        if len(found) != 1:
+            raise CellError(f"shunt hbts on more than one set of nets: {sorted(found)}")
+        return found.pop()
+
+
+def read_cdl(text, name):
+    """devices of one subcircuit of a CDL text as name: (nodes, model, {parameter: value}), w and l in um"""
+    found, inside = {}, False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].upper() == ".SUBCKT":
+            inside = len(fields) > 1 and fields[1] == name
+            continue
+        if fields[0].upper() == ".ENDS":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if fields[0][:1].upper() != "X":
+            raise CellError(f"{name}: line not read: {line.strip()!r}")
+        words = [field for field in fields[1:] if "=" not in field]
+        values = {}
+        for field in fields[1:]:
+            if "=" in field:
+                key, value = field.split("=", 1)
+                match = re.fullmatch(r"(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(u?)", value)
+                if not match or (key.lower() in ("w", "l")) != (match[2] == "u"):
+                    raise CellError(f"{name}: {fields[0]} has {field}, not a number (w and l in um)")
+                values[key.lower()] = float(match[1])
+        if len(words) < 2 or fields[0] in found:
+            raise CellError(f"{name}: device line garbled or repeated: {line.strip()!r}")
+        found[fields[0]] = (words[:-1], words[-1], values)
+    if not found:
+        raise CellError(f"no devices of {name} in the text")
+    return found
 
 
 def ring_width(rules, nx):
@@ -48,14 +131,15 @@ def ring_width(rules, nx):
     return outer[2] - outer[0] + (nx - 1) * table["pitch"]
 
 
-def place_hbts(canvas, rules, template, tiers, pins):
+def place_hbts(canvas, rules, template, tiers, pins, left=None):
+    """places hbts by tier from the cell's left edge, or with their tie rings from left"""
     if len(tiers) > len(template.tiers()):
         raise CellError(f"{len(tiers)} tiers of hbts, the row template has {len(template.tiers())}")
     right = 0.0
     outer_left = -rules.device("npn13G2")["stretched"]["tie_psd_outer"][0]
     ring_left = -rules.device("npn13G2")["stretched"]["tie_activ_outer"][0]
     for tier, (y, flip) in zip(tiers, template.tiers()):
-        x = template.row["tiers"]["edge_margin"] + outer_left
+        x = template.row["tiers"]["edge_margin"] + outer_left if left is None else left + ring_left
         for name, nx, collector, base, emitter in tier:
             placed = canvas.place(devices.npn(canvas.layout, nx, tie=(), rules=rules), x, y, mirror_x=flip)
             pins[name] = (placed, {"c": collector, "b": base, "e": emitter})
@@ -65,12 +149,57 @@ def place_hbts(canvas, rules, template, tiers, pins):
     return right
 
 
-def place_resistors(canvas, rules, resistors, pins, left):
+def longest_resistor(rules, template):
+    """the longest straight rppd between the resistor row's bottom and the VCC rail"""
+    rail = template.height - template.row["rail"]["VCC"]["width_in_cell"]
+    head = rules["Rppd_c"] + rules["Cnt_a"] + rules.device("rppd")["metal1_over_cont"]
+    return rules.snap(rail - route.SPACE["Metal1"] - head - RESISTOR_BOTTOM)
+
+
+def pieces(rules, length, longest):
+    """lengths of the straight pieces, in series, that draw a resistor too long for the row"""
+    count = math.ceil(length / longest - 1e-9)
+    steps = round(length / rules.grid)
+    base, extra = divmod(steps, count)
+    return [round((base + (index < extra)) * rules.grid, 6) for index in range(count)]
+
+
+def place_resistors(canvas, rules, resistors, pins, left, longest=None, joins=None, ends=None, join_heights=None):
+    """places resistors left to right; one longer than longest goes into neighbouring columns that
+    Metal1 joins at alternate ends, and joins collects those Metal1 boxes by resistor; a join grows
+    away from the bodies to the height in join_heights; ends maps each placed pin to its schematic
+    terminal, as NAME.plus or NAME.minus"""
     x = left
+    join_heights = join_heights or {}
     for name, w, l, plus, minus in resistors:
-        placed = canvas.place(devices.rppd(canvas.layout, w, l, rules=rules), x, RESISTOR_BOTTOM)
-        pins[name] = (placed, {"plus": plus, "minus": minus})
-        x += w + RESISTOR_GAP
+        lengths = [l] if longest is None or l <= longest else pieces(rules, l, longest)
+        previous = None
+        for index, length in enumerate(lengths):
+            placed = canvas.place(devices.rppd(canvas.layout, w, length, rules=rules), x, RESISTOR_BOTTOM)
+            nets = {}
+            key = name if index == 0 else f"{name}.{index}"
+            if index == 0:
+                nets["plus"] = plus
+                if ends is not None:
+                    ends[(key, "plus")] = f"{name}.plus"
+            if index == len(lengths) - 1:
+                terminal = "minus" if index % 2 == 0 else "plus"
+                nets[terminal] = minus
+                if ends is not None:
+                    ends[(key, terminal)] = f"{name}.minus"
+            pins[key] = (placed, nets)
+            if previous is not None:
+                end = "minus" if index % 2 else "plus"
+                one, other = previous.pin(end), placed.pin(end)
+                join = db.DBox(one.left, min(one.bottom, other.bottom), other.right, max(one.top, other.top))
+                grow = join_heights.get(name, 0.0) - join.height()
+                if grow > 1e-9:
+                    join = db.DBox(join.left, join.bottom - grow * (end == "plus"), join.right, join.top + grow * (end == "minus"))
+                canvas.rect("Metal1", join)
+                if joins is not None:
+                    joins.append((name, join))
+            previous = placed
+            x += w + RESISTOR_GAP
     return x
 
 
@@ -107,14 +236,50 @@ def bottom_plate_to_rail(canvas, router, plate, net, rail_y, x):
         router.claim(layer, net + "/stack", stack)
 
 
+def top_plate_to_pin(canvas, router, plate, net, y, x):
+    """takes a capacitor's TopMetal1 plate, left of or above the point, down to a Metal2 pad at the
+    point through a Metal5 island, and returns the pad for the router"""
+    rules = canvas.rules
+    cut = rules["TV1_a"]
+    half = max(rules["TM1_a"], cut + 2 * rules["TV1_d"]) / 2 + 0.1
+    tab = db.DBox(x - half, y - half, x + half, y + half)
+    if plate.bottom <= y <= plate.top:
+        bridge = db.DBox(tab.left, tab.bottom, plate.left + 2 * half, tab.top)
+    else:
+        bridge = db.DBox(tab.left, tab.bottom, tab.right, plate.bottom + 2 * half)
+    canvas.rect("TopMetal1", bridge)
+    canvas.rect("TopVia1", db.DBox(x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2))
+    island = cut / 2 + rules["TV1_c"] + 0.05
+    canvas.rect("Metal5", db.DBox(x - island, y - island, x + island, y + island))
+    stack = db.DBox(x - 0.35, y - 0.25, x + 0.35, y + 0.25)
+    canvas.stack("Metal2", "Metal5", stack)
+    router.claim("Metal2", net, stack)
+    # Metal3 is claimed apart from its net, so that the bus keeps its via spacing from the stack
+    router.claim("Metal3", net + "/stack", stack)
+    router.claim("Metal4", net, stack)
+    return ("Metal2", stack)
+
+
+def bottom_plate_to_track(canvas, router, plate, net, track_y):
+    """joins a capacitor's Metal5 plate to a Metal3 track with a via stack on the plate's right edge,
+    clear of the MIM"""
+    x = plate.right + 0.2
+    stack = db.DBox(x - 0.35, track_y - 0.25, x + 0.35, track_y + 0.25)
+    canvas.stack("Metal3", "Metal5", stack)
+    router.claim("Metal3", net + "/stack", stack)
+    router.claim("Metal4", net, stack)
+
+
 def spot(plan, name):
     try:
-        dx, y, island, offset = plan.spots[name]
-    except KeyError:
+        dx, y, island, offset, *rest = plan.spots[name]
+    except (KeyError, ValueError):
         raise CellError(f"{plan.name}: no spot for {name}") from None
     if island not in ("beside", "over"):
         raise CellError(f"{plan.name}: island of {name} is {island!r}, not beside or over")
-    return dx, y, island, offset
+    if len(rest) > 1:
+        raise CellError(f"{plan.name}: spot of {name} has {4 + len(rest)} items")
+    return dx, y, island, offset, (rest or [None])[0]
 
 
 def capacitor_right(rules, plan, left):
@@ -125,14 +290,133 @@ def capacitor_right(rules, plan, left):
 
 
 def place_capacitors(canvas, router, template, plan, left, track_center):
+    """places the capacitors and joins their plates to tracks and rails; returns the pads that
+    the router takes plates on other nets from, as (net, (layer, box))"""
+    on_track = set(plan.tracks) | set(plan.own_tracks)
+    pads = []
     for name, w, l, top, bottom in plan.capacitors:
-        dx, y, island, offset = spot(plan, name)
+        dx, y, island, offset, height = spot(plan, name)
         placed = canvas.place(devices.cmim(canvas.layout, w, l, rules=canvas.rules), left + dx, y)
         plate_top = placed.pin("plus")
         plate_bottom = placed.pin("minus")
         x = (plate_bottom if island == "beside" else plate_top).left + offset
-        top_plate_to_track(canvas, router, plate_top, top, track_center(top), x)
-        bottom_plate_to_rail(canvas, router, plate_bottom, bottom, template.rail_center(bottom), plate_bottom.left + 2.0)
+        if top in on_track:
+            top_plate_to_track(canvas, router, plate_top, top, track_center(top), x)
+        elif top in RAILS:
+            raise CellError(f"{plan.name}: top plate of {name} on the rail {top}")
+        elif height is None:
+            raise CellError(f"{plan.name}: {name} has its top plate on {top}, and its spot gives no island height")
+        else:
+            pads.append((top, top_plate_to_pin(canvas, router, plate_top, top, height, x)))
+        if bottom in RAILS:
+            bottom_plate_to_rail(canvas, router, plate_bottom, bottom, template.rail_center(bottom), plate_bottom.left + 2.0)
+        elif bottom in on_track:
+            bottom_plate_to_track(canvas, router, plate_bottom, bottom, track_center(bottom))
+        else:
+            raise CellError(f"{plan.name}: bottom plate of {name} on {bottom}, neither a rail nor a track")
+    return pads
+
+
+def place_shunt(canvas, rules, template, shunt, left):
+    """places the shunt hbts with their tie rings from left; returns them by tier and the right
+    edge of the rings"""
+    shunt.nets()
+    pins = {}
+    right = place_hbts(canvas, rules, template, shunt.tiers, pins, left)
+    return [[pins[name][0] for name, *_ in tier] for tier in shunt.tiers], right
+
+
+def _runs(bars, low, high):
+    """joins bars, as (bottom, top, net), into strips of one net each, the end strips reaching low and high"""
+    runs = []
+    for bottom, top, net in sorted(bars):
+        if runs and runs[-1][2] == net:
+            runs[-1][1] = max(runs[-1][1], top)
+        else:
+            runs.append([bottom, top, net])
+    runs[0][0], runs[-1][1] = min(low, runs[0][0]), max(high, runs[-1][1])
+    return [tuple(run) for run in runs]
+
+
+def _free_heights(bottom, top, keepouts, least):
+    """parts of [bottom, top] outside every keep-out interval, each at least least tall"""
+    parts = [(bottom, top)]
+    for low, high in sorted(keepouts):
+        parts = [piece for a, b in parts for piece in ((a, min(b, low)), (max(a, high), b)) if piece[1] - piece[0] > 0]
+    return [(a, b) for a, b in parts if b - a >= least]
+
+
+def draw_shunt(canvas, router, template, plan, placed, left, right, width):
+    """straps the shunt hbts to their Metal4 pins; returns the Metal1 spine of the bases for the
+    router, and a report of the pins and of each strip with the hbts it serves and its via counts"""
+    collector, base, emitter = plan.shunt.nets()
+    height = template.height
+    space = route.SPACE["Metal3"]
+    hbts = [device for tier in placed for device in tier]
+    bars = [(d.pin(t).bottom, d.pin(t).top, net) for d in hbts for t, net in (("c", collector), ("e", emitter))]
+    metal_left = min(min(d.pin("c").left, d.pin("e").left) for d in hbts)
+    metal_right = max(max(d.pin("c").right, d.pin("e").right) for d in hbts)
+    column = db.DBox(right + SHUNT_PIN_GAP, SHUNT_PIN_EDGE, right + SHUNT_PIN_GAP + plan.shunt.column, height - SHUNT_PIN_EDGE)
+    over = db.DBox(left, SHUNT_PIN_EDGE, right, height - SHUNT_PIN_EDGE)
+    pins = {collector: over, emitter: column}
+    report = {"pins": pins, "runs": [], "bars": [], "tracks": {}}
+
+    # strips on Metal2 and Metal3, the emitter's running on under its pin
+    tracks = {net: template.track(net) for net in plan.tracks}
+    for bottom, top, net in _runs(bars, SHUNT_EDGE, height - SHUNT_EDGE):
+        end = column.right if net == emitter else metal_right
+        strip = db.DBox(metal_left, bottom, end, top)
+        canvas.rect("Metal2", strip)
+        router.claim("Metal2", net, strip)
+        served = sum(bottom <= b and t <= top for b, t, n in bars if n == net)
+        run = {"net": net, "bottom": bottom, "top": top, "hbts": served, "Metal2": top - bottom, "Metal3": [],
+               "Via1": 0, "Via2": 0, "Via3": 0}
+        keepouts = [(track["center"] - track["width"] / 2 - space, track["center"] + track["width"] / 2 + space)
+                    for name, track in tracks.items() if name != net]
+        for a, b in _free_heights(bottom, top, keepouts, SHUNT_STRIP):
+            piece = db.DBox(metal_left, a, end, b)
+            canvas.rect("Metal3", piece)
+            router.claim("Metal3", net, piece)
+            run["Metal3"].append(b - a)
+            run["Via2"] += canvas.cuts("Metal2", piece)
+            landing = piece & pins[net]
+            if not landing.empty():
+                run["Via3"] += canvas.cuts("Metal3", landing)
+        if net in RAILS:
+            rail = template.rail_center(net)
+            half = template.row["rail"][net]["width_in_cell"] / 2
+            joint = strip & db.DBox(metal_left, rail - half, end, rail + half)
+            if not joint.empty():
+                run["Via1"] += canvas.cuts("Metal1", joint)
+        report["runs"].append(run)
+
+    # collector bars up to their strip
+    for device in hbts:
+        report["bars"].append(canvas.cuts("Metal1", device.pin("c")))
+
+    # a track of either net under its pin
+    for net, pin in pins.items():
+        if net in tracks:
+            track = tracks[net]
+            landing = pin & db.DBox(0, track["center"] - track["width"] / 2, width, track["center"] + track["width"] / 2)
+            report["tracks"][net] = canvas.cuts("Metal3", landing)
+
+    for net, pin in pins.items():
+        canvas.pin("Metal4", net, pin)
+        router.claim("Metal4", net, pin)
+
+    # bases: a strap along each tier and a spine left of the hbts
+    bases = [device.pin("b") for device in hbts]
+    spine_right = min(b.left for b in bases) - 0.3
+    spine = db.DBox(spine_right - SHUNT_SPINE, min(b.bottom for b in bases), spine_right, max(b.top for b in bases))
+    canvas.rect("Metal1", spine)
+    router.claim("Metal1", base, spine)
+    for tier in placed:
+        straps = [device.pin("b") for device in tier]
+        strap = db.DBox(spine.left, straps[0].bottom, max(b.right for b in straps), straps[0].top)
+        canvas.rect("Metal1", strap)
+        router.claim("Metal1", base, strap)
+    return ("Metal1", spine), report
 
 
 def close_gaps(canvas, router):
@@ -170,6 +454,33 @@ def draw_own_tracks(canvas, router, plan, width):
         router.claim("Metal3", net, box)
 
 
+def wire_widths(plan, labelled):
+    """the width of each pin's way, from plan.wires by net and plan.pin_wires by pin; labelled maps
+    "DEVICE.terminal" to its net"""
+    for label in plan.pin_wires:
+        if label not in labelled:
+            raise CellError(f"{plan.name}: pin_wires names {label}, which is no pin of the cell")
+    unknown = sorted(set(plan.wires) - set(labelled.values()))
+    if unknown:
+        raise CellError(f"{plan.name}: wires name nets of no pin: {unknown}")
+    for key, width in [*plan.wires.items(), *plan.pin_wires.items()]:
+        if not width >= route.WIDTH:
+            raise CellError(f"{plan.name}: wire of {key} is {width} um, narrower than {route.WIDTH} um")
+
+    def width(net, label=None):
+        return plan.pin_wires.get(label, plan.wires.get(net, route.WIDTH))
+    return width
+
+
+def contacts(canvas, placed, box):
+    """contacts of a placed device under a pin box"""
+    layout = canvas.layout
+    cell = layout.cell(placed.instance.cell_index)
+    trans = placed.instance.dcplx_trans
+    shapes = cell.shapes(canvas.index("Cont"))
+    return sum(box.contains((trans * shape.dbbox()).center()) for shape in shapes.each())
+
+
 def build(plan, path=None):
     """draws the cell of a plan and returns its layout; writes it to path if one is given"""
     rules = tables.load()
@@ -178,10 +489,41 @@ def build(plan, path=None):
     canvas = draw.Canvas(layout, rules, plan.name)
     template = row.Row(canvas)
     pins = {}
+    joins = []
+    ends = {}
+
+    # schematic pins and nets, for the widths of their ways
+    labelled = {}
+    for tiers in [plan.tiers, *(tiers for tiers, _ in plan.sections)] + ([plan.shunt.tiers] if plan.shunt else []):
+        for name, _, *nets in (hbt for tier in tiers for hbt in tier):
+            labelled.update({f"{name}.{terminal}": net for terminal, net in zip("cbe", nets)})
+    for resistors in [plan.resistors, *(resistors for _, resistors in plan.sections)]:
+        for name, _, _, plus, minus in resistors:
+            labelled.update({f"{name}.plus": plus, f"{name}.minus": minus})
+    if plan.shunt:
+        labelled[SPINE] = plan.shunt.nets()[1]
+    width_of = wire_widths(plan, labelled)
+    join_heights = {}
+    for resistors in [plan.resistors, *(resistors for _, resistors in plan.sections)]:
+        for name, _, _, plus, minus in resistors:
+            join_heights[name] = max(width_of(plus, f"{name}.plus"), width_of(minus, f"{name}.minus"))
+
     hbt_right = place_hbts(canvas, rules, template, plan.tiers, pins)
     resistor_left = hbt_right + RESISTOR_MARGIN
-    resistor_right = place_resistors(canvas, rules, plan.resistors, pins, resistor_left)
+    longest = longest_resistor(rules, template)
+    resistor_right = place_resistors(canvas, rules, plan.resistors, pins, resistor_left, longest, joins, ends, join_heights)
+    for tiers, resistors in plan.sections:
+        hbt_right = place_hbts(canvas, rules, template, tiers, pins, resistor_right - RESISTOR_GAP + RESISTOR_MARGIN)
+        resistor_right = place_resistors(canvas, rules, resistors, pins, hbt_right + RESISTOR_MARGIN, longest, joins, ends,
+                                         join_heights)
     right = max(resistor_right, capacitor_right(rules, plan, resistor_left))
+    if plan.shunt:
+        shunt_left = resistor_right - RESISTOR_GAP + RESISTOR_MARGIN
+        # the stacks of a capacitor would meet the shunt's Metal4 pins
+        if capacitor_right(rules, plan, resistor_left) + SHUNT_PIN_GAP > shunt_left:
+            raise CellError(f"{plan.name}: capacitors reach over the shunt at {shunt_left:.2f} um")
+        shunt, shunt_right = place_shunt(canvas, rules, template, plan.shunt, shunt_left)
+        right = max(right, shunt_right + SHUNT_PIN_GAP + plan.shunt.column)
 
     sites = int(-(-(right + RIGHT_MARGIN) // template.site["width"]))
     width, height = template.draw(sites, tracks=plan.tracks)
@@ -191,26 +533,69 @@ def build(plan, path=None):
     draw_own_tracks(canvas, router, plan, width)
     for placed, nets in pins.values():
         router.claim_device(placed, nets)
+    rails = [(template.rail_center(net) - template.row["rail"][net]["width_in_cell"] / 2,
+              template.rail_center(net) + template.row["rail"][net]["width_in_cell"] / 2) for net in RAILS]
+    for name, join in joins:
+        space = route.SPACE["Metal1"] - 1e-6
+        if any(join.bottom < top + space and join.top > bottom - space for bottom, top in rails):
+            raise CellError(f"{plan.name}: the join of {name}, {join.height():.2f} um tall, meets a rail")
+        router.claim("Metal1", "obstruction", join)
+    spine = None
+    if plan.shunt:
+        collector, base, emitter = plan.shunt.nets()
+        for tier in shunt:
+            for placed in tier:
+                router.claim_device(placed, {"c": collector, "b": base, "e": emitter})
+        spine, plan.shunt.report = draw_shunt(canvas, router, template, plan, shunt, shunt_left, shunt_right, width)
 
     def track_center(net):
         if net in plan.own_tracks:
             return plan.own_tracks[net][0]
         return template.track(net)["center"]
 
-    place_capacitors(canvas, router, template, plan, resistor_left, track_center)
+    pads = place_capacitors(canvas, router, template, plan, resistor_left, track_center)
 
-    nets = {}
-    for placed, terminals in pins.values():
+    # pins by net, each with its schematic name where it has one
+    nets, labels, ends_contacts = {}, {}, {}
+    for key, (placed, terminals) in pins.items():
         for terminal, net in terminals.items():
-            nets.setdefault(net, []).extend(placed.pins[terminal])
+            label = ends.get((key, terminal), f"{key}.{terminal}")
+            for shape in placed.pins[terminal]:
+                nets.setdefault(net, []).append(shape)
+                labels.setdefault(net, []).append(label)
+            if (key, terminal) in ends:
+                ends_contacts[label] = contacts(canvas, placed, placed.pin(terminal))
+    for net, pad in pads:
+        nets.setdefault(net, []).append(pad)
+        labels.setdefault(net, []).append(None)
+    if spine:
+        nets.setdefault(plan.shunt.nets()[1], []).append(spine)
+        labels.setdefault(plan.shunt.nets()[1], []).append(SPINE)
+
+    # Metal1 pins of wide ways go up to Metal2 straps before any routing, so that other nets keep clear
+    for net, shapes in nets.items():
+        for index, ((layer, box), label) in enumerate(zip(shapes, labels[net])):
+            if layer == "Metal1" and width_of(net, label) > route.WIDTH:
+                shapes[index] = ("Metal2", router.lift(net, box, width_of(net, label)))
+
+    def by_width(net):
+        """the net's pins in groups of one width, the widest first"""
+        groups = {}
+        for shape, label in zip(nets.pop(net), labels.pop(net)):
+            shapes, names = groups.setdefault(width_of(net, label), ([], []))
+            shapes.append(shape)
+            names.append(label)
+        return sorted(groups.items(), key=lambda item: -item[0])
 
     # rails and tracks first, then the inner nets
     for net in RAILS:
-        router.to_track(net, nets.pop(net), "Metal1", template.rail_center(net))
+        for size, (shapes, names) in by_width(net):
+            router.to_track(net, shapes, "Metal1", template.rail_center(net), size, names)
     for net in list(plan.tracks) + list(plan.own_tracks):
         if net not in nets:
             raise CellError(f"{plan.name}: no device on track {net}")
-        router.to_track(net, nets.pop(net), "Metal3", track_center(net))
+        for size, (shapes, names) in by_width(net):
+            router.to_track(net, shapes, "Metal3", track_center(net), size, names)
 
     # widest nets first, so that short ones fill the gaps between them
     def span(net):
@@ -218,8 +603,10 @@ def build(plan, path=None):
         return max(xs) - min(xs)
 
     for net in sorted(nets, key=lambda n: (-span(n), n)):
-        router.to_bus(net, nets[net], plan.bands)
+        router.to_bus(net, nets[net], plan.bands, width_of(net), labels[net], [width_of(net, label) for label in labels[net]])
     close_gaps(canvas, router)
+    plan.wiring = {"pins": router.report, "joins": {name: join.height() for name, join in joins},
+                   "contacts": ends_contacts}
 
     if path is not None:
         layout.write(str(path))

@@ -5,9 +5,12 @@ from ecl.draw import CUTS, STACK
 # spacings kept between nets, a little above the kit's wide-metal rules (M1.e, Mn.e)
 SPACE = {"Metal1": 0.24, "Metal2": 0.26, "Metal3": 0.26, "Metal4": 0.26}
 VIA_PAD = 0.30
+WIDTH = 0.3
 # a bus reached at one column alone is lengthened to meet the Metal3 minimum area
 MIN_BUS = 0.6
 LONG_PAD = 0.5
+# a strap over a Metal1 pin reaches this far either side of the pin's centre line, to enclose its Via1 row
+STRAP_HALF = 0.1
 
 
 class RouteError(Exception):
@@ -23,6 +26,10 @@ class Router:
         self.height = height
         self.grid = grid
         self.shapes = {layer: [] for layer in SPACE}
+        # per pin: the narrowest metal of each layer and the cut counts on its way to a bus, rail or
+        # track, the bus's width as its Metal3
+        self.report = []
+        self.straps = {}
 
     # occupancy
     def claim(self, layer, net, box):
@@ -64,17 +71,34 @@ class Router:
         self.claim(layer, net, box)
 
     # pieces
-    def via(self, lower, net, x, y, lower_height=VIA_PAD):
-        """a cut at (x, y); pads on Metal2 and Metal3 run along the layer's direction to meet the minimum area"""
+    def via(self, lower, net, x, y, lower_height=VIA_PAD, size=0.0):
+        """cuts at (x, y) in pads at least size square; pads on Metal2 and Metal3 run along the layer's
+        direction to meet the minimum area; returns the number of cuts"""
         long = {"Metal2": (VIA_PAD, LONG_PAD), "Metal3": (LONG_PAD, VIA_PAD)}
         upper = STACK[STACK.index(lower) + 1]
         width, height = long.get(lower, (VIA_PAD, lower_height))
+        width, height = max(width, size), max(height, size)
         below = self.snap(db.DBox(x - width / 2, y - height / 2, x + width / 2, y + height / 2))
         width, height = long.get(upper, (VIA_PAD, VIA_PAD))
+        width, height = max(width, size), max(height, size)
         above = self.snap(db.DBox(x - width / 2, y - height / 2, x + width / 2, y + height / 2))
-        self.canvas.cuts(lower, below, above)
+        count = self.canvas.cuts(lower, below, above)
         self.claim(lower, net, below)
         self.claim(upper, net, above)
+        return count
+
+    def lift(self, net, pin, width):
+        """covers a Metal1 pin with a Metal2 strap at least width tall and a row of Via1 along the pin,
+        so that a wide net leaves the pin on Metal2; returns the strap"""
+        y = pin.center().y
+        height = max(width, 2 * STRAP_HALF)
+        for bottom in (y - STRAP_HALF, y + STRAP_HALF - height, y - height / 2):
+            strap = self.snap(db.DBox(pin.left, bottom, pin.right, bottom + height))
+            if self.free("Metal2", net, strap):
+                self.straps[_key(strap)] = self.canvas.cuts("Metal1", pin & strap, strap)
+                self.claim("Metal2", net, strap)
+                return strap
+        raise RouteError(f"{net}: no room for a Metal2 strap {height:.2f} um tall over the pin at {pin}")
 
     def xs(self, low=None, high=None):
         low = self.grid if low is None else low
@@ -87,6 +111,7 @@ class Router:
         y = pin.center().y
         half = width / 2
         thin = min(VIA_PAD, pin.height())
+        pad = max(LONG_PAD, width) / 2
         shapes = []
         if pin_layer == "Metal1":
             if x - VIA_PAD / 2 < pin.left or x + VIA_PAD / 2 > pin.right:
@@ -98,6 +123,7 @@ class Router:
             shapes.append(("Metal1", db.DBox(x - VIA_PAD / 2, y - thin / 2, x + VIA_PAD / 2, y + thin / 2)))
             shapes.append(("Metal2", db.DBox(x - VIA_PAD / 2, y - LONG_PAD / 2, x + VIA_PAD / 2, y + LONG_PAD / 2)))
         elif pin_layer == "Metal2":
+            thin = min(max(VIA_PAD, width), pin.height())
             if x - half < pin.left or x + half > pin.right:
                 if x > pin.center().x:
                     stub = db.DBox(pin.right - 0.1, y - thin / 2, x + half, y + thin / 2)
@@ -107,19 +133,32 @@ class Router:
         else:
             raise RouteError(f"{net}: pins on {pin_layer} are not routed")
         low, high = sorted((y, target_y))
-        shapes.append(("Metal2", db.DBox(x - half, low - LONG_PAD / 2, x + half, high + LONG_PAD / 2)))
+        shapes.append(("Metal2", db.DBox(x - half, low - pad, x + half, high + pad)))
         if all(self.free(layer, net, box) for layer, box in shapes):
             return shapes
         return None
 
-    def realise(self, net, pin_layer, pin, x, target_y, shapes):
+    def realise(self, net, pin_layer, pin, x, target_y, shapes, label=None):
+        """draws the way from a pin to its riser and returns its entry in the report"""
         y = pin.center().y
+        entry = {"net": net, "pin": label, "box": pin, "metal": {}, "cuts": []}
+        riser = shapes[-1][1]
         for layer, box in shapes:
+            # stubs and the Metal1 pad carry the current along x, the riser along y; the Metal2 pad
+            # of a Metal1 pin lies inside the riser
+            if box is riser or layer == pin_layer:
+                across = box.width() if box is riser else box.height()
+                entry["metal"][layer] = min(entry["metal"].get(layer, across), across)
             if abs(box.width() - VIA_PAD) < 1e-6 and box.height() <= VIA_PAD + 1e-6:
                 continue
             self.draw(layer, net, box)
         if pin_layer == "Metal1":
-            self.via("Metal1", net, x, y, min(VIA_PAD, pin.height()))
+            entry["cuts"].append(self.via("Metal1", net, x, y, min(VIA_PAD, pin.height())))
+        elif _key(pin) in self.straps:
+            entry["metal"]["Metal2"] = min(entry["metal"]["Metal2"], pin.height())
+            entry["cuts"].append(self.straps[_key(pin)])
+        self.report.append(entry)
+        return entry
 
     def riser(self, net, pin_layer, pin, target_y, width, prefer=None):
         """picks the nearest free riser column for one pin"""
@@ -132,13 +171,17 @@ class Router:
         return None
 
     # nets
-    def to_bus(self, net, pins, bands, width=0.3):
-        """joins pins with a Metal3 bus at the nearest height in bands that every pin can reach"""
+    def to_bus(self, net, pins, bands, width=WIDTH, labels=None, widths=None):
+        """joins pins with a Metal3 bus at the nearest height in bands that every pin can reach; the
+        bus is width wide, each pin's riser and stubs as wide as in widths (width by default), and
+        their cuts fill pads of that size"""
+        labels = labels or [None] * len(pins)
+        widths = widths or [width] * len(pins)
         heights = sum(pin.center().y for _, pin in pins) / len(pins)
         for y in sorted(bands, key=lambda band: (sum(abs(band - pin.center().y) for _, pin in pins), abs(band - heights))):
             plans = []
-            for pin_layer, pin in pins:
-                found = self.riser(net, pin_layer, pin, y, width)
+            for (pin_layer, pin), size in zip(pins, widths):
+                found = self.riser(net, pin_layer, pin, y, size)
                 if not found:
                     break
                 plans.append((pin_layer, pin, found))
@@ -147,33 +190,39 @@ class Router:
                 for layer, box in shapes:
                     self.claim(layer, net, box)
             else:
-                xs = [x for _, _, (x, _) in plans]
-                left, right = min(xs) - LONG_PAD / 2, max(xs) + LONG_PAD / 2
+                # the bus covers the Metal3 pad of each via
+                ends = [(x - max(LONG_PAD, size) / 2, x + max(LONG_PAD, size) / 2) for (_, _, (x, _)), size in zip(plans, widths)]
+                left, right = min(a for a, _ in ends), max(b for _, b in ends)
                 if right - left < MIN_BUS:
                     left = min(left, self.width - MIN_BUS)
                     right = left + MIN_BUS
                 bus = db.DBox(left, y - width / 2, right, y + width / 2)
                 if self.free("Metal3", net, bus):
                     self._unclaim(net, plans)
-                    for pin_layer, pin, (x, shapes) in plans:
-                        self.realise(net, pin_layer, pin, x, y, shapes)
-                        self.via("Metal2", net, x, y)
+                    for (pin_layer, pin, (x, shapes)), label, size in zip(plans, labels, widths):
+                        entry = self.realise(net, pin_layer, pin, x, y, shapes, label)
+                        entry["cuts"].append(self.via("Metal2", net, x, y, size=size))
+                        entry["metal"]["Metal3"] = width
                     self.draw("Metal3", net, bus)
                     return bus
             self._unclaim(net, plans)
         raise RouteError(f"{net}: no bus height reaches every pin of {[box for _, box in pins]}")
 
-    def to_track(self, net, pins, track_layer, track_y, width=0.3):
+    def to_track(self, net, pins, track_layer, track_y, width=WIDTH, labels=None):
         """joins each pin to a rail on Metal1 or a track on Metal3 that runs across the cell"""
-        for pin_layer, pin in pins:
+        for (pin_layer, pin), label in zip(pins, labels or [None] * len(pins)):
             found = self.riser(net, pin_layer, pin, track_y, width)
             if not found:
                 raise RouteError(f"{net}: pin at {pin} reaches no riser to {track_y}")
             x, shapes = found
-            self.realise(net, pin_layer, pin, x, track_y, shapes)
-            self.via("Metal1" if track_layer == "Metal1" else "Metal2", net, x, track_y)
+            entry = self.realise(net, pin_layer, pin, x, track_y, shapes, label)
+            entry["cuts"].append(self.via("Metal1" if track_layer == "Metal1" else "Metal2", net, x, track_y, size=width))
 
     def _unclaim(self, net, plans):
         drop = {id(box) for _, _, (_, shapes) in plans for _, box in shapes}
         for layer in self.shapes:
             self.shapes[layer] = [(owner, box) for owner, box in self.shapes[layer] if id(box) not in drop]
+
+
+def _key(box):
+    return (round(box.left, 4), round(box.bottom, 4), round(box.right, 4), round(box.top, 4))

@@ -37,8 +37,7 @@ SWEEP_POINTS = 100
 
 # waveform files of one run, as the deck writes them
 RECORDS = (
-    ("stress_dc_0ma.txt", "DC sweep with no VTT load"),
-    ("stress_dc_12ma.txt", f"DC sweep with {LOAD_MA} mA of VTT load"),
+    ("stress_dc.txt", f"DC sweep of VCC from 0 V, then of the VTT load to {LOAD_MA} mA"),
     ("stress_tran.txt", "transient"),
 )
 
@@ -317,17 +316,19 @@ def deck_text(output, config=CONFIG, root=ROOT, stand_ins=None):
             f"{LOAD_OFF_NS + EDGE_NS}n 0)")
     lines += [
         "",
-        f"vvcc vcc 0 dc {{vdd}} pwl(0 0 {RAMP_NS}n {{vdd}})",
+        "* one sweep variable: VCC rises with it to {vdd} at 1, then the VTT load, pushed in from VCC,",
+        f"* rises to {LOAD_MA} mA at 2, so the load never meets a VCC that is still low; VCC starts a",
+        "* few mV up, where the loop of ecl_vtt converges, and the transient ramps it and then steps",
+        "* the load",
+        f"vsweep sweep 0 dc 0 pwl(0 0 {RAMP_NS}n 1)",
+        "bvcc vcc 0 v={vdd} * min(max(v(sweep), 0.004), 1)",
         "vvee vee 0 0",
-        "",
-        "* VTT load in mA, pushed from VCC into VTT; it scales with VCC, so it cannot lift VTT above",
-        "* VCC while VCC is low",
         f"vsink sink_ma 0 dc 0 {load}",
-        "bsink vcc vtt i=v(sink_ma) * 1m * v(vcc) / {vdd}",
+        f"bsink vcc vtt i=1m * (v(sink_ma) + {LOAD_MA} * max(v(sweep) - 1, 0))",
     ]
 
     recorded = " ".join(f"v({node})" for node in nodes_of(table))
-    (dc_idle, _), (dc_loaded, _), (tran, _) = RECORDS
+    (dc, _), (tran, _) = RECORDS
     lines += [
         "",
         ".control",
@@ -335,17 +336,9 @@ def deck_text(output, config=CONFIG, root=ROOT, stand_ins=None):
         "set wr_singlescale",
         "set wr_vecnames",
         "",
-        "* dc as sweeps of VCC from 0 V, which converge where a plain op from zero can fail",
-        "let supply = @vvcc[dc]",
-        f"let step = supply / {SWEEP_POINTS}",
-        "set supply_v = $&supply",
-        "set sweep_step = $&step",
-        "dc vvcc 0 $supply_v $sweep_step",
-        f"wrdata {dc_idle} {recorded}",
-        f"alter vsink dc = {LOAD_MA}",
-        "dc vvcc 0 $supply_v $sweep_step",
-        f"wrdata {dc_loaded} {recorded}",
-        "alter vsink dc = 0",
+        "* dc as a sweep from 0 V, which converges where a plain op from zero can fail",
+        f"dc vsweep 0 2 {2 / SWEEP_POINTS:g}",
+        f"wrdata {dc} {recorded}",
         "",
         "* start-up from every node at 0 V, then the VTT load step",
         f"tran 0.1n {STOP_NS}n 0 {EDGE_NS}n uic",

@@ -82,16 +82,18 @@ def test_bench_takes_the_design_point():
     point = design.load()
     deck = bias_sweep.bench_deck("typical", 27, nominal())
     lines = deck.splitlines()
-    vtt = next(line for line in lines if line.startswith("bvtt "))
-    assert "vcc_minus_vtt_v_27c - vtt_slope_mv_per_c * 1m * (temper - 27)" in vtt
-    for key in ("vcc_minus_vtt_v_27c", "vtt_slope_mv_per_c", "vref_below_vcc_v_27c", "vref_slope_mv_per_c"):
+    # VTT comes from the cell, never from an ideal source
+    assert "xvtt vccv vee vtt vref vcs ecl_vtt" in lines
+    assert ".SUBCKT ecl_vtt VCC VEE VTT VREF VCS" in lines
+    assert not any(line.startswith("bvtt ") for line in lines)
+    for key in ("vref_below_vcc_v_27c", "vref_slope_mv_per_c"):
         assert f".param {key}={point.block[key]:.6g}" in lines
     assert not any(line.startswith(".include") for line in lines)
 
     # no design value typed into the bench
     circuit = bias_sweep.BENCH.read_text().split(".control")[0]
     typed = re.findall(r"\b\d+\.\d+m?\b", "\n".join(line for line in circuit.splitlines() if not line.startswith("*")))
-    assert typed == ["0.15", "0.85"]
+    assert typed == ["0.004", "0.15", "0.85"]
 
 
 def test_replica_resistors_follow_design_point():

@@ -93,7 +93,7 @@ def test_missing_node_or_figure_raises():
 
 
 def record(folder, table=TABLE, **runs):
-    """the three records of a run, every node at 0 V except those given per run"""
+    """the records of a run, every node at 0 V except those given per run"""
     names = stress.nodes_of(stress.read_table(table))
     for name, _ in stress.RECORDS:
         given = runs.get(name.removeprefix("stress_").removesuffix(".txt"), {})
@@ -116,8 +116,8 @@ def sentence(lines, figure):
 
 @pytest.mark.parametrize("figure, nets, run", [
     ("vce", {"cb": [0, 1.601, 0]}, "tran"),
-    ("veb", {"eb": [0, 1.001, 0]}, "dc_12ma"),
-    ("vbc", {"bb": [0, 0.451, 0]}, "dc_0ma"),
+    ("veb", {"eb": [0, 1.001, 0]}, "dc"),
+    ("vbc", {"bb": [0, 0.451, 0]}, "dc"),
 ])
 def test_device_just_past_each_limit(tmp_path, figure, nets, run):
     limit = stress.LIMITS[figure]
@@ -138,7 +138,7 @@ def test_device_just_past_each_limit(tmp_path, figure, nets, run):
 @pytest.mark.parametrize("table", [TABLE, SWAPPED])
 def test_post_finds_the_worst_device_in_either_order(tmp_path, table):
     record(tmp_path, table, tran={"ca": [0, 1.2, 1.0], "cb": [0, 1.0, 1.3], "vcc": [0, 3.3, 3.4]},
-           dc_0ma={"ca": [0, 1.25, 0], "vcc": [0, 0.1, 0.2]})
+           dc={"ca": [0, 1.25, 0], "vcc": [0, 0.1, 0.2]})
     lines = stress.evaluate(table, tmp_path)
     assert figures(lines)["vce_max_v"] == pytest.approx(1.3)
     text = sentence(lines, "vce")
@@ -146,9 +146,9 @@ def test_post_finds_the_worst_device_in_either_order(tmp_path, table):
 
 
 def test_post_says_where_in_a_sweep(tmp_path):
-    record(tmp_path, dc_12ma={"ba": [0, 0.3, 0.1], "vcc": [0, 1.7, 3.4]})
+    record(tmp_path, dc={"ba": [0, 0.3, 0.1], "vcc": [0, 1.7, 3.4]})
     text = sentence(stress.evaluate(TABLE, tmp_path), "vbc")
-    assert "xa.QA" in text and "DC sweep with 12 mA of VTT load at VCC 1.700 V" in text
+    assert "xa.QA" in text and "DC sweep of VCC from 0 V, then of the VTT load to 12 mA at VCC 1.700 V" in text
 
 
 def test_post_names_the_schematic_device_of_a_split_emitter(tmp_path):
@@ -168,7 +168,7 @@ def test_garbled_waveform_file_raises(tmp_path, case):
 
 def test_missing_waveform_file_raises(tmp_path):
     record(tmp_path)
-    (tmp_path / "stress_dc_12ma.txt").unlink()
+    (tmp_path / "stress_dc.txt").unlink()
     with pytest.raises(stress.StressError, match="no waveform file"):
         stress.evaluate(TABLE, tmp_path)
 
@@ -236,7 +236,7 @@ def test_deck_wires_the_bias_cells_and_records_every_terminal(tmp_path):
     assert "xbias vcc vee vtt vref vcs ecl_bias" in lines
     assert "xvtt vcc vee vtt vref vcs ecl_vtt" in lines
     assert "xbias_fixed vcc vee vref_fixed vcs_fixed ecl_bias_fixed" in lines
-    assert "vvcc vcc 0 dc {vdd} pwl(0 0 100n {vdd})" in lines
+    assert "vsweep sweep 0 dc 0 pwl(0 0 100n 1)" in lines
 
     table = stress.read_table(root / "stress.sp")
     assert len(table) == 4 + 1 + 2
@@ -252,11 +252,12 @@ def test_deck_wires_the_bias_cells_and_records_every_terminal(tmp_path):
     assert len(set(expected)) == len(expected) and expected[0] == "v(vcc)"
 
 
-def test_deck_feeds_the_vtt_load_from_vcc_scaled_with_vcc(tmp_path):
+def test_deck_raises_the_vtt_load_only_once_vcc_is_up(tmp_path):
     lines = generated(project(tmp_path))
-    assert "bsink vcc vtt i=v(sink_ma) * 1m * v(vcc) / {vdd}" in lines
+    assert "bvcc vcc 0 v={vdd} * min(max(v(sweep), 0.004), 1)" in lines
+    assert "bsink vcc vtt i=1m * (v(sink_ma) + 12 * max(v(sweep) - 1, 0))" in lines
     assert "vsink sink_ma 0 dc 0 pwl(0 0 1200n 0 1201n 12 1600n 12 1601n 0)" in lines
-    assert lines.index("alter vsink dc = 12") < lines.index("wrdata stress_dc_12ma.txt " + " ".join(
+    assert lines.index("dc vsweep 0 2 0.02") < lines.index("wrdata stress_dc.txt " + " ".join(
         f"v({node})" for node in stress.nodes_of(stress.read_table(tmp_path / "stress.sp"))))
 
 

@@ -1,0 +1,224 @@
+import math
+import sys
+
+from ecl import cell, row
+from ecl.paths import ROOT
+
+CDL = ROOT / "cdl" / "ecl_vtt.cdl"
+
+PINS = {
+    "VCC": ("INOUT", "POWER"),
+    "VEE": ("INOUT", "GROUND"),
+    "VTT": ("INOUT", "POWER"),
+    "VREF": ("INPUT", "ANALOG"),
+    "VCS": ("INPUT", "ANALOG"),
+}
+
+# placement by name; nets, Nx and sizes come from the schematic
+
+# groups left to right, each with its hbts by tier and its resistors, so that their nets stay
+# inside the group: the replica with the sense chains, the three pairs, then the bridge and driver
+GROUPS = [
+    ([["QRSRC", "QRSW", "QRCAS"], ["QFH", "QFL"], ["QPH", "QPL"]],
+     ["RRSRC", "RRLEV", "RRCL", "RRCH", "RPH", "RPL",
+      "RSOFF1", "RSOFF2", "RSOFF3", "RSOFF4", "RSOFF5", "RSON1", "RSON2", "RSON3"]),
+    ([["Q1A", "QSU"], ["Q1B", "Q2A", "Q2B"], ["Q3A", "Q3B"]],
+     ["RL1A", "RL1B", "RT1", "RL2A", "RL2B", "RT2", "RL3A", "RL3B", "RT3"]),
+    ([["QBA", "QBB", "QDA"], ["QDM", "QMO", "QDS", "QDSU2"], ["QDC", "QD", "QDSU1"]],
+     ["REA", "REB", "RSU", "RPU", "RX", "RBB", "RST"]),
+]
+
+# shunt hbts by tier, right of the last group
+SHUNT = [
+    ["QSH1", "QSH2"],
+    ["QSH3", "QSH4"],
+    ["QSH5", "QSH6"],
+]
+
+# capacitor places, as in layout/ecl_bias.py; the Miller capacitor's top plate reaches the
+# router through an island at the height in the fifth item
+SPOTS = {
+    "CD1": (-15.98, 3.0, "beside", -1.3),
+    "CM1": (13.82, 2.4, "beside", -1.3, 11.52),
+    "CM2": (67.42, 2.4, "beside", -1.3, 11.52),
+}
+
+# free Metal3 heights for buses, between the rails and the bias tracks
+BANDS = [1.92, 2.4, 2.88, 3.36, 3.84, 4.32, 4.8, 5.28, 5.76, 7.44,
+         8.88, 9.36, 9.84, 10.32, 10.8, 11.28, 11.76, 12.24, 12.72,
+         16.08, 18.24, 18.72, 19.2, 19.68, 20.16, 20.64, 21.12]
+
+# the shunt's current at 125 C, from VTT into VEE, shared by six hbts at 2.33 mA each; its path
+# as drawn, against the densities of tech/row.toml:
+#   path                                   drawn                                  allows
+#   collector bar up to Metal2, each hbt   15 Via1                                3.0 mA
+#   tiers 1 and 2 collectors, 9.33 mA      156 Via2, 156 Via3                     31 mA
+#   tier 3 collectors, 4.67 mA             468 Via2, 429 Via3                     86 mA
+#   VTT pin over the shunt                 Metal4 23.2 um wide                    23.2 mA
+#   tier 1 emitters, 4.67 mA               Metal2 3.90 + Metal3 3.90 um, 240 Via3  7.8 mA, 48 mA
+#   tiers 2 and 3 emitters, 9.33 mA        Metal2 7.30 + Metal3 4.38 um, 270 Via3  11.7 mA, 54 mA
+#   VEE pin beside the shunt               Metal4 14.4 um wide                    14.4 mA
+#   bases, up to 0.06 mA                   Metal1 spine 0.5 um                    0.25 mA
+SHUNT_MA = 14.0
+
+# worst dc current of the devices, mA, over typical and slow, -40 to 125 C, 3.23 to 3.57 V and 0 to
+# 12 mA of VTT load, from a 0 V source on every pin (schematic runs build/spice/lay2_cur_row_*,
+# rounded up); it flows through both ends of a resistor and the collector and emitter of an hbt.
+# By hand, XRST carries VTT over 4.7 kOhm, 1.48 V / 4.7 kOhm = 0.315 mA at 125 C and 3.57 V.
+CURRENTS = [
+    (0.314, "RST"),
+    (0.299, "RPU"),
+    (0.183, "RBB"),
+    (0.154, "RPL QPL QFL RSON1 RSON2 RSON3"),
+    (0.144, "QD"),
+    (0.128, "QDC"),
+    (0.115, "RT1 RT2 RT3"),
+    (0.098, "RX"),
+    (0.093, "QFH QPH RPH RSOFF1 RSOFF2 RSOFF3 RSOFF4 RSOFF5"),
+]
+# every other pin, hbt bases and the shunt's base spine included; capacitor plates carry none
+FLOOR_MA = 0.075
+MARGIN = 1.25
+
+# ways of 0.5 um take one cut a pad (0.2 mA), of 0.8 um four; a strap lifts a Metal1 pin of these
+# nets to Metal2 with a row of Via1 along the pin (two on a 1 um rppd, four on an hbt collector)
+WIRES = {"dc": 0.8, "sbb": 0.8, "son": 0.5, "son1": 0.5, "son2": 0.5, "yl": 0.5, "el": 0.5}
+# pins on rails and tracks, and bases of no current on the wide nets, which keep the narrow way
+PIN_WIRES = {
+    "RST.plus": 0.8, "RST.minus": 0.8, "RPU.plus": 0.8, "RBB.minus": 0.8, "RSON1.plus": 0.5, "RPL.minus": 0.5,
+    "Q1B.b": 0.3, "QPH.b": 0.3, "QDC.b": 0.3, cell.SPINE: 0.3,
+}
+
+
+class LayoutError(Exception):
+    pass
+
+
+def pin_currents(currents=CURRENTS):
+    """worst current of each listed pin, as "DEVICE.terminal": mA"""
+    found = {}
+    for value, names in currents:
+        for name in names.split():
+            terminals = ("plus", "minus") if name.startswith("R") else ("c", "e")
+            for terminal in terminals:
+                if f"{name}.{terminal}" in found:
+                    raise LayoutError(f"ecl_vtt: {name} listed twice in the currents")
+                found[f"{name}.{terminal}"] = value
+    return found
+
+
+def carries(entry, density):
+    """what a pin's way carries: its narrowest metal and its fewest cuts"""
+    metal = [width * density[f"{layer}_ma_per_um"] for layer, width in entry["metal"].items()]
+    cuts = [count * density["via_ma"] for count in entry["cuts"]]
+    if not metal or not cuts:
+        raise LayoutError(f"ecl_vtt: the way of {entry['pin'] or entry['net']} has no metal or no cuts")
+    return min(metal + cuts)
+
+
+def shortfalls(wiring, currents=CURRENTS, floor=FLOOR_MA, margin=MARGIN, density=None):
+    """ways, buses, resistor joins and resistor ends that carry less than margin times their current;
+    wiring is the report of cell.build"""
+    if not wiring or not wiring.get("pins"):
+        raise LayoutError("ecl_vtt: no wiring report; build the cell first")
+    density = density or row.load()["current_density"]
+    listed = pin_currents(currents)
+
+    def current(label):
+        return 0.0 if label is None else listed.get(label, floor)
+
+    found = []
+    buses = {}
+    for entry in wiring["pins"]:
+        need = margin * current(entry["pin"])
+        if carries(entry, density) < need - 1e-9:
+            found.append(f"{entry['pin']} on {entry['net']}: {carries(entry, density):.3f} mA for {need:.3f} mA")
+        if "Metal3" in entry["metal"]:
+            width, total = buses.get(entry["net"], (entry["metal"]["Metal3"], 0.0))
+            buses[entry["net"]] = (min(width, entry["metal"]["Metal3"]), total + current(entry["pin"]))
+
+    # a bus carries at most what enters it, half the sum of its pins' currents
+    for net, (width, total) in buses.items():
+        need = margin * total / 2
+        if width * density["Metal3_ma_per_um"] < need - 1e-9:
+            found.append(f"bus {net}: {width:.2f} um for {need:.3f} mA")
+    for name, height in wiring["joins"].items():
+        need = margin * current(f"{name}.plus")
+        if height * density["Metal1_ma_per_um"] < need - 1e-9:
+            found.append(f"join of {name}: {height:.2f} um for {need:.3f} mA")
+    for label, count in wiring["contacts"].items():
+        need = margin * current(label)
+        if count * density["contact_ma"] < need - 1e-9:
+            found.append(f"contacts of {label}: {count} for {need:.3f} mA")
+    return found
+
+
+def column_width():
+    """the VEE pin beside the shunt, wide enough for the shunt current at the row's Metal4 density"""
+    template = row.load()
+    site = template["site"]["width"]
+    return round(math.ceil(SHUNT_MA / template["current_density"]["Metal4_ma_per_um"] / site - 1e-9) * site, 3)
+
+
+def _device(found, name, model):
+    try:
+        nets, kind, values = found["X" + name]
+    except KeyError:
+        raise LayoutError(f"ecl_vtt: the schematic has no X{name}") from None
+    if kind != model:
+        raise LayoutError(f"ecl_vtt: X{name} is a {kind}, placed as a {model}")
+    return nets, values
+
+
+def _sizes(name, values, keys):
+    if not all(key in values for key in keys):
+        raise LayoutError(f"ecl_vtt: X{name} gives no {' or '.join(keys)}")
+    return [values[key] for key in keys]
+
+
+def _hbt(found, name):
+    nets, values = _device(found, name, "npn13G2")
+    if len(nets) != 4 or nets[3] != "VEE":
+        raise LayoutError(f"ecl_vtt: X{name} has nodes {nets}, not c b e VEE")
+    nx = values.get("nx", 1)
+    if nx != int(nx):
+        raise LayoutError(f"ecl_vtt: X{name} has Nx={nx}")
+    return (name, int(nx), *nets[:3])
+
+
+def _rppd(found, name):
+    nets, values = _device(found, name, "rppd")
+    if len(nets) != 3 or nets[2] != "VEE" or values.get("b", 0) != 0:
+        raise LayoutError(f"ecl_vtt: X{name} is not a straight rppd on VEE")
+    return (name, *_sizes(name, values, ("w", "l")), nets[0], nets[1])
+
+
+def plan(text=None):
+    """the cell's plan from the schematic text, cdl/ecl_vtt.cdl by default"""
+    found = cell.read_cdl(CDL.read_text() if text is None else text, "ecl_vtt")
+    groups = [([[_hbt(found, name) for name in tier] for tier in tiers], [_rppd(found, name) for name in resistors])
+              for tiers, resistors in GROUPS]
+    shunt = [[_hbt(found, name) for name in tier] for tier in SHUNT]
+
+    capacitors = []
+    for key, (nets, kind, values) in found.items():
+        if kind == "cap_cmim":
+            if len(nets) != 2:
+                raise LayoutError(f"ecl_vtt: {key} has nodes {nets}, not two plates")
+            capacitors.append((key[1:], *_sizes(key[1:], values, ("w", "l")), *nets))
+
+    tiers = [tier for hbts, _ in groups for tier in hbts]
+    resistors = [resistor for _, group in groups for resistor in group]
+    placed = [entry[0] for group in (*tiers, *shunt, resistors, capacitors) for entry in group]
+    missing = sorted(set(key[1:] for key in found) - set(placed))
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    if missing or twice:
+        raise LayoutError(f"ecl_vtt: devices not placed {missing}, placed twice {twice}")
+
+    (first_tiers, first_resistors), *rest = groups
+    return cell.Plan("ecl_vtt", first_tiers, first_resistors, capacitors, SPOTS, BANDS,
+                     shunt=cell.Shunt(shunt, column_width()), sections=rest, wires=WIRES, pin_wires=PIN_WIRES)
+
+
+if __name__ == "__main__":
+    cell.build(plan(), sys.argv[1])
