@@ -176,7 +176,7 @@ The cell has 18 npn13G2 (30 emitters), 17 rppd and 2 cap_cmim. Every npn13G2 and
 VTT in the benches
 ------------------
 
-VTT is an input of ``ecl_bias``. It comes from ``ecl_vtt``, a later cell. Until ``ecl_vtt`` exists, ``benches/bias.sp`` drives it from an ideal source at the design point's VCC - VTT of 2.2998 V at 27 °C, falling 2.092 mV/°C, and held at 0 V while VCC is below that difference, because ``ecl_vtt`` is fed from VCC. The same source feeds the runs of ``benches/bias_sweep.py`` and ``benches/bias_ramp.py``. The figures below therefore do not include the output resistance or start-up of ``ecl_vtt``.
+VTT is an input of ``ecl_bias``. It comes from ``ecl_vtt`` (``doc/vtt.rst``), which the bias bench, ``benches/bias_sweep.py`` and ``benches/bias_ramp.py`` now instantiate beside ``ecl_bias``. The figures of the sections below were made before ``ecl_vtt`` existed, with an ideal source at the design point's VCC - VTT of 2.2998 V at 27 °C, falling 2.092 mV/°C and held at 0 V while VCC was below that difference, unless a run says otherwise. On the extracted cells at 3.4 V, VCC - VREF with ``ecl_vtt`` lies within 1.0 mV of the figures with the ideal source at both corners and -40, 27 and 125 °C (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_3.4`` of ``signoff run signoff/ecl.toml``, against the table of the comparison twin below).
 
 The decks take every design-point value from ``benches/design_point.inc``, a list of ``.param`` lines that ``python -m ecl.design spice benches/design_point.inc`` writes from ``tech/design.toml``. ``tests/test_design.py`` compares the committed file with a fresh generation.
 
@@ -647,7 +647,7 @@ Misses and open items
 ---------------------
 
 - The kick-back of 16 gates switching together (26 to 33 mV on VREF with 50 ps edges after extraction) is well above a few millivolts.
-- ``ecl_vtt``. VTT is ideal in every figure above, and ``bias.vtt_load_mv`` (row ``vtt_load``) is not printed by this deck.
+- The figures above the comparison twin were made with the ideal VTT source that stood in before ``ecl_vtt``. The sign-off runs on ``ecl_vtt`` are in ``doc/vtt.rst``.
 - Centring on the settled levels of a loaded chain at every corner. VREF is set on the design point's settled mid-swing at 27 °C and 3.4 V, and its slope is 0.06 to 0.09 mV/°C above the design point's.
 - The replica runs at the switch current of the plain cross-coupled point (65 µA). A source at another current per emitter on the same VCS (the speed-up capacitor variant's 100 µA) sees a VBE about 11 mV higher, so its emitter resistor must drop 0.089 V rather than 0.1 V.
 - Mismatch (no sampled runs).
@@ -720,7 +720,7 @@ The cell has 22 npn13G2 (53 emitters), 20 rppd and 2 cap_cmim, and is 124.32 µm
 
 The bench ``benches/bias_fixed.sp`` (bench ``bias_fixed``) follows the bias bench. It loads VREF_FIXED and VCS with the same 16 gates at 3.0 mW, with their inputs 150 mV either side of VCC - 0.9382 V at every temperature, and prints ``vref_fixed_below_vcc_v`` at the corner's temperature, ``vref_fixed_cold_below_vcc_v`` and ``vref_fixed_hot_below_vcc_v`` at -40 and 125 °C, ``vref_fixed_tempco_uv_per_c`` (positive when VREF_FIXED rises with temperature), ``vcs_v``, ``supply_ma``, ``starts``, the settling times, the load step and the kick-back, with the meanings of the bias bench.
 
-The table gives VCC - VREF of ``ecl_bias`` from the bias bench (run ``build/signoff/fix_sim_bias``, ``signoff sim build/cfg/fix_.toml bias``) beside VCC - VREF_FIXED from the twin's bench (run ``build/signoff/fix_sim_bias_fixed``, ``signoff sim build/cfg/fix_.toml bias_fixed --at temp=-40,27,125 --at vdd=3.23,3.4,3.57``), both on the extracted netlists at 3.4 V, each in the folder ``CORNER_temp_T_vdd_3.4`` of its run. The figures of ``ecl_bias`` still use the bench's ideal VTT.
+The table gives VCC - VREF of ``ecl_bias`` from the bias bench (run ``build/signoff/fix_sim_bias``, ``signoff sim build/cfg/fix_.toml bias``) beside VCC - VREF_FIXED from the twin's bench (run ``build/signoff/fix_sim_bias_fixed``, ``signoff sim build/cfg/fix_.toml bias_fixed --at temp=-40,27,125 --at vdd=3.23,3.4,3.57``), both on the extracted netlists at 3.4 V, each in the folder ``CORNER_temp_T_vdd_3.4`` of its run. The figures of ``ecl_bias`` in the table use the ideal VTT source that stood in before ``ecl_vtt``. With ``ecl_vtt`` (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_3.4``) they are 1.0069, 0.9381 and 0.8283 V on the typical corner and 1.0125, 0.9453 and 0.8376 V on the slow corner.
 
 .. list-table::
    :header-rows: 1

@@ -216,10 +216,31 @@ The plan changed when the first supply study moved the supply to 3.4 V ± 5 % an
    * - 24
      - VTT - VEE spans about 1.19 to 1.90 V at the first point. A shunt cascode with its base referenced to VEE has a window of about 56 mV between saturating the shunt and saturating the cascode, and the VTT load row ran only at 3.4 V.
      - serious
-     - The cascode base is referenced to VTT, and the locked ``vtt_load`` row runs at 3.23, 3.4 and 3.57 V up to 12 mA. The new point moves the range to 0.78 V (3.23 V, -40 °C, slow) to 1.48 V (3.57 V, 125 °C), so ecl_vtt must sink 12 mA with 0.78 V across it, and its shunt stays below 1.6 V without help from a cascode. That range is a condition of ecl_vtt.
-     - ecl_vtt and the stress bench with it at 0 and 12 mA (order item 2); supply study rails table
+     - The locked ``vtt_load`` row runs at 3.23, 3.4 and 3.57 V up to 12 mA. The new point moved the range to 0.79 V (3.23 V, -40 °C, slow) to 1.49 V (3.57 V, 125 °C), where no cascode fits (finding 26), so the shunt of ``ecl_vtt`` is six uncascoded HBTs of four emitters, 0.55 mA an emitter at 12 mA. On the extracted cells VTT moves 0.64 to 11.36 mV from 0 to 12 mA at every corner, temperature and supply, and the shunt stays below 1.6 V in DC up to 12 mA and during the VCC ramp (1.497 V at most). It reaches 1.6413 V only 1 ns after a 12 mA load step with a 1 ns edge, a listed miss of the ``vce`` row.
+     - ``vtt_load`` rows (``build/signoff/ecl/spec/bias/*``); stress bench with ``ecl_vtt`` from 0 to 12 mA in DC and as a step (``build/signoff/ecl/spec/stress/*``); range runs ``build/spice/vtt_dc_*``
    * - 25
      - Minor cases: stale rail values in the plan; 16 gates at 0.7 mA need 11.2 mA; the conventional twin latch's source reached 0.433 V forward base to collector at the clock crossing and was not in the study; the converter's rows ran at one supply; the divider's full swing was undefined; the first point drew 1.031 and 3.098 mW at 3.4 V.
      - minor
      - The rails table of the supply study gives the new values. ``vtt_load`` runs to 12 mA. The twin latch joined the headroom study (0.405 V at the clock crossing, 0.400 V during the ramp). The converter rows run at three supplies and the divider row defines its swing as ±200 mV of Q - Q_N in the locked limits. The point was centred at 3.4 V.
      - supply study headroom, crossing and ramp tables; locked ``vtt_load``, ``cmos_*`` and ``divides`` rows (later order items)
+
+Findings of the review of ecl_vtt
+---------------------------------
+
+The design of ``ecl_vtt`` at the point of 3.4 V changed the plan in one place: the shunt is not cascoded. A reviewer who had no part in the design read the requirements, the plan, the schematic and ``doc/vtt.rst`` and worked cases through them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - 26
+     - At 3.23 V, -40 °C on the slow corner VTT - VEE is 0.790 V. A cascode on the shunt carrying 12 mA over 24 emitters needs two VBE of 0.911 V, so at the best cascode base (1.31 V) the shunt is forward biased 0.512 V and the cascode 0.520 V base to collector, against the 0.45 V limit. The plan's cascode referenced to VTT cannot be built at this point.
+     - serious
+     - The shunt is not cascoded. At the top of the range (1.49 V) a single shunt stays below the 1.6 V row and misses only the 1.4 V stretch row.
+     - cascode run ``build/spice/vtt_cascode`` (``benches/vtt/cascode.py``); stress bench ``vce`` and ``vbc`` rows
+

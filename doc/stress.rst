@@ -26,17 +26,15 @@ The bias cells are wired as a block wires them. ``ecl_bias`` and ``ecl_vtt`` sha
      - ``xbias_fixed``
      - VCC ``vcc``, VEE ``vee``, VREF_FIXED ``vref_fixed``, VCS ``vcs_fixed``
 
-VCC comes from ``{vdd}``. An external VTT load of 0 or 12 mA is a current pushed from VCC into VTT and scaled by VCC over ``{vdd}``, so that it cannot lift VTT above VCC while VCC is low. Each run writes three files into its run folder, with the voltage of every node on an HBT terminal and of ``vcc``:
+One sweep variable drives VCC and the external VTT load. VCC rises with it to ``{vdd}`` at 1, and the load, a current pushed from VCC into VTT, rises to 12 mA between 1 and 2, so that it never meets a VCC that is still low. VCC starts at 0.4 % of ``{vdd}``, where the loop of ``ecl_vtt`` converges. Each run writes two files into its run folder, with the voltage of every node on an HBT terminal and of ``vcc``:
 
 .. list-table::
    :header-rows: 1
 
    * - file
      - analysis
-   * - ``stress_dc_0ma.txt``
-     - DC sweep of VCC from 0 V to ``{vdd}`` in 100 steps, no VTT load
-   * - ``stress_dc_12ma.txt``
-     - the same sweep with 12 mA of VTT load at the full supply
+   * - ``stress_dc.txt``
+     - DC sweep of VCC from 0 V to ``{vdd}`` and then of the VTT load from 0 to 12 mA, 100 steps
    * - ``stress_tran.txt``
      - transient from every node at 0 V (``uic``), VCC rising to ``{vdd}`` in 100 ns and held, the VTT load stepped from 0 to 12 mA at 1.2 µs and back at 1.6 µs with 1 ns edges, to 2 µs
 
@@ -56,12 +54,10 @@ The bench runs ``python3 -m ecl.stress post benches/stress.sp`` after each run, 
 
 ``ecl/stress.py`` holds the only device-voltage code of the project. The supply study (``benches/study/headroom.py``), the bias sweep (``benches/bias_sweep.py``) and the bias ramp (``benches/bias_ramp.py``) read their HBTs and evaluate their waveforms through it.
 
-Results for ecl_bias alone
---------------------------
+Results
+-------
 
-``ecl_vtt`` and ``ecl_bias_fixed`` were not built when these runs were made. The figures below are for ``ecl_bias`` alone, in a development copy of the deck that differs from the generated one only in VTT, which is the ideal source of the bias bench (the design point's VCC - VTT, 2.2998 V at 27 °C falling 2.092 mV/°C, held at 0 V while VCC is below it). That source absorbs the 12 mA load, so these runs do not show the load step at all. They are to be run again on the generated deck once the other bias cells are in the library.
-
-The extracted runs are in ``build/signoff/st_extracted/spec/stress/CORNER_temp_T_vdd_V`` and the schematic runs in ``build/signoff/st_schematic/spec/stress/CORNER_temp_T_vdd_V``, both from ``signoff sim`` on that copy of the deck.
+The runs below hold ``ecl_bias``, ``ecl_vtt`` and ``ecl_bias_fixed`` in the generated deck. The extracted runs are those of ``signoff run signoff/ecl.toml`` (``build/signoff/ecl/spec/stress/CORNER_temp_T_vdd_V``), and the schematic runs come from ``signoff sim signoff/ecl.toml stress --schematic`` on the same deck (``build/signoff/ecl.sim.stress/spec/stress/CORNER_temp_T_vdd_V``).
 
 .. list-table::
    :header-rows: 1
@@ -75,76 +71,80 @@ The extracted runs are in ``build/signoff/st_extracted/spec/stress/CORNER_temp_T
    * - typ_27C
      - -40
      - 3.23
-     - 1.2834 / 1.2829
-     - 0.1195 / 0.0014
-     - 0.2027 / 0.2031
+     - 1.4621 / 1.4574
+     - 0.1072 / 0.1190
+     - 0.4290 / 0.4320
    * - typ_27C
      - -40
      - 3.57
-     - 1.2929 / 1.2924
-     - 0.1186 / 0.0013
-     - 0.2030 / 0.2025
+     - 1.4720 / 1.4673
+     - 0.1038 / 0.1170
+     - 0.4128 / 0.4229
    * - typ_27C
      - 27
      - 3.23
-     - 1.1950 / 1.1946
-     - 0.1021 / 0.0018
-     - 0.1620 / 0.1621
+     - 1.3358 / 1.3322
+     - 0.0887 / 0.1004
+     - 0.4035 / 0.4110
    * - typ_27C
      - 27
      - 3.57
-     - 1.2058 / 1.2053
-     - 0.1014 / 0.0018
-     - 0.1598 / 0.1606
+     - 1.3494 / 1.3453
+     - 0.0860 / 0.0986
+     - 0.4060 / 0.4117
    * - typ_27C
      - 125
      - 3.23
-     - 1.1003 / 1.0998
-     - 0.0757 / 0.0164
-     - 0.1399 / 0.1384
+     - 1.3306 / 1.3256
+     - 0.0599 / 0.0704
+     - 0.3377 / 0.3420
    * - typ_27C
      - 125
      - 3.57
-     - 1.4052 / 1.4046
-     - 0.3279 / 0.3279
-     - 0.1473 / 0.1456
+     - 1.6332 / 1.6280
+     - 0.3363 / 0.3279
+     - 0.3995 / 0.4030
    * - slow_125C
      - -40
      - 3.23
-     - 1.2900 / 1.2895
-     - 0.1151 / 0.0014
-     - 0.2034 / 0.2026
+     - 1.4881 / 1.4838
+     - 0.1031 / 0.1160
+     - 0.4247 / 0.4260
    * - slow_125C
      - -40
      - 3.57
-     - 1.2999 / 1.2994
-     - 0.1144 / 0.0013
-     - 0.2023 / 0.2033
+     - 1.4970 / 1.4928
+     - 0.0993 / 0.1135
+     - 0.4127 / 0.4206
    * - slow_125C
      - 27
      - 3.23
-     - 1.2037 / 1.2032
-     - 0.0982 / 0.0017
-     - 0.1616 / 0.1611
+     - 1.3664 / 1.3630
+     - 0.0848 / 0.0972
+     - 0.4046 / 0.4097
    * - slow_125C
      - 27
      - 3.57
-     - 1.2150 / 1.2145
-     - 0.0973 / 0.0017
-     - 0.1618 / 0.1620
+     - 1.3768 / 1.3735
+     - 0.0815 / 0.0946
+     - 0.4045 / 0.4107
    * - slow_125C
      - 125
      - 3.23
-     - 1.0846 / 1.0843
-     - 0.0727 / 0.0001
-     - 0.1421 / 0.1403
+     - 1.3372 / 1.3326
+     - 0.0570 / 0.0683
+     - 0.3436 / 0.3449
    * - slow_125C
      - 125
      - 3.57
-     - 1.3891 / 1.3886
-     - 0.2923 / 0.2923
-     - 0.1495 / 0.1476
+     - 1.6413 / 1.6365
+     - 0.3022 / 0.2923
+     - 0.3950 / 0.4013
 
-Every run meets the three rows. The largest VCE is 1.4052 V on XQOUT (``xbias.X20``) at the end of the unloaded DC sweep on the typical corner at 125 °C and 3.57 V (extracted run ``typ_27C_temp_125_vdd_3.57``), 5 mV over the 1.4 V stretch row. There VCS is lowest (0.769 V) and the collector node ``vcsc`` follows VCC one diode and XROUT below it, so the VCE of XQOUT rises volt for volt with VCC. At -40 and 27 °C the largest VCE is that of XQCM at the end of the ramp (1.2999 V, slow_125C at -40 °C and 3.57 V). The largest reverse VEB is 0.3279 V on XQCA in the same typical run at 125 °C and 3.57 V, where the ramp clamp is off and ``ctail`` sits above ``vcsb``. The largest forward VBC is 0.2034 V on XQOUT at 98.7 ns of the ramp with VCC at 3.19 V (extracted run ``slow_125C_temp_-40_vdd_3.23``).
+Reverse VEB and forward VBC meet their rows in every run. The largest forward VBC is 0.4290 V on the replica's on pull-down XQPL of ``ecl_vtt`` (typical, -40 °C, 3.23 V, 109.5 ns into the ramp, just after VCC arrives), 21 mV inside the limit. The largest reverse VEB is 0.3363 V on XQCA of ``ecl_bias`` (typical, 125 °C, 3.57 V).
 
-The extracted and schematic runs agree within 0.6 mV in VCE and 1.9 mV in forward VBC. Those worst values are DC values or come near the end of the ramp, where wiring capacitance barely counts, and the 0.5 mV of VCE is a DC difference at ``vcsc``, the collector of XQOUT, which the extraction splits into five single-emitter devices. The reverse VEB of the extracted runs at -40 and 27 °C, and at 125 °C and 3.23 V, is 0.07 to 0.12 V on XQSW between 16 and 24 ns of the ramp (VCC 0.54 to 0.78 V), against at most 0.016 V on the schematic. At that point XQSW and XQSRC are both off, so the nodes ``swe`` and ``level`` are held only by capacitance, and the extraction adds 2.85 fF from ``level`` to ``rail``, which follows VCC there, with 1.3 fF from ``level`` to VEE and 2.8 fF from ``swe`` to VTT (still at 0 V). That divider lifts ``swe`` above VREF while VCC rises (at 17.7 ns in ``typ_27C_temp_27_vdd_3.57``, ``swe`` is at 0.111 V and VREF at 0.013 V, against 0.005 V and 0.012 V on the schematic). The value is a tenth of the 1.0 V limit.
+VCE misses its row at 3.57 V and 125 °C on both corners: 1.6413 V (slow) and 1.6332 V (typical), both on the shunt of ``ecl_vtt`` 1 ns after the VTT load steps from 0 to 12 mA. Before the step VTT sits at 1.473 V on the slow corner. The shunt answers the 1 ns edge like a diode until the loop takes over, so VTT rises by about 160 mV and returns within about 50 ns (``stress_tran.txt`` of the slow run). More decoupling does not change this much: 2 and 4 pF added from VTT to VEE gave 1.6335 and 1.6332 V on the schematic. Without the step, in the DC sweeps up to 12 mA and during the VCC ramp, the largest VCE is 1.497 V (slow, -40 °C, 3.57 V, the shunt at 84 ns into the ramp). The load of a row changes with VCC and temperature, far more slowly than 1 ns, but the step stays in the bench and the miss is listed. Every run above 1.4 V also misses the stretch row.
+
+The extracted and schematic runs agree within 5.2 mV in VCE, 10.1 mV in forward VBC and 14.2 mV in reverse VEB. The VCE and VBC peaks lie in the ramp or at the load step, where the extracted wiring capacitance of ``ecl_vtt`` (547 fF in all) slows the nodes slightly. The reverse VEB peaks at -40 and 27 °C lie on XQD of ``ecl_vtt`` early in the ramp (VCC below 1 V), where its base and emitter are held only by capacitance.
+
+``ecl_bias`` alone, with the ideal VTT source that the bias bench used before ``ecl_vtt`` existed, gave 1.4052 V, 0.3279 V and 0.2034 V for the three figures, within 0.6 mV (VCE) and 1.9 mV (VBC) of its schematic. Its extracted reverse VEB of 0.07 to 0.12 V on XQSW early in the ramp, against at most 0.016 V on the schematic, came from 2.85 fF of wiring from ``level`` to ``rail`` while both HBTs of that branch were off.

@@ -1,7 +1,7 @@
 Termination regulator ecl_vtt
 =============================
 
-``ecl_vtt`` makes VTT, the rail that terminates the follower branches of the cross-coupled output stage. It is a shunt regulator from VTT to VEE. Its reference is a replica of the plain 1.0 mW output stage of the design point (``tech/design.toml``, table ``apd.p1``), whose pull-downs end on the real VTT. The loop holds the current of the replica's off follower at 60 % of its on follower (``off_on_share_pct``) at every corner, temperature and supply, whatever current the gates push into VTT (59.3 to 60.0 % in the runs below). The schematic is ``cdl/ecl_vtt.cdl``, written by hand. Every figure on this page comes from schematic ngspice runs with the kit's npn13G2, rppd and cap_cmim models and the schematic of ``ecl_bias`` on VREF, VCS and VTT. No layout or extracted netlist of ``ecl_vtt`` was simulated.
+``ecl_vtt`` makes VTT, the rail that terminates the follower branches of the cross-coupled output stage. It is a shunt regulator from VTT to VEE. Its reference is a replica of the plain 1.0 mW output stage of the design point (``tech/design.toml``, table ``apd.p1``), whose pull-downs end on the real VTT. The loop holds the current of the replica's off follower at 60 % of its on follower (``off_on_share_pct``) at every corner, temperature and supply, whatever current the gates push into VTT (59.3 to 60.0 % in the runs below). The schematic is ``cdl/ecl_vtt.cdl``, written by hand. The sections from the circuit to the device voltages give schematic ngspice runs with the kit's npn13G2, rppd and cap_cmim models and the schematic of ``ecl_bias`` on VREF, VCS and VTT. The last sections give the layout and the sign-off figures of the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -794,27 +794,177 @@ The phase margin is at least 60.8° (typical corner, -40 °C, 3.57 V, no sink cu
 Device voltages
 ---------------
 
-The study writes the node voltages of every dc and start-up run. Read from them with an ad hoc script, not part of the repository, the largest figures of the devices of ``ecl_vtt`` are these. They are no substitute for the library's stress bench.
+The stress bench (``doc/stress.rst``) holds every HBT of the extracted cell, with ``ecl_bias`` and ``ecl_bias_fixed``, to the device limits. In ``ecl_vtt`` the largest figures are 1.497 V collector to emitter on the shunt during the VCC ramp (slow, -40 °C, 3.57 V), 0.4290 V forward base to collector on the replica's on pull-down XQPL just after the ramp (typical, -40 °C, 3.23 V) and 0.1072 V reverse emitter to base on XQD early in the ramp. The shunt reaches 1.6413 V 1 ns after a 12 mA load step with a 1 ns edge, which is listed as a miss.
+
+Layout
+------
+
+``layout/ecl_vtt.py`` draws the cell from the table of devices in ``cdl/ecl_vtt.cdl``, which it reads at every build, and places them in groups so that the wiring of each group stays within it. The cell is 219.84 × 22.68 µm (458 sites). The six shunt HBTs sit in three tiers at the right end, under a Metal4 VTT pin 23.2 µm wide and beside a Metal4 VEE pin 14.4 µm wide, so that a block strap lands on each. Every wire, via and resistor contact carries its worst current (0 to 12 mA of load, both corners, -40 to 125 °C, 3.23 to 3.57 V, with a 25 % margin) within the current-density table of the row template. A test holds the drawn wiring against that table of currents. The capacitors are split into pieces that fit the row (XCM1, XCM2 and XCD1), and the schematic lists the same pieces. Resistors longer than the row can hold are drawn as series pieces, which the extraction reads 0.8 to 1.4 % higher because of the added end resistance.
+
+.. image:: images/ecl_vtt.png
+
+Sign-off figures
+----------------
+
+``signoff run signoff/ecl.toml`` passes drc, lvs (63 devices), pex (547 fF of wiring), lef, original and abutment (beside ``ecl_bias``) for the cell. The bias bench instantiates the extracted ``ecl_bias`` and ``ecl_vtt``, with 16 gates at 3 mW on VREF and VCS, and sweeps VCC from a few millivolts to its value and then the VTT load from 0 to 12 mA in one DC sweep. It prints the VTT change as ``bias.vtt_load_mv`` and the start-up from a VCC ramp of 100 ns as ``bias.starts``. Both rows hold at every point (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_V``).
 
 .. list-table::
    :header-rows: 1
 
-   * - runs
-     - collector to emitter (V)
-     - forward base to collector (V)
-     - reverse emitter to base (V)
-   * - dc, 0 and 12 mA (``vtt_dc_*``)
-     - 1.488 (shunt and XQD, typical, 125 °C, 3.57 V)
-     - 0.317 (XQPL, the replica's on pull-down)
-     - none reverse biased
-   * - VCC ramp of 100 ns (``vtt_start_*``)
-     - 1.520 (shunt, slow, -40 °C, 3.57 V, with the 16 stages, while VTT floats up)
-     - 0.436 (XQPL, typical, -40 °C, 3.23 V, with the 16 stages)
-     - 0.129 (XQD)
-   * - VCC ramp of 2 µs (``vtt_ramp2us_*``, made by the same decks with the ramp changed)
-     - 1.488 (shunt, the dc state)
-     - 0.338 (XQ3A)
-     - 0.136 (XQD)
+   * - corner
+     - °C
+     - VCC - VEE (V)
+     - VCC - VTT (V)
+     - VTT - VEE (V)
+     - VTT change, 0 to 12 mA (mV)
+     - VTT settled (ns)
+     - ecl_vtt supply (mA)
+   * - typ_27C
+     - -40
+     - 3.23
+     - 2.4315
+     - 0.7985
+     - 1.00
+     - 301
+     - 0.942
+   * - typ_27C
+     - -40
+     - 3.4
+     - 2.4541
+     - 0.9459
+     - 0.79
+     - 237
+     - 0.986
+   * - typ_27C
+     - -40
+     - 3.57
+     - 2.4721
+     - 1.0979
+     - 0.64
+     - 183
+     - 1.027
+   * - typ_27C
+     - 27
+     - 3.23
+     - 2.2786
+     - 0.9514
+     - 2.68
+     - 211
+     - 0.931
+   * - typ_27C
+     - 27
+     - 3.4
+     - 2.2996
+     - 1.1004
+     - 2.14
+     - 157
+     - 0.973
+   * - typ_27C
+     - 27
+     - 3.57
+     - 2.3178
+     - 1.2522
+     - 1.76
+     - 113
+     - 1.014
+   * - typ_27C
+     - 125
+     - 3.23
+     - 2.0409
+     - 1.1891
+     - 8.85
+     - 111
+     - 0.912
+   * - typ_27C
+     - 125
+     - 3.4
+     - 2.0623
+     - 1.3377
+     - 7.28
+     - 139
+     - 0.954
+   * - typ_27C
+     - 125
+     - 3.57
+     - 2.0835
+     - 1.4865
+     - 6.18
+     - 167
+     - 0.996
+   * - slow_125C
+     - -40
+     - 3.23
+     - 2.4385
+     - 0.7915
+     - 1.22
+     - 361
+     - 0.856
+   * - slow_125C
+     - -40
+     - 3.4
+     - 2.4629
+     - 0.9371
+     - 0.96
+     - 281
+     - 0.897
+   * - slow_125C
+     - -40
+     - 3.57
+     - 2.4814
+     - 1.0886
+     - 0.79
+     - 217
+     - 0.935
+   * - slow_125C
+     - 27
+     - 3.23
+     - 2.2862
+     - 0.9438
+     - 3.34
+     - 253
+     - 0.845
+   * - slow_125C
+     - 27
+     - 3.4
+     - 2.3076
+     - 1.0924
+     - 2.64
+     - 185
+     - 0.884
+   * - slow_125C
+     - 27
+     - 3.57
+     - 2.3262
+     - 1.2438
+     - 2.17
+     - 131
+     - 0.922
+   * - slow_125C
+     - 125
+     - 3.23
+     - 2.0475
+     - 1.1825
+     - 11.36
+     - 78
+     - 0.826
+   * - slow_125C
+     - 125
+     - 3.4
+     - 2.0691
+     - 1.3309
+     - 9.22
+     - 138
+     - 0.864
+   * - slow_125C
+     - 125
+     - 3.57
+     - 2.0901
+     - 1.4799
+     - 7.75
+     - 173
+     - 0.902
+
+VTT settles within 1 % by 361 ns at the latest and the change from 0 to 12 mA is at most 11.36 mV, against the 25 mV limit. At the typical corner, 27 °C and 3.4 V, VCC - VTT is 2.2996 V on the extracted cells, against 2.3026 V in the schematic study (run ``build/spice/vtt_dc_typical_27_3p4``) and the design point's 2.2998 V.
 
 Misses and open items
 ---------------------
@@ -822,6 +972,6 @@ Misses and open items
 - The shunt and XQD reach 1.480 to 1.488 V collector to emitter at 125 °C and 3.57 V on both corners, above the 1.4 V stretch row. A cascode cannot serve the bottom of the range (see above).
 - VCC - VTT leaves the design point's line by up to 49 mV, because the replica follows the real VCS. The share of a real stage on the made VTT stays between 60.1 and 61.5 %.
 - During the 100 ns ramp the replica's on pull-down reaches 0.436 V of forward base-collector bias at -40 °C, 14 mV inside the limit, while VTT overshoots its final value.
-- A 12 mA edge in 1 ns moves VTT by up to 161 mV for a few tens of nanoseconds. The excursion is the change of drive that the shunt needs for 12 mA, which the loop supplies only over that time. No larger decoupling capacitor was simulated.
+- A 12 mA edge in 1 ns moves VTT by up to 161 mV for a few tens of nanoseconds. The excursion is the change of drive that the shunt needs for 12 mA, which the loop supplies only over that time. In the stress bench it lifts the shunt to 1.6413 V at 125 °C and 3.57 V, over the 1.6 V row; 2 and 4 pF of added decoupling gave 1.6335 and 1.6332 V on the schematic.
 - One loop-gain point (slow, 125 °C, 3.23 V, 12 mA) has no operating point.
-- Not simulated here: layout, extraction, mismatch, and the locked ``vtt_load`` and ``bias_start`` rows, which the sign-off measures through the bias bench.
+- Not simulated: mismatch, and the VTT that switching gates with speed-up capacitors see through 0.6 pF of decoupling and the track.
