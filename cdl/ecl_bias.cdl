@@ -18,7 +18,7 @@ XRFLAT flat VEE VEE rppd w=1u l=5.68u b=0
 XQODIO VCC VCC vcsd VEE npn13G2 Nx=1
 XRBYP1 VCC byp VEE rppd w=0.5u l=18.80u b=0
 XRBYP2 byp vcsd VEE rppd w=0.5u l=18.80u b=0
-XROUT vcsd vcsc VEE rppd w=1u l=7.47u b=0
+XROUT vcsd vcsc VEE rppd w=1.35u l=10.165u b=0
 XQOUT vcsc vcsb VCS VEE npn13G2 Nx=4
 XQOUT2 vcsc vcsb VCS VEE npn13G2 Nx=1
 XQLOAD VCS VCS load VEE npn13G2 Nx=4
@@ -31,11 +31,11 @@ XCCS VCS VEE cap_cmim w=10u l=10u
 XQCM VCC cmb cref VEE npn13G2 Nx=1
 XRCM1 VCC cmb VEE rppd w=0.5u l=9.20u b=0
 XRCM2 cmb cref VEE rppd w=0.5u l=18.80u b=0
-XRCB cref VEE VEE rppd w=0.5u l=18.80u b=0
+XRCB cref VEE VEE rppd w=1u l=37.65u b=0
 XQCA vcsb vcsb ctail VEE npn13G2 Nx=1
 XQCB cdio cref ctail VEE npn13G2 Nx=1
 XQCD VCC VCC cdio VEE npn13G2 Nx=1
-XRCT ctail VEE VEE rppd w=0.5u l=11.40u b=0
+XRCT ctail VEE VEE rppd w=1u l=22.935u b=0
 
 * replica of a gate's reference side at the tail current of one gate
 XQSRC level VCS srce VEE npn13G2 Nx=1
@@ -48,7 +48,7 @@ XRHALF VCC half VEE rppd w=1u l=8.36u b=0
 * replica followers, at the current that puts VREF on the settled mid-swing
 XQFOL1 VCC half VREF VEE npn13G2 Nx=4
 XQFOL2 VCC half VREF VEE npn13G2 Nx=4
-XRTERM VREF VTT VEE rppd w=1u l=5.88u b=0
+XRTERM VREF VTT VEE rppd w=2.8u l=16.885u b=0
 XCREF VREF VCC cap_cmim w=10u l=10u
 
 .ENDS ecl_bias

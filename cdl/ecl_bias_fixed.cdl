@@ -18,7 +18,7 @@ XRFLAT flat VEE VEE rppd w=1u l=5.68u b=0
 XQODIO VCC VCC vcsd VEE npn13G2 Nx=1
 XRBYP1 VCC byp VEE rppd w=0.5u l=18.80u b=0
 XRBYP2 byp vcsd VEE rppd w=0.5u l=18.80u b=0
-XROUT vcsd vcsc VEE rppd w=1u l=7.47u b=0
+XROUT vcsd vcsc VEE rppd w=1.35u l=10.165u b=0
 XQOUT vcsc vcsb VCS VEE npn13G2 Nx=4
 XQOUT2 vcsc vcsb VCS VEE npn13G2 Nx=1
 XQLOAD VCS VCS load VEE npn13G2 Nx=4
@@ -31,11 +31,11 @@ XCCS VCS VEE cap_cmim w=10u l=10u
 XQCM VCC cmb cref VEE npn13G2 Nx=1
 XRCM1 VCC cmb VEE rppd w=0.5u l=9.20u b=0
 XRCM2 cmb cref VEE rppd w=0.5u l=18.80u b=0
-XRCB cref VEE VEE rppd w=0.5u l=18.80u b=0
+XRCB cref VEE VEE rppd w=1u l=37.65u b=0
 XQCA vcsb vcsb ctail VEE npn13G2 Nx=1
 XQCB cdio cref ctail VEE npn13G2 Nx=1
 XQCD VCC VCC cdio VEE npn13G2 Nx=1
-XRCT ctail VEE VEE rppd w=0.5u l=11.40u b=0
+XRCT ctail VEE VEE rppd w=1u l=22.935u b=0
 
 * flat current: the sources run at about half the emitter density of XQREP, so their drop
 * rises with temperature as fast as the flat drop falls
@@ -47,13 +47,13 @@ XQSRC5 level VCS srce VEE npn13G2 Nx=4
 XQSRC6 level VCS srce VEE npn13G2 Nx=4
 XQSRC7 level VCS srce VEE npn13G2 Nx=4
 XQSRC8 level VCS srce VEE npn13G2 Nx=4
-XRSRC srce VEE VEE rppd w=9.24u l=4u b=0
-XRLEVEL level casce VEE rppd w=1.845u l=4u b=0
+XRSRC srce VEE VEE rppd w=25.55u l=11.53u b=0
+XRLEVEL level casce VEE rppd w=3.25u l=7.24u b=0
 XQCAS VREF_FIXED tap casce VEE npn13G2 Nx=2
 
 * VCC - VREF_FIXED is the source drop times XRSTR over XRSRC; both are nearly one length, so the
 * ratio holds over the resistor corners
-XRSTR VCC VREF_FIXED VEE rppd w=1.18u l=4.03u b=0
+XRSTR VCC VREF_FIXED VEE rppd w=3.25u l=11.505u b=0
 XCREF VREF_FIXED VCC cap_cmim w=24u l=17u
 
 * cascode base on a divider from VCC, which carries none of the source current, so the cascode

@@ -30,7 +30,7 @@ The figures in the port table are those of the typical corner at 3.4 V (run ``bu
 Layout
 ------
 
-The cell is 89.76 µm wide (187 sites) and 22.68 µm high, 2035.8 µm² (``ecl_bias.area_um2`` of the sign-off run below). The HBTs sit in the three tiers of the row template on the left, the resistors stand side by side on the right, and the two cap_cmim lie over the resistors. ``layout/ecl_bias.py`` draws it, and ``make gds lef`` builds ``build/gds/ecl_bias.gds`` and the LEF.
+The cell is 106.08 µm wide (221 sites) and 22.68 µm high, 2405.9 µm² (``ecl_bias.area_um2``). It is drawn in two groups, each with its HBTs in the three tiers of the row template and its resistors side by side beside them, so that the wiring of each group stays within it, and the two cap_cmim lie over the resistors. Every wire, via and resistor contact carries its worst current (both corners, -40 to 125 °C, 3.23 to 3.57 V, 16 gates at 3 mW on the tracks, with a 25 % margin) within the current-density table of the row template, and a test holds the drawn wiring to that table. The 0.93 mA of the followers and XRTERM run on a 1.2 µm bus of their own, so the 0.6 µm VREF track carries only the gates' base current. ``layout/ecl_bias.py`` draws it, and ``make gds lef`` builds ``build/gds/ecl_bias.gds`` and the LEF.
 
 .. figure:: images/ecl_bias.png
 
@@ -92,7 +92,7 @@ The ramp clamp compares ``vcsb``, the base node of the VCS followers, with ``cre
      - 9.80 kΩ each
    * - XROUT
      - collector resistor of the followers (VCE limit)
-     - rppd 1 × 7.47 µm
+     - rppd 1.35 × 10.165 µm
      - 2.00 kΩ
    * - XQLOAD
      - load of the followers, copy of the replica source
@@ -120,7 +120,7 @@ The ramp clamp compares ``vcsb``, the base node of the VCS followers, with ``cre
      - 4.87 kΩ, 9.80 kΩ
    * - XRCB
      - current of the clamp reference
-     - rppd 0.5 × 18.80 µm
+     - rppd 1 × 37.65 µm
      - 9.80 kΩ
    * - XQCA, XQCB
      - clamp pair
@@ -132,7 +132,7 @@ The ramp clamp compares ``vcsb``, the base node of the VCS followers, with ``cre
      -
    * - XRCT
      - clamp tail
-     - rppd 0.5 × 11.40 µm
+     - rppd 1 × 22.935 µm
      - 6.00 kΩ
    * - XQSRC
      - replica switch current, a 1.0 mW source
@@ -164,7 +164,7 @@ The ramp clamp compares ``vcsb``, the base node of the VCS followers, with ``cre
      -
    * - XRTERM
      - termination of the replica followers to VTT
-     - rppd 1 × 5.88 µm
+     - rppd 2.8 × 16.885 µm
      - 1.59 kΩ
    * - XCREF
      - VREF decoupling to VCC
@@ -176,7 +176,7 @@ The cell has 18 npn13G2 (30 emitters), 17 rppd and 2 cap_cmim. Every npn13G2 and
 VTT in the benches
 ------------------
 
-VTT is an input of ``ecl_bias``. It comes from ``ecl_vtt`` (``doc/vtt.rst``), which the bias bench, ``benches/bias_sweep.py`` and ``benches/bias_ramp.py`` now instantiate beside ``ecl_bias``. The figures of the sections below were made before ``ecl_vtt`` existed, with an ideal source at the design point's VCC - VTT of 2.2998 V at 27 °C, falling 2.092 mV/°C and held at 0 V while VCC was below that difference, unless a run says otherwise. On the extracted cells at 3.4 V, VCC - VREF with ``ecl_vtt`` lies within 1.0 mV of the figures with the ideal source at both corners and -40, 27 and 125 °C (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_3.4`` of ``signoff run signoff/ecl.toml``, against the table of the comparison twin below).
+VTT is an input of ``ecl_bias``. It comes from ``ecl_vtt`` (``doc/vtt.rst``), which the bias bench, ``benches/bias_sweep.py`` and ``benches/bias_ramp.py`` now instantiate beside ``ecl_bias``. The figures of the sections below were made before ``ecl_vtt`` existed, with an ideal source at the design point's VCC - VTT of 2.2998 V at 27 °C, falling 2.092 mV/°C and held at 0 V while VCC was below that difference, unless a run says otherwise. On the extracted cells at 3.4 V, VCC - VREF with ``ecl_vtt`` and the present layout lies within 1.3 mV of the figures with the ideal source at both corners and -40, 27 and 125 °C (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_3.4`` of ``signoff run signoff/ecl.toml``, against the table of the comparison twin below).
 
 The decks take every design-point value from ``benches/design_point.inc``, a list of ``.param`` lines that ``python -m ecl.design spice benches/design_point.inc`` writes from ``tech/design.toml``. ``tests/test_design.py`` compares the committed file with a fresh generation.
 
@@ -676,7 +676,7 @@ Comparison twin ecl_bias_fixed
      - output
      - base voltage of every current source, as in ``ecl_bias``
 
-The VCS section is that of ``ecl_bias`` device for device, from XRFEED to XCCS. The VREF replica is replaced by a flat current and one resistor. XQSRC1 to XQSRC8 (32 emitters) have their bases on VCS and share the emitter resistor XRSRC. They carry 1.0 mA, 31 µA an emitter against the 65 µA of XQREP, so their emitter drop is the flat drop plus VT·ln(2.1), 0.120 V at 27 °C. That second term rises by about 64 µV/°C and cancels the fall of the flat drop (about -54 µV/°C). The current flows through XRLEVEL, the cascode XQCAS and XRSTR, and VREF_FIXED is the collector of XQCAS, so VCC - VREF_FIXED is the source drop times XRSTR over XRSRC. Both resistors are rppd of nearly one length (4.03 and 4.0 µm), so the end resistance takes the same share of each and the ratio holds over the resistor corners. The hand value, 0.1197 V × 942.8 Ω / 120.06 Ω = 0.9402 V, lies within 0.3 % of the extracted 0.9376 V (run ``build/signoff/fix_sim_bias_fixed/spec/bias_fixed/typ_27C_temp_27.0_vdd_3.4``).
+The VCS section is that of ``ecl_bias`` device for device, from XRFEED to XCCS. The VREF replica is replaced by a flat current and one resistor. XQSRC1 to XQSRC8 (32 emitters) have their bases on VCS and share the emitter resistor XRSRC. They carry 1.0 mA, 31 µA an emitter against the 65 µA of XQREP, so their emitter drop is the flat drop plus VT·ln(2.1), 0.120 V at 27 °C. That second term rises by about 64 µV/°C and cancels the fall of the flat drop (about -54 µV/°C). The current flows through XRLEVEL, the cascode XQCAS and XRSTR, and VREF_FIXED is the collector of XQCAS, so VCC - VREF_FIXED is the source drop times XRSTR over XRSRC. Both resistors are rppd of nearly one length (11.505 and 11.53 µm), so the end resistance takes the same share of each and the ratio holds over the resistor corners. The hand value, 0.1197 V × 942.8 Ω / 120.06 Ω = 0.9402 V, lies within 0.3 % of the extracted 0.9376 V (run ``build/signoff/fix_sim_bias_fixed/spec/bias_fixed/typ_27C_temp_27.0_vdd_3.4``).
 
 The base of XQCAS sits at ``tap``, 0.75 V below VCC at 3.4 V, from the divider XRTAP and XRTAPB1 to XRTAPB3 (90 µA). A tap of XRSTR itself would follow the source current, which stays near zero while the clamp holds VCS down during the VCC ramp, and a design run with such a tap put 2.0 V collector to emitter on the sources at -40 °C. The divider carries none of the source current, so the cascode and the sources share the supply while VCS is clamped. At DC the cascode is forward biased 0.20 to 0.23 V base to collector, and XRLEVEL (0.6 V) keeps the sources below 1.32 V collector to emitter at 3.57 V and 125 °C. XCREF (24 × 17 µm) holds VREF_FIXED to VCC against kick-back, because the node is a resistor node. Its output resistance is XRSTR, 943 Ω at res_typ. Drawing 10 µA from VREF_FIXED moves it by 9.38 mV on the typical corner at 27 °C (run ``build/spice/test_bias_fixed_rout``, made by ``tests/test_bias_fixed.py``), 938 Ω. The current of 1.0 mA is chosen for that resistance.
 
@@ -693,11 +693,11 @@ The base of XQCAS sits at ``tap``, 0.75 V below VCC at 3.4 V, from the divider X
      -
    * - XRSRC
      - their emitter resistor
-     - rppd 9.24 × 4.00 µm
+     - rppd 25.55 × 11.53 µm
      - 120.1 Ω
    * - XRLEVEL
      - level resistor (VCE limit of the sources)
-     - rppd 1.845 × 4.00 µm
+     - rppd 3.25 × 7.24 µm
      - 600 Ω
    * - XQCAS
      - cascode, collector on VREF_FIXED
@@ -705,7 +705,7 @@ The base of XQCAS sits at ``tap``, 0.75 V below VCC at 3.4 V, from the divider X
      -
    * - XRSTR
      - from VCC to VREF_FIXED
-     - rppd 1.18 × 4.03 µm
+     - rppd 3.25 × 11.505 µm
      - 943 Ω
    * - XRTAP, XRTAPB1 to XRTAPB3
      - divider for the cascode base
@@ -716,11 +716,11 @@ The base of XQCAS sits at ``tap``, 0.75 V below VCC at 3.4 V, from the divider X
      - cap_cmim 24 × 17 µm
      - about 0.6 pF
 
-The cell has 22 npn13G2 (53 emitters), 20 rppd and 2 cap_cmim, and is 124.32 µm wide and 22.68 µm high, 2819.6 µm² (``ecl_bias_fixed.area_um2``). It keeps the rails, the substrate tie and the VCS track of the row template, and has no VREF or VTT track.
+The cell has 22 npn13G2 (53 emitters), 20 rppd and 2 cap_cmim, and is 169.44 µm wide and 22.68 µm high, 3842.9 µm² (``ecl_bias_fixed.area_um2``), with its wiring sized for its currents as in ``ecl_bias``. It keeps the rails, the substrate tie and the VCS track of the row template, and has no VREF or VTT track.
 
 The bench ``benches/bias_fixed.sp`` (bench ``bias_fixed``) follows the bias bench. It loads VREF_FIXED and VCS with the same 16 gates at 3.0 mW, with their inputs 150 mV either side of VCC - 0.9382 V at every temperature, and prints ``vref_fixed_below_vcc_v`` at the corner's temperature, ``vref_fixed_cold_below_vcc_v`` and ``vref_fixed_hot_below_vcc_v`` at -40 and 125 °C, ``vref_fixed_tempco_uv_per_c`` (positive when VREF_FIXED rises with temperature), ``vcs_v``, ``supply_ma``, ``starts``, the settling times, the load step and the kick-back, with the meanings of the bias bench.
 
-The table gives VCC - VREF of ``ecl_bias`` from the bias bench (run ``build/signoff/fix_sim_bias``, ``signoff sim build/cfg/fix_.toml bias``) beside VCC - VREF_FIXED from the twin's bench (run ``build/signoff/fix_sim_bias_fixed``, ``signoff sim build/cfg/fix_.toml bias_fixed --at temp=-40,27,125 --at vdd=3.23,3.4,3.57``), both on the extracted netlists at 3.4 V, each in the folder ``CORNER_temp_T_vdd_3.4`` of its run. The figures of ``ecl_bias`` in the table use the ideal VTT source that stood in before ``ecl_vtt``. With ``ecl_vtt`` (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_3.4``) they are 1.0069, 0.9381 and 0.8283 V on the typical corner and 1.0125, 0.9453 and 0.8376 V on the slow corner.
+The table gives VCC - VREF of ``ecl_bias`` from the bias bench (run ``build/signoff/fix_sim_bias``, ``signoff sim build/cfg/fix_.toml bias``) beside VCC - VREF_FIXED from the twin's bench (run ``build/signoff/fix_sim_bias_fixed``, ``signoff sim build/cfg/fix_.toml bias_fixed --at temp=-40,27,125 --at vdd=3.23,3.4,3.57``), both on the extracted netlists at 3.4 V, each in the folder ``CORNER_temp_T_vdd_3.4`` of its run. The figures of ``ecl_bias`` in the table use the ideal VTT source that stood in before ``ecl_vtt``. With ``ecl_vtt`` (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_3.4``) they are 1.0068, 0.9380 and 0.8280 V on the typical corner and 1.0124, 0.9451 and 0.8372 V on the slow corner, with the wiring and resistors of the present layout.
 
 .. list-table::
    :header-rows: 1

@@ -794,7 +794,7 @@ The phase margin is at least 60.8° (typical corner, -40 °C, 3.57 V, no sink cu
 Device voltages
 ---------------
 
-The stress bench (``doc/stress.rst``) holds every HBT of the extracted cell, with ``ecl_bias`` and ``ecl_bias_fixed``, to the device limits. In ``ecl_vtt`` the largest figures are 1.497 V collector to emitter on the shunt during the VCC ramp (slow, -40 °C, 3.57 V), 0.4290 V forward base to collector on the replica's on pull-down XQPL just after the ramp (typical, -40 °C, 3.23 V) and 0.1072 V reverse emitter to base on XQD early in the ramp. The shunt reaches 1.6413 V 1 ns after a 12 mA load step with a 1 ns edge, which is listed as a miss.
+The stress bench (``doc/stress.rst``) holds every HBT of the extracted cell, with ``ecl_bias`` and ``ecl_bias_fixed``, to the device limits. In ``ecl_vtt`` the largest figures are 1.496 V collector to emitter on the shunt during the VCC ramp (slow, -40 °C, 3.57 V), 0.4289 V forward base to collector on the replica's on pull-down XQPL just after the ramp (typical, -40 °C, 3.23 V) and 0.1072 V reverse emitter to base on XQD early in the ramp. The shunt reaches 1.6416 V 1 ns after a 12 mA load step with a 1 ns edge, which is listed as a miss.
 
 Layout
 ------
@@ -822,8 +822,8 @@ Sign-off figures
    * - typ_27C
      - -40
      - 3.23
-     - 2.4315
-     - 0.7985
+     - 2.4316
+     - 0.7984
      - 1.00
      - 301
      - 0.942
@@ -833,7 +833,7 @@ Sign-off figures
      - 2.4541
      - 0.9459
      - 0.79
-     - 237
+     - 235
      - 0.986
    * - typ_27C
      - -40
@@ -872,7 +872,7 @@ Sign-off figures
      - 3.23
      - 2.0409
      - 1.1891
-     - 8.85
+     - 8.86
      - 111
      - 0.912
    * - typ_27C
@@ -880,22 +880,22 @@ Sign-off figures
      - 3.4
      - 2.0623
      - 1.3377
-     - 7.28
+     - 7.30
      - 139
      - 0.954
    * - typ_27C
      - 125
      - 3.57
-     - 2.0835
-     - 1.4865
-     - 6.18
+     - 2.0834
+     - 1.4866
+     - 6.19
      - 167
      - 0.996
    * - slow_125C
      - -40
      - 3.23
-     - 2.4385
-     - 0.7915
+     - 2.4386
+     - 0.7914
      - 1.22
      - 361
      - 0.856
@@ -928,8 +928,8 @@ Sign-off figures
      - 3.4
      - 2.3076
      - 1.0924
-     - 2.64
-     - 185
+     - 2.65
+     - 187
      - 0.884
    * - slow_125C
      - 27
@@ -944,7 +944,7 @@ Sign-off figures
      - 3.23
      - 2.0475
      - 1.1825
-     - 11.36
+     - 11.38
      - 78
      - 0.826
    * - slow_125C
@@ -952,19 +952,19 @@ Sign-off figures
      - 3.4
      - 2.0691
      - 1.3309
-     - 9.22
-     - 138
+     - 9.24
+     - 139
      - 0.864
    * - slow_125C
      - 125
      - 3.57
-     - 2.0901
-     - 1.4799
-     - 7.75
+     - 2.0900
+     - 1.4800
+     - 7.76
      - 173
      - 0.902
 
-VTT settles within 1 % by 361 ns at the latest and the change from 0 to 12 mA is at most 11.36 mV, against the 25 mV limit. At the typical corner, 27 °C and 3.4 V, VCC - VTT is 2.2996 V on the extracted cells, against 2.3026 V in the schematic study (run ``build/spice/vtt_dc_typical_27_3p4``) and the design point's 2.2998 V.
+VTT settles within 1 % by 361 ns at the latest and the change from 0 to 12 mA is at most 11.38 mV, against the 25 mV limit. At the typical corner, 27 °C and 3.4 V, VCC - VTT is 2.2996 V on the extracted cells, against 2.3026 V in the schematic study (run ``build/spice/vtt_dc_typical_27_3p4``) and the design point's 2.2998 V.
 
 Misses and open items
 ---------------------
@@ -972,6 +972,10 @@ Misses and open items
 - The shunt and XQD reach 1.480 to 1.488 V collector to emitter at 125 °C and 3.57 V on both corners, above the 1.4 V stretch row. A cascode cannot serve the bottom of the range (see above).
 - VCC - VTT leaves the design point's line by up to 49 mV, because the replica follows the real VCS. The share of a real stage on the made VTT stays between 60.1 and 61.5 %.
 - During the 100 ns ramp the replica's on pull-down reaches 0.436 V of forward base-collector bias at -40 °C, 14 mV inside the limit, while VTT overshoots its final value.
-- A 12 mA edge in 1 ns moves VTT by up to 161 mV for a few tens of nanoseconds. The excursion is the change of drive that the shunt needs for 12 mA, which the loop supplies only over that time. In the stress bench it lifts the shunt to 1.6413 V at 125 °C and 3.57 V, over the 1.6 V row; 2 and 4 pF of added decoupling gave 1.6335 and 1.6332 V on the schematic.
+- A 12 mA edge in 1 ns moves VTT by up to 161 mV for a few tens of nanoseconds. The excursion is the change of drive that the shunt needs for 12 mA, which the loop supplies only over that time. In the stress bench it lifts the shunt to 1.6416 V at 125 °C and 3.57 V, over the 1.6 V row; 2 and 4 pF of added decoupling gave 1.6335 and 1.6332 V on the schematic.
 - One loop-gain point (slow, 125 °C, 3.23 V, 12 mA) has no operating point.
-- Not simulated: mismatch, and the VTT that switching gates with speed-up capacitors see through 0.6 pF of decoupling and the track.
+- Mismatch. With the kit's mismatch models the loop loses regulation in up to 22 % of samples at 125 °C, because the bridge mirror's spread outruns the range of the third pair (design review, finding 27). The cell is not fit for silicon until that is fixed.
+- The extracted cell has 37.5° of phase margin at typical, -40 °C, 3.57 V with no load, against 60.8° on the schematic, because the third pair's outputs couple to the VCS track (finding 28).
+- Operating conditions. VCC must rise in 50 ns or more: faster ramps forward bias XQMO beyond 0.45 V and lift the shunt above 1.6 V (finding 30). Power-down is outside the limits, because VTT and ``sb`` stay up on their capacitors while VCC falls (finding 31).
+- Each shunt HBT self-heats about 10 K at 125 °C, 3.57 V and 12 mA (finding 33).
+- Not simulated on this page: the VTT that 16 switching gates with speed-up capacitors produce through 0.6 pF of decoupling and the track. The review's runs with 16 apdc.p3 gates switching in phase moved VTT by -11 to -21 mV and +73 to +86 mV per edge (runs ``build/spice/rev_sw_*``).

@@ -49,6 +49,13 @@ class Plan:
         as many cuts as fit, and its Metal1 pins are lifted to Metal2 straps as tall (see
         route.Router.lift); a join between pieces of a resistor is as tall as the wider of its ends
     pin_wires: "DEVICE.terminal" to the width of one pin's way, in place of its net's
+    buses: net to the width of its bus, in place of its width in wires
+    first: inner nets routed before the others, in this order, where others would take every height
+        their pins can reach
+    local: track net to the pins, as "DEVICE.terminal", that pass a large current among themselves;
+        they join on a bus of the net's width in wires, clear of the track, and the first of them
+        alone reaches the track, by a way of the narrow width labelled with the net's name (a tap),
+        so that the current stays off the track
     """
 
     name: str
@@ -64,8 +71,11 @@ class Plan:
     sections: list = field(default_factory=list)
     wires: dict = field(default_factory=dict)
     pin_wires: dict = field(default_factory=dict)
-    # filled by build: the router's report of each pin's way, the height of each resistor join and
-    # the contacts at each resistor end
+    buses: dict = field(default_factory=dict)
+    first: tuple = ()
+    local: dict = field(default_factory=dict)
+    # filled by build: the router's report of each pin's way, the height of each resistor join, the
+    # contacts at each resistor end, the width of each track and the tapped pin of each local bus
     wiring: dict = field(default=None, init=False, repr=False)
 
 
@@ -164,10 +174,12 @@ def pieces(rules, length, longest):
     return [round((base + (index < extra)) * rules.grid, 6) for index in range(count)]
 
 
-def place_resistors(canvas, rules, resistors, pins, left, longest=None, joins=None, ends=None, join_heights=None):
+def place_resistors(canvas, rules, resistors, pins, left, longest=None, joins=None, ends=None, join_heights=None,
+                    room=None):
     """places resistors left to right; one longer than longest goes into neighbouring columns that
     Metal1 joins at alternate ends, and joins collects those Metal1 boxes by resistor; a join grows
-    away from the bodies to the height in join_heights; ends maps each placed pin to its schematic
+    away from the bodies to the height in join_heights, or over the bodies where that would leave
+    room, the span (bottom, top) left free by the rails; ends maps each placed pin to its schematic
     terminal, as NAME.plus or NAME.minus"""
     x = left
     join_heights = join_heights or {}
@@ -194,7 +206,12 @@ def place_resistors(canvas, rules, resistors, pins, left, longest=None, joins=No
                 join = db.DBox(one.left, min(one.bottom, other.bottom), other.right, max(one.top, other.top))
                 grow = join_heights.get(name, 0.0) - join.height()
                 if grow > 1e-9:
-                    join = db.DBox(join.left, join.bottom - grow * (end == "plus"), join.right, join.top + grow * (end == "minus"))
+                    low, high = grow * (end == "plus"), grow * (end == "minus")
+                    away = db.DBox(join.left, join.bottom - low, join.right, join.top + high)
+                    if room is None or room[0] - 1e-6 <= away.bottom and away.top <= room[1] + 1e-6:
+                        join = away
+                    else:
+                        join = db.DBox(join.left, join.bottom - high, join.right, join.top + low)
                 canvas.rect("Metal1", join)
                 if joins is not None:
                     joins.append((name, join))
@@ -460,10 +477,10 @@ def wire_widths(plan, labelled):
     for label in plan.pin_wires:
         if label not in labelled:
             raise CellError(f"{plan.name}: pin_wires names {label}, which is no pin of the cell")
-    unknown = sorted(set(plan.wires) - set(labelled.values()))
+    unknown = sorted((set(plan.wires) | set(plan.buses)) - set(labelled.values()))
     if unknown:
         raise CellError(f"{plan.name}: wires name nets of no pin: {unknown}")
-    for key, width in [*plan.wires.items(), *plan.pin_wires.items()]:
+    for key, width in [*plan.wires.items(), *plan.pin_wires.items(), *plan.buses.items()]:
         if not width >= route.WIDTH:
             raise CellError(f"{plan.name}: wire of {key} is {width} um, narrower than {route.WIDTH} um")
 
@@ -508,14 +525,19 @@ def build(plan, path=None):
         for name, _, _, plus, minus in resistors:
             join_heights[name] = max(width_of(plus, f"{name}.plus"), width_of(minus, f"{name}.minus"))
 
+    rails = [(template.rail_center(net) - template.row["rail"][net]["width_in_cell"] / 2,
+              template.rail_center(net) + template.row["rail"][net]["width_in_cell"] / 2) for net in RAILS]
+    room = (rails[0][1] + route.SPACE["Metal1"], rails[1][0] - route.SPACE["Metal1"])
+
     hbt_right = place_hbts(canvas, rules, template, plan.tiers, pins)
     resistor_left = hbt_right + RESISTOR_MARGIN
     longest = longest_resistor(rules, template)
-    resistor_right = place_resistors(canvas, rules, plan.resistors, pins, resistor_left, longest, joins, ends, join_heights)
+    resistor_right = place_resistors(canvas, rules, plan.resistors, pins, resistor_left, longest, joins, ends,
+                                     join_heights, room)
     for tiers, resistors in plan.sections:
         hbt_right = place_hbts(canvas, rules, template, tiers, pins, resistor_right - RESISTOR_GAP + RESISTOR_MARGIN)
         resistor_right = place_resistors(canvas, rules, resistors, pins, hbt_right + RESISTOR_MARGIN, longest, joins, ends,
-                                         join_heights)
+                                         join_heights, room)
     right = max(resistor_right, capacitor_right(rules, plan, resistor_left))
     if plan.shunt:
         shunt_left = resistor_right - RESISTOR_GAP + RESISTOR_MARGIN
@@ -533,8 +555,6 @@ def build(plan, path=None):
     draw_own_tracks(canvas, router, plan, width)
     for placed, nets in pins.values():
         router.claim_device(placed, nets)
-    rails = [(template.rail_center(net) - template.row["rail"][net]["width_in_cell"] / 2,
-              template.rail_center(net) + template.row["rail"][net]["width_in_cell"] / 2) for net in RAILS]
     for name, join in joins:
         space = route.SPACE["Metal1"] - 1e-6
         if any(join.bottom < top + space and join.top > bottom - space for bottom, top in rails):
@@ -590,24 +610,150 @@ def build(plan, path=None):
     # rails and tracks first, then the inner nets
     for net in RAILS:
         for size, (shapes, names) in by_width(net):
-            router.to_track(net, shapes, "Metal1", template.rail_center(net), size, names)
+            router.to_track(net, shapes, "Metal1", template.rail_center(net), size, names,
+                            template.row["rail"][net]["width_in_cell"])
+
+    def track_width(net):
+        return plan.own_tracks[net][1] if net in plan.own_tracks else template.track(net)["width"]
+
+    def local_bus(net):
+        """joins the pins of plan.local[net] on a bus of their own and taps the first to the track"""
+        wanted = plan.local[net]
+        missing = [label for label in wanted if label not in labels[net]]
+        if missing or len(set(wanted)) != len(wanted) or len(wanted) < 2:
+            raise CellError(f"{plan.name}: local bus of {net} names {list(wanted)}, not two or more of its pins")
+        picked = [labels[net].index(label) for label in wanted]
+        group = [nets[net][index] for index in picked]
+        nets[net] = [shape for index, shape in enumerate(nets[net]) if index not in picked]
+        labels[net] = [label for index, label in enumerate(labels[net]) if index not in picked]
+        size = plan.buses.get(net, width_of(net))
+        center = track_center(net)
+        clear = track_width(net) / 2 + size / 2 + route.SPACE["Metal3"]
+        bands = [band for band in plan.bands if abs(band - center) >= clear - 1e-9]
+        router.to_bus(net, group, bands, size, list(wanted), [width_of(net, label) for label in wanted])
+        router.to_track(net, group[:1], "Metal3", center, route.WIDTH, [net], track_width(net))
+
+    unknown = sorted(set(plan.local) - set(plan.tracks) - set(plan.own_tracks))
+    if unknown:
+        raise CellError(f"{plan.name}: local buses of nets on no track: {unknown}")
     for net in list(plan.tracks) + list(plan.own_tracks):
         if net not in nets:
             raise CellError(f"{plan.name}: no device on track {net}")
+        if net in plan.local:
+            local_bus(net)
         for size, (shapes, names) in by_width(net):
-            router.to_track(net, shapes, "Metal3", track_center(net), size, names)
+            router.to_track(net, shapes, "Metal3", track_center(net), size, names, track_width(net))
 
     # widest nets first, so that short ones fill the gaps between them
     def span(net):
         xs = [pin.center().x for _, pin in nets[net]]
         return max(xs) - min(xs)
 
-    for net in sorted(nets, key=lambda n: (-span(n), n)):
-        router.to_bus(net, nets[net], plan.bands, width_of(net), labels[net], [width_of(net, label) for label in labels[net]])
+    unknown = sorted(set(plan.first) - set(nets))
+    if unknown:
+        raise CellError(f"{plan.name}: first names nets that are no inner net: {unknown}")
+    for net in [*plan.first, *sorted(set(nets) - set(plan.first), key=lambda n: (-span(n), n))]:
+        router.to_bus(net, nets[net], plan.bands, plan.buses.get(net, width_of(net)), labels[net],
+                      [width_of(net, label) for label in labels[net]])
     close_gaps(canvas, router)
     plan.wiring = {"pins": router.report, "joins": {name: join.height() for name, join in joins},
-                   "contacts": ends_contacts}
+                   "contacts": ends_contacts,
+                   "tracks": {net: track_width(net) for net in list(plan.tracks) + list(plan.own_tracks)},
+                   "taps": {net: wanted[0] for net, wanted in plan.local.items()}}
 
     if path is not None:
         layout.write(str(path))
     return layout
+
+
+# wiring against the currents it was sized for
+
+def pin_currents(name, currents):
+    """worst current of each listed pin, as "DEVICE.terminal": mA; currents holds (mA, "DEVICE ...")
+    rows, and a resistor carries its current at both ends, an hbt at its collector and emitter"""
+    found = {}
+    for value, names in currents:
+        for device in names.split():
+            terminals = ("plus", "minus") if device.startswith("R") else ("c", "e")
+            for terminal in terminals:
+                if f"{device}.{terminal}" in found:
+                    raise CellError(f"{name}: {device} listed twice in the currents")
+                found[f"{device}.{terminal}"] = value
+    return found
+
+
+def carries(name, entry, density):
+    """what a pin's way carries: its narrowest metal and its fewest cuts"""
+    metal = [width * density[f"{layer}_ma_per_um"] for layer, width in entry["metal"].items()]
+    cuts = [count * density["via_ma"] for count in entry["cuts"]]
+    if not metal or not cuts:
+        raise CellError(f"{name}: the way of {entry['pin'] or entry['net']} has no metal or no cuts")
+    return min(metal + cuts)
+
+
+def shortfalls(name, wiring, currents, ports, base, floor, margin, density=None):
+    """ways, buses, track runs, resistor joins and resistor ends that carry less than margin times
+    their current; wiring is the report of build, ports gives the current of each port, base that
+    of every hbt base, and floor that of any other pin
+
+    A bus or a track carries at most half of what enters it: the sum of its pins' currents, and the
+    port's for a track. A tap carries the port's current and that of the track's other pins, and
+    the tapped pin's way to its local bus carries the tap's current on top of its own."""
+    if not wiring or not wiring.get("pins"):
+        raise CellError(f"{name}: no wiring report; build the cell first")
+    density = density or row.load()["current_density"]
+    listed = pin_currents(name, currents)
+
+    def current(label):
+        if label is None:
+            return 0.0
+        if label.endswith(".b"):
+            return base
+        return listed.get(label, floor)
+
+    def on_track(entry):
+        return entry.get("onto") == "Metal3"
+
+    tracks = {}
+    for entry in wiring["pins"]:
+        if on_track(entry) and entry["pin"] != entry["net"]:
+            tracks[entry["net"]] = tracks.get(entry["net"], 0.0) + current(entry["pin"])
+    taps = {net: ports.get(net, floor) + tracks.get(net, 0.0) for net in wiring.get("taps", {})}
+
+    def load(entry):
+        net, label = entry["net"], entry["pin"]
+        if label == net:
+            if net not in taps:
+                raise CellError(f"{name}: a way labelled {net} on a net without a local bus")
+            return taps[net]
+        extra = taps[net] if wiring.get("taps", {}).get(net) == label and not on_track(entry) else 0.0
+        return current(label) + extra
+
+    found = []
+    buses = {}
+    for entry in wiring["pins"]:
+        need = margin * load(entry)
+        if carries(name, entry, density) < need - 1e-9:
+            found.append(f"{entry['pin']} on {entry['net']}: {carries(name, entry, density):.3f} mA for {need:.3f} mA")
+        if "Metal3" in entry["metal"]:
+            width, total = buses.get(entry["net"], (entry["metal"]["Metal3"], 0.0))
+            buses[entry["net"]] = (min(width, entry["metal"]["Metal3"]), total + load(entry))
+
+    for net, (width, total) in buses.items():
+        need = margin * total / 2
+        if width * density["Metal3_ma_per_um"] < need - 1e-9:
+            found.append(f"bus {net}: {width:.2f} um for {need:.3f} mA")
+    for net, width in wiring.get("tracks", {}).items():
+        total = tracks.get(net, 0.0) + taps.get(net, 0.0) + ports.get(net, floor)
+        need = margin * total / 2
+        if width * density["Metal3_ma_per_um"] < need - 1e-9:
+            found.append(f"track {net}: {width:.2f} um for {need:.3f} mA")
+    for device, height in wiring["joins"].items():
+        need = margin * current(f"{device}.plus")
+        if height * density["Metal1_ma_per_um"] < need - 1e-9:
+            found.append(f"join of {device}: {height:.2f} um for {need:.3f} mA")
+    for label, count in wiring["contacts"].items():
+        need = margin * current(label)
+        if count * density["contact_ma"] < need - 1e-9:
+            found.append(f"contacts of {label}: {count} for {need:.3f} mA")
+    return found

@@ -11,6 +11,9 @@ MIN_BUS = 0.6
 LONG_PAD = 0.5
 # a strap over a Metal1 pin reaches this far either side of the pin's centre line, to enclose its Via1 row
 STRAP_HALF = 0.1
+# pads of one net closer than this may put their cuts closer than the kit's via space (V2.b), unless
+# they are the same pad
+PAD_CLEAR = 0.2
 
 
 class RouteError(Exception):
@@ -27,9 +30,12 @@ class Router:
         self.grid = grid
         self.shapes = {layer: [] for layer in SPACE}
         # per pin: the narrowest metal of each layer and the cut counts on its way to a bus, rail or
-        # track, the bus's width as its Metal3
+        # track, the bus's width as its Metal3, and the layer of the rail or track it lands on
         self.report = []
         self.straps = {}
+        # via pads drawn, and those of the bus being tried, as (layer, net, box)
+        self.pads = []
+        self.planned = []
 
     # occupancy
     def claim(self, layer, net, box):
@@ -71,20 +77,37 @@ class Router:
         self.claim(layer, net, box)
 
     # pieces
-    def via(self, lower, net, x, y, lower_height=VIA_PAD, size=0.0):
-        """cuts at (x, y) in pads at least size square; pads on Metal2 and Metal3 run along the layer's
-        direction to meet the minimum area; returns the number of cuts"""
+    def pads_at(self, lower, x, y, lower_height=VIA_PAD, size=0.0, across=None):
+        """the pads of a via at (x, y) on lower and the metal above, as via draws them"""
         long = {"Metal2": (VIA_PAD, LONG_PAD), "Metal3": (LONG_PAD, VIA_PAD)}
         upper = STACK[STACK.index(lower) + 1]
-        width, height = long.get(lower, (VIA_PAD, lower_height))
-        width, height = max(width, size), max(height, size)
-        below = self.snap(db.DBox(x - width / 2, y - height / 2, x + width / 2, y + height / 2))
-        width, height = long.get(upper, (VIA_PAD, VIA_PAD))
-        width, height = max(width, size), max(height, size)
-        above = self.snap(db.DBox(x - width / 2, y - height / 2, x + width / 2, y + height / 2))
+        found = []
+        least = ((lower, long.get(lower, (VIA_PAD, lower_height))), (upper, long.get(upper, (VIA_PAD, VIA_PAD))))
+        for layer, (width, height) in least:
+            width, height = max(width, size), max(height, size)
+            if across is not None:
+                height = min(height, across)
+            found.append((layer, self.snap(db.DBox(x - width / 2, y - height / 2, x + width / 2, y + height / 2))))
+        return found
+
+    def pads_clear(self, net, pads):
+        """whether new pads keep their cuts clear of the other pads of their net"""
+        for layer, box in pads:
+            grown = box.enlarged(PAD_CLEAR - 1e-4, PAD_CLEAR - 1e-4)
+            for other_layer, owner, other in self.pads + self.planned:
+                if other_layer == layer and owner == net and _key(other) != _key(box) and grown.overlaps(other):
+                    return False
+        return True
+
+    def via(self, lower, net, x, y, lower_height=VIA_PAD, size=0.0, across=None):
+        """cuts at (x, y) in pads at least size square, or size wide and across tall where across is
+        given (a rail); pads on Metal2 and Metal3 run along the layer's direction to meet the minimum
+        area; returns the number of cuts"""
+        (_, below), (upper, above) = self.pads_at(lower, x, y, lower_height, size, across)
         count = self.canvas.cuts(lower, below, above)
         self.claim(lower, net, below)
         self.claim(upper, net, above)
+        self.pads += [(lower, net, below), (upper, net, above)]
         return count
 
     def lift(self, net, pin, width):
@@ -106,12 +129,16 @@ class Router:
         count = int(round((high - low) / self.grid))
         return [round(low + n * self.grid, 4) for n in range(count + 1)]
 
-    def exit_plan(self, net, pin_layer, pin, x, target_y, width):
-        """shapes that take a pin to a Metal2 riser at x reaching target_y, or None"""
+    def exit_plan(self, net, pin_layer, pin, x, target_y, width, across=None, lands="Metal2", reach=None):
+        """shapes that take a pin to a Metal2 riser at x reaching target_y, or None; a riser to a rail
+        ends inside it, across being the rail's width, lands names the metal below the via at target_y,
+        and a pad that sticks out further than reach either side of the bus or track must be free"""
         y = pin.center().y
         half = width / 2
         thin = min(VIA_PAD, pin.height())
         pad = max(LONG_PAD, width) / 2
+        if across is not None:
+            pad = min(pad, across / 2)
         shapes = []
         if pin_layer == "Metal1":
             if x - VIA_PAD / 2 < pin.left or x + VIA_PAD / 2 > pin.right:
@@ -134,9 +161,17 @@ class Router:
             raise RouteError(f"{net}: pins on {pin_layer} are not routed")
         low, high = sorted((y, target_y))
         shapes.append(("Metal2", db.DBox(x - half, low - pad, x + half, high + pad)))
-        if all(self.free(layer, net, box) for layer, box in shapes):
-            return shapes
-        return None
+        if not all(self.free(layer, net, box) for layer, box in shapes):
+            return None
+        pads = self.pads_at(lands, x, target_y, size=width, across=across)
+        if not self.pads_clear(net, pads):
+            return None
+        if reach is not None:
+            out = [(layer, box) for layer, box in pads
+                   if box.bottom < target_y - reach - 1e-6 or box.top > target_y + reach + 1e-6]
+            if not all(self.free(layer, net, box) for layer, box in out):
+                return None
+        return shapes
 
     def realise(self, net, pin_layer, pin, x, target_y, shapes, label=None):
         """draws the way from a pin to its riser and returns its entry in the report"""
@@ -160,12 +195,12 @@ class Router:
         self.report.append(entry)
         return entry
 
-    def riser(self, net, pin_layer, pin, target_y, width, prefer=None):
+    def riser(self, net, pin_layer, pin, target_y, width, prefer=None, across=None, lands="Metal2", reach=None):
         """picks the nearest free riser column for one pin"""
         center = pin.center().x if prefer is None else prefer
         candidates = sorted(self.xs(), key=lambda x: abs(x - center))
         for x in candidates:
-            plan = self.exit_plan(net, pin_layer, pin, x, target_y, width)
+            plan = self.exit_plan(net, pin_layer, pin, x, target_y, width, across, lands, reach)
             if plan:
                 return x, plan
         return None
@@ -181,14 +216,15 @@ class Router:
         for y in sorted(bands, key=lambda band: (sum(abs(band - pin.center().y) for _, pin in pins), abs(band - heights))):
             plans = []
             for (pin_layer, pin), size in zip(pins, widths):
-                found = self.riser(net, pin_layer, pin, y, size)
+                found = self.riser(net, pin_layer, pin, y, size, reach=width / 2)
                 if not found:
                     break
                 plans.append((pin_layer, pin, found))
-                # claim the riser now, so that the next pin of another column sees it
+                # claim the riser and its pads now, so that the next pin sees them
                 x, shapes = found
                 for layer, box in shapes:
                     self.claim(layer, net, box)
+                self.planned += [(layer, net, box) for layer, box in self.pads_at("Metal2", x, y, size=size)]
             else:
                 # the bus covers the Metal3 pad of each via
                 ends = [(x - max(LONG_PAD, size) / 2, x + max(LONG_PAD, size) / 2) for (_, _, (x, _)), size in zip(plans, widths)]
@@ -199,6 +235,7 @@ class Router:
                 bus = db.DBox(left, y - width / 2, right, y + width / 2)
                 if self.free("Metal3", net, bus):
                     self._unclaim(net, plans)
+                    self.planned = []
                     for (pin_layer, pin, (x, shapes)), label, size in zip(plans, labels, widths):
                         entry = self.realise(net, pin_layer, pin, x, y, shapes, label)
                         entry["cuts"].append(self.via("Metal2", net, x, y, size=size))
@@ -206,17 +243,25 @@ class Router:
                     self.draw("Metal3", net, bus)
                     return bus
             self._unclaim(net, plans)
+            self.planned = []
         raise RouteError(f"{net}: no bus height reaches every pin of {[box for _, box in pins]}")
 
-    def to_track(self, net, pins, track_layer, track_y, width=WIDTH, labels=None):
-        """joins each pin to a rail on Metal1 or a track on Metal3 that runs across the cell"""
+    def to_track(self, net, pins, track_layer, track_y, width=WIDTH, labels=None, across=None):
+        """joins each pin to a rail on Metal1 or a track on Metal3 that runs across the cell, across
+        wide; a way wider than a rail ends in pads as wide as the way and as tall as the rail, and a
+        pad that sticks out of a track must be free"""
+        reach = None if across is None else across / 2
+        if across is not None and (width <= across or track_layer != "Metal1"):
+            across = None
         for (pin_layer, pin), label in zip(pins, labels or [None] * len(pins)):
-            found = self.riser(net, pin_layer, pin, track_y, width)
+            lands = "Metal1" if track_layer == "Metal1" else "Metal2"
+            found = self.riser(net, pin_layer, pin, track_y, width, across=across, lands=lands, reach=reach)
             if not found:
                 raise RouteError(f"{net}: pin at {pin} reaches no riser to {track_y}")
             x, shapes = found
             entry = self.realise(net, pin_layer, pin, x, track_y, shapes, label)
-            entry["cuts"].append(self.via("Metal1" if track_layer == "Metal1" else "Metal2", net, x, track_y, size=width))
+            entry["cuts"].append(self.via(lands, net, x, track_y, size=width, across=across))
+            entry["onto"] = track_layer
 
     def _unclaim(self, net, plans):
         drop = {id(box) for _, _, (_, shapes) in plans for _, box in shapes}

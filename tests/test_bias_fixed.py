@@ -22,8 +22,8 @@ FIGURES = (
     "vref_kick_fast_mv",
 )
 
-# merged shapes of every layer of ecl_bias as layout/ecl_bias.py drew it before ecl/cell.py
-ECL_BIAS_SHAPES = "0da0dc8a4662c468ad5a1e2c3e253cedf9aecaa6031fd198038c477883e2cefe"
+# merged shapes of every layer of ecl_bias, with its wiring sized for its currents
+ECL_BIAS_SHAPES = "7ecbf0d0ccb3c49625a5eb357d9589e6dae9d5bd2ddbc1822b53d5654c0ddb1d"
 
 
 def nominal():
@@ -153,7 +153,7 @@ def shapes(layout, name):
     return hashlib.sha256("\n".join(text).encode()).hexdigest()
 
 
-def test_cell_draws_ecl_bias_as_before():
+def test_cell_draws_ecl_bias_as_pinned():
     plan = importlib.import_module("layout.ecl_bias").PLAN
     assert shapes(cell.build(plan), "ecl_bias") == ECL_BIAS_SHAPES
 

@@ -12,9 +12,9 @@ Every cell is drawn by a klayout.db script from one rule table (`tech/rules.toml
 | drawn devices (npn13G2 Nx 1 to 4, rppd, cap_cmim) | eight test cells pass the kit's DRC, LVS and extraction |
 | design point of the output stage | schematic study at 3.4 V ± 5 % (`doc/supply.rst`), written to `tech/design.toml` |
 | ecl_bias | layout, CDL, LEF and bias bench, signed off for DRC, abutment, LVS, extraction, LEF and originality; starts at every corner, temperature and supply after extraction |
-| ecl_vtt | VTT shunt regulator referenced to a replica of the output stage (`doc/vtt.rst`): layout, CDL, LEF, schematic study, signed off for DRC, abutment, LVS, extraction, LEF and originality; VTT moves at most 11.4 mV from 0 to 12 mA of load after extraction |
+| ecl_vtt | VTT shunt regulator referenced to a replica of the output stage (`doc/vtt.rst`): layout, CDL, LEF, schematic study, signed off for DRC, abutment, LVS, extraction, LEF and originality; VTT moves at most 11.4 mV from 0 to 12 mA of load after extraction; with the kit's mismatch models it loses regulation in up to 22 % of samples, and the extracted loop has 37.5° of phase margin, both listed |
 | ecl_bias_fixed | comparison twin of ecl_bias with VREF_FIXED flat over temperature, a block (`doc/bias.rst`), signed off for DRC, LVS, extraction, LEF and originality |
-| stress bench | every HBT of the three bias cells, DC, VCC ramp and VTT load (`doc/stress.rst`); the deck is generated from the extracted netlists; VCE misses 1.6 V by 41 mV at a 1 ns step of 12 mA of VTT load, listed |
+| stress bench | every HBT of the three bias cells, DC, VCC ramp and VTT load (`doc/stress.rst`); the deck is generated from the extracted netlists; VCE misses 1.6 V by 42 mV at a 1 ns step of 12 mA of VTT load, listed |
 | every other cell, Liberty, routed block | not built, each listed in `signoff/pending` |
 
 The figures of the design point (`doc/supply.rst`) are schematic figures. The capacitor variant of the cross-coupled buffer is 2.61 and 2.05 times as fast as the conventional buffer at 1.0 and 3.0 mW there, and the plain variant 0.88 and 0.83 times. Most of the bias cell's figures (`doc/bias.rst`) are schematic figures made with an ideal VTT before ecl_vtt existed. The sign-off benches run the extracted ecl_bias and ecl_vtt together, and the start-up and VTT-load rows are met at every corner, temperature and supply.
