@@ -221,7 +221,7 @@ The plan changed when the first supply study moved the supply to 3.4 V ± 5 % an
    * - 25
      - Minor cases: stale rail values in the plan; 16 gates at 0.7 mA need 11.2 mA; the conventional twin latch's source reached 0.433 V forward base to collector at the clock crossing and was not in the study; the converter's rows ran at one supply; the divider's full swing was undefined; the first point drew 1.031 and 3.098 mW at 3.4 V.
      - minor
-     - The rails table of the supply study gives the new values. ``vtt_load`` runs to 12 mA. The twin latch joined the headroom study (0.405 V at the clock crossing, 0.400 V during the ramp). The converter rows run at three supplies and the divider row defines its swing as ±200 mV of Q - Q_N in the locked limits. The point was centred at 3.4 V.
+     - The rails table of the supply study gives the new values. ``vtt_load`` runs to 12 mA. The twin latch joined the headroom study (0.405 V at the clock crossing, 0.401 V during the ramp). The converter rows run at three supplies and the divider row defines its swing as ±200 mV of Q - Q_N in the locked limits. The point was centred at 3.4 V.
      - supply study headroom, crossing and ramp tables; locked ``vtt_load``, ``cmos_*`` and ``divides`` rows (later order items)
 
 Findings of the review of ecl_vtt
