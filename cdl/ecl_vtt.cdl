@@ -48,13 +48,17 @@ XRL3A VCC c3a VEE rppd w=0.5u l=6.34u b=0
 XRL3B VCC c3b VEE rppd w=0.5u l=6.34u b=0
 
 * bridge into the shunt drive
+* the mirror's emitter resistors come out of XREB, so na stays level with sb over temperature;
+* their drop, not the vbe of one emitter, sets the mirror ratio under mismatch
 XQBA VCC c3b ba VEE npn13G2 Nx=1
 XQBB VCC c3a bb VEE npn13G2 Nx=1
 XREA ba sb VEE rppd w=0.5u l=58.11u b=0
-XREB bb na VEE rppd w=0.5u l=58.11u b=0
+XREB bb na VEE rppd w=0.5u l=46.43u b=0
 XQDA na na nm VEE npn13G2 Nx=1
-XQDM nm nm VEE VEE npn13G2 Nx=1
-XQMO ms nm VEE VEE npn13G2 Nx=1
+XQDM nm nm em VEE npn13G2 Nx=1
+XREM em VEE VEE rppd w=1u l=22.94u b=0
+XQMO ms nm eo VEE npn13G2 Nx=1
+XREO eo VEE VEE rppd w=1u l=22.94u b=0
 XQDS sb sb ms VEE npn13G2 Nx=1
 
 * darlington driver, its collector one diode above VTT

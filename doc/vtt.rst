@@ -1,7 +1,7 @@
 Termination regulator ecl_vtt
 =============================
 
-``ecl_vtt`` makes VTT, the rail that terminates the follower branches of the cross-coupled output stage. It is a shunt regulator from VTT to VEE. Its reference is a replica of the plain 1.0 mW output stage of the design point (``tech/design.toml``, table ``apd.p1``), whose pull-downs end on the real VTT. The loop holds the current of the replica's off follower at 60 % of its on follower (``off_on_share_pct``) at every corner, temperature and supply, whatever current the gates push into VTT (59.3 to 60.0 % in the runs below). The schematic is ``cdl/ecl_vtt.cdl``, written by hand. The sections from the circuit to the device voltages give schematic ngspice runs with the kit's npn13G2, rppd and cap_cmim models and the schematic of ``ecl_bias`` on VREF, VCS and VTT. The last sections give the layout and the sign-off figures of the extracted cell.
+``ecl_vtt`` makes VTT, the rail that terminates the follower branches of the cross-coupled output stage. It is a shunt regulator from VTT to VEE. Its reference is a replica of the plain 1.0 mW output stage of the design point (``tech/design.toml``, table ``apd.p1``), whose pull-downs end on the real VTT. The loop holds the current of the replica's off follower at 60 % of its on follower (``off_on_share_pct``) at every corner, temperature and supply, whatever current the gates push into VTT (59.3 to 60.0 % in the runs below). The schematic is ``cdl/ecl_vtt.cdl``, written by hand. The sections from the circuit to the device voltages give schematic ngspice runs, made before the mirror got its emitter resistors; runs of the present schematic (``build/spice/mm_d6_*``) give VTT within 0.2 mV and the same load change, start-up, loop gain (59.5° or more) and step response to within a few per cent. They are with the kit's npn13G2, rppd and cap_cmim models and the schematic of ``ecl_bias`` on VREF, VCS and VTT. The last sections give the layout and the sign-off figures of the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,7 @@ The follower collectors carry the sense resistors. XQFH sees five 600 Ω units (
 
 Three differential pairs amplify the sense difference: XQ1A and XQ1B, XQ2A and XQ2B, XQ3A and XQ3B, each with a resistor tail to VEE and resistor loads from VCC. Their bases sit close to VCC, so a load may drop only 0.15 to 0.20 V at balance. During start-up a pair is steered fully with one base at VCC, and a larger drop would then forward bias its collector junction beyond 0.45 V. Each pair's gain is its load drop over VT, so the loop gain is highest at -40 °C, where it sets the compensation, and lowest at 125 °C, where it sets the load regulation. Three pairs are needed for the latter. Earlier versions with two pairs either moved VTT by 50 mV from 0 to 12 mA on the slow corner at 125 °C and 3.23 V (deck ``build/spice/vtt_s_m_slow_125_3p23``) or, with larger load drops, forward biased a pair by 0.50 V during the 100 ns ramp (deck ``build/spice/vtt_s_t3r100_slow_m40_3p23``).
 
-The bridge turns the output of the third pair into a current into the drive node ``sb``. The follower XQBA and XREA push current into ``sb``. The follower XQBB and XREB push current into the diodes XQDA and XQDM, and XQMO mirrors it out of ``sb`` through the diode XQDS, which keeps XQMO below 1.6 V collector to emitter. Both resistors end two diode drops above VEE, so the common-mode current of the bridge cancels and only the difference of the two pair outputs drives ``sb``.
+The bridge turns the output of the third pair into a current into the drive node ``sb``. The follower XQBA and XREA push current into ``sb``. The follower XQBB and XREB push current into the diodes XQDA and XQDM, and XQMO mirrors it out of ``sb`` through the diode XQDS, which keeps XQMO below 1.6 V collector to emitter. XQDM and XQMO have 6 kΩ emitter resistors (XREM, XREO), so about 0.2 V of resistor drop rather than the VBE of one emitter sets the mirror ratio under mismatch, and XREB is shorter by the same 6 kΩ. Both branches then end two diode drops and the same resistance above VEE, so the common-mode current of the bridge cancels and only the difference of the two pair outputs drives ``sb``.
 
 The shunt is six npn13G2 of four emitters (24 emitters, 0.55 mA an emitter at 12 mA plus the standing current, against ICMAX of 3.5 mA). Their bases are driven by the emitter follower XQD, so ``sb`` needs almost no current and the loop's error at 12 mA comes only from the voltage change of ``sb`` over the gain of the chain. XRBB sets a standing current in XQD. XQD has its collector on ``dc``, one diode (XQDC) above VTT, fed by XRPU. A collector at VTT would put XQD up to 0.99 V into forward base-collector bias at -40 °C, and a collector at VCC would give it more than 2 V collector to emitter. XRX from ``dc`` to the shunt bases holds them at a quarter of ``dc`` while the loop is idle, so XQD stays below 1.6 V collector to emitter while VTT floats during the VCC ramp. In operation XRX carries 31 to 135 µA less than XRBB, so it never turns the shunt on by itself.
 
@@ -64,7 +64,7 @@ The Miller capacitor XCM1 and XCM2 (2 × 49 × 18 µm, 2.65 pF) lies between ``s
      - XQ3A, XQ3B, XRT3 (24 kΩ), XRL3A, XRL3B (3.4 kΩ)
      - third gain stage, output range for the drive
    * - bridge
-     - XQBA, XQBB, XREA, XREB (30 kΩ), XQDA, XQDM, XQMO, XQDS
+     - XQBA, XQBB, XREA (30 kΩ), XREB (24 kΩ), XQDA, XQDM, XQMO, XQDS, XREM, XREO (6 kΩ)
      - difference of the pair outputs as a current into ``sb``
    * - driver
      - XQD, XRBB (5 kΩ), XRPU (5.6 kΩ), XQDC (four emitters), XRX (15 kΩ)
@@ -794,19 +794,19 @@ The phase margin is at least 60.8° (typical corner, -40 °C, 3.57 V, no sink cu
 Device voltages
 ---------------
 
-The stress bench (``doc/stress.rst``) holds every HBT of the extracted cell, with ``ecl_bias`` and ``ecl_bias_fixed``, to the device limits. In ``ecl_vtt`` the largest figures are 1.496 V collector to emitter on the shunt during the VCC ramp (slow, -40 °C, 3.57 V), 0.4289 V forward base to collector on the replica's on pull-down XQPL just after the ramp (typical, -40 °C, 3.23 V) and 0.1072 V reverse emitter to base on XQD early in the ramp. The shunt reaches 1.6416 V 1 ns after a 12 mA load step with a 1 ns edge, which is listed as a miss.
+The stress bench (``doc/stress.rst``) holds every HBT of the extracted cell, with ``ecl_bias`` and ``ecl_bias_fixed``, to the device limits. In ``ecl_vtt`` the largest figures are 1.495 V collector to emitter on the shunt during the VCC ramp (slow, -40 °C, 3.57 V), 0.4286 V forward base to collector on the replica's on pull-down XQPL just after the ramp (typical, -40 °C, 3.23 V) and 0.1072 V reverse emitter to base on XQD early in the ramp. The shunt reaches 1.6417 V 1 ns after a 12 mA load step with a 1 ns edge, which is listed as a miss.
 
 Layout
 ------
 
-``layout/ecl_vtt.py`` draws the cell from the table of devices in ``cdl/ecl_vtt.cdl``, which it reads at every build, and places them in groups so that the wiring of each group stays within it. The cell is 219.84 × 22.68 µm (458 sites). The six shunt HBTs sit in three tiers at the right end, under a Metal4 VTT pin 23.2 µm wide and beside a Metal4 VEE pin 14.4 µm wide, so that a block strap lands on each. Every wire, via and resistor contact carries its worst current (0 to 12 mA of load, both corners, -40 to 125 °C, 3.23 to 3.57 V, with a 25 % margin) within the current-density table of the row template. A test holds the drawn wiring against that table of currents. The capacitors are split into pieces that fit the row (XCM1, XCM2 and XCD1), and the schematic lists the same pieces. Resistors longer than the row can hold are drawn as series pieces, which the extraction reads 0.8 to 1.4 % higher because of the added end resistance.
+``layout/ecl_vtt.py`` draws the cell from the table of devices in ``cdl/ecl_vtt.cdl``, which it reads at every build, and places them in groups so that the wiring of each group stays within it. The cell is 228.00 × 22.68 µm (475 sites). The six shunt HBTs sit in three tiers at the right end, under a Metal4 VTT pin 23.2 µm wide and beside a Metal4 VEE pin 14.4 µm wide, so that a block strap lands on each. Every wire, via and resistor contact carries its worst current (0 to 12 mA of load, both corners, -40 to 125 °C, 3.23 to 3.57 V, with a 25 % margin) within the current-density table of the row template. A test holds the drawn wiring against that table of currents. The capacitors are split into pieces that fit the row (XCM1, XCM2 and XCD1), and the schematic lists the same pieces. Resistors longer than the row can hold are drawn as series pieces, which the extraction reads 0.8 to 1.4 % higher because of the added end resistance.
 
 .. image:: images/ecl_vtt.png
 
 Sign-off figures
 ----------------
 
-``signoff run signoff/ecl.toml`` passes drc, lvs (63 devices), pex (547 fF of wiring), lef, original and abutment (beside ``ecl_bias``) for the cell. The bias bench instantiates the extracted ``ecl_bias`` and ``ecl_vtt``, with 16 gates at 3 mW on VREF and VCS, and sweeps VCC from a few millivolts to its value and then the VTT load from 0 to 12 mA in one DC sweep. It prints the VTT change as ``bias.vtt_load_mv`` and the start-up from a VCC ramp of 100 ns as ``bias.starts``. Both rows hold at every point (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_V``).
+``signoff run signoff/ecl.toml`` passes drc, lvs (65 devices), pex (595 fF of wiring), lef, original and abutment (beside ``ecl_bias``) for the cell. The bias bench instantiates the extracted ``ecl_bias`` and ``ecl_vtt``, with 16 gates at 3 mW on VREF and VCS, and sweeps VCC from a few millivolts to its value and then the VTT load from 0 to 12 mA in one DC sweep. It prints the VTT change as ``bias.vtt_load_mv`` and the start-up from a VCC ramp of 100 ns as ``bias.starts``. Both rows hold at every point (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_V``).
 
 .. list-table::
    :header-rows: 1
@@ -824,7 +824,7 @@ Sign-off figures
      - 3.23
      - 2.4316
      - 0.7984
-     - 1.00
+     - 0.99
      - 301
      - 0.942
    * - typ_27C
@@ -832,7 +832,7 @@ Sign-off figures
      - 3.4
      - 2.4541
      - 0.9459
-     - 0.79
+     - 0.78
      - 235
      - 0.986
    * - typ_27C
@@ -840,7 +840,7 @@ Sign-off figures
      - 3.57
      - 2.4721
      - 1.0979
-     - 0.64
+     - 0.63
      - 183
      - 1.027
    * - typ_27C
@@ -848,7 +848,7 @@ Sign-off figures
      - 3.23
      - 2.2786
      - 0.9514
-     - 2.68
+     - 2.65
      - 211
      - 0.931
    * - typ_27C
@@ -856,7 +856,7 @@ Sign-off figures
      - 3.4
      - 2.2996
      - 1.1004
-     - 2.14
+     - 2.11
      - 157
      - 0.973
    * - typ_27C
@@ -864,39 +864,39 @@ Sign-off figures
      - 3.57
      - 2.3178
      - 1.2522
-     - 1.76
-     - 113
+     - 1.73
+     - 111
      - 1.014
    * - typ_27C
      - 125
      - 3.23
      - 2.0409
      - 1.1891
-     - 8.86
+     - 8.72
      - 111
      - 0.912
    * - typ_27C
      - 125
      - 3.4
-     - 2.0623
-     - 1.3377
-     - 7.30
-     - 139
+     - 2.0622
+     - 1.3378
+     - 7.16
+     - 141
      - 0.954
    * - typ_27C
      - 125
      - 3.57
      - 2.0834
      - 1.4866
-     - 6.19
-     - 167
+     - 6.04
+     - 169
      - 0.996
    * - slow_125C
      - -40
      - 3.23
      - 2.4386
      - 0.7914
-     - 1.22
+     - 1.21
      - 361
      - 0.856
    * - slow_125C
@@ -904,7 +904,7 @@ Sign-off figures
      - 3.4
      - 2.4629
      - 0.9371
-     - 0.96
+     - 0.95
      - 281
      - 0.897
    * - slow_125C
@@ -912,15 +912,15 @@ Sign-off figures
      - 3.57
      - 2.4814
      - 1.0886
-     - 0.79
-     - 217
+     - 0.77
+     - 215
      - 0.935
    * - slow_125C
      - 27
      - 3.23
      - 2.2862
      - 0.9438
-     - 3.34
+     - 3.31
      - 253
      - 0.845
    * - slow_125C
@@ -928,15 +928,15 @@ Sign-off figures
      - 3.4
      - 2.3076
      - 1.0924
-     - 2.65
-     - 187
+     - 2.61
+     - 185
      - 0.884
    * - slow_125C
      - 27
      - 3.57
      - 2.3262
      - 1.2438
-     - 2.17
+     - 2.14
      - 131
      - 0.922
    * - slow_125C
@@ -944,27 +944,27 @@ Sign-off figures
      - 3.23
      - 2.0475
      - 1.1825
-     - 11.38
+     - 11.23
      - 78
      - 0.826
    * - slow_125C
      - 125
      - 3.4
-     - 2.0691
-     - 1.3309
-     - 9.24
+     - 2.0690
+     - 1.3310
+     - 9.09
      - 139
      - 0.864
    * - slow_125C
      - 125
      - 3.57
-     - 2.0900
-     - 1.4800
-     - 7.76
+     - 2.0899
+     - 1.4801
+     - 7.61
      - 173
      - 0.902
 
-VTT settles within 1 % by 361 ns at the latest and the change from 0 to 12 mA is at most 11.38 mV, against the 25 mV limit. At the typical corner, 27 °C and 3.4 V, VCC - VTT is 2.2996 V on the extracted cells, against 2.3026 V in the schematic study (run ``build/spice/vtt_dc_typical_27_3p4``) and the design point's 2.2998 V.
+VTT settles within 1 % by 361 ns at the latest and the change from 0 to 12 mA is at most 11.23 mV, against the 25 mV limit. At the typical corner, 27 °C and 3.4 V, VCC - VTT is 2.2996 V on the extracted cells, against 2.3026 V in the schematic study (run ``build/spice/vtt_dc_typical_27_3p4``) and the design point's 2.2998 V.
 
 Misses and open items
 ---------------------
@@ -972,10 +972,10 @@ Misses and open items
 - The shunt and XQD reach 1.480 to 1.488 V collector to emitter at 125 °C and 3.57 V on both corners, above the 1.4 V stretch row. A cascode cannot serve the bottom of the range (see above).
 - VCC - VTT leaves the design point's line by up to 49 mV, because the replica follows the real VCS. The share of a real stage on the made VTT stays between 60.1 and 61.5 %.
 - During the 100 ns ramp the replica's on pull-down reaches 0.436 V of forward base-collector bias at -40 °C, 14 mV inside the limit, while VTT overshoots its final value.
-- A 12 mA edge in 1 ns moves VTT by up to 161 mV for a few tens of nanoseconds. The excursion is the change of drive that the shunt needs for 12 mA, which the loop supplies only over that time. In the stress bench it lifts the shunt to 1.6416 V at 125 °C and 3.57 V, over the 1.6 V row; 2 and 4 pF of added decoupling gave 1.6335 and 1.6332 V on the schematic.
+- A 12 mA edge in 1 ns moves VTT by up to 161 mV for a few tens of nanoseconds. The excursion is the change of drive that the shunt needs for 12 mA, which the loop supplies only over that time. In the stress bench it lifts the shunt to 1.6417 V at 125 °C and 3.57 V, over the 1.6 V row; 2 and 4 pF of added decoupling gave 1.6335 and 1.6332 V on the schematic.
 - One loop-gain point (slow, 125 °C, 3.23 V, 12 mA) has no operating point.
-- Mismatch. With the kit's mismatch models the loop loses regulation in up to 22 % of samples at 125 °C, because the bridge mirror's spread outruns the range of the third pair (design review, finding 27). The cell is not fit for silicon until that is fixed.
-- The extracted cell has 37.5° of phase margin at typical, -40 °C, 3.57 V with no load, against 60.8° on the schematic, because the third pair's outputs couple to the VCS track (finding 28).
+- Mismatch. Before the mirror had emitter resistors, the loop lost regulation in up to 22 % of samples at 125 °C, because the mirror's spread outran the range of the third pair (design review, finding 27). With them, 180 seeds of the kit's mismatch models (60 each at slow 125 °C 3.23 and 3.57 V and typical 27 °C 3.4 V, schematic, runs ``build/spice/mm_mc_d6_*``) all regulate, with a VTT change from 0 to 12 mA of at most 12.86 mV. VTT itself spreads with σ 41 to 51 mV from the offsets of the first pair and the sense ratio, which moves the share of a real gate by about 0.56 points each 10 mV, and the highest seed puts 1.591 V collector to emitter on the shunt at 125 °C and 3.57 V. Mismatch was not run on the extracted cell or during the ramp.
+- The extracted cell has 37.8° of phase margin at typical, -40 °C, 3.57 V with no load (run ``build/spice/lead_extloop_typical_m40_3p57_0ma``), against 59.5° on the schematic, because the third pair's outputs couple to the VCS track (finding 28).
 - Operating conditions. VCC must rise in 50 ns or more: faster ramps forward bias XQMO beyond 0.45 V and lift the shunt above 1.6 V (finding 30). Power-down is outside the limits, because VTT and ``sb`` stay up on their capacitors while VCC falls (finding 31).
 - Each shunt HBT self-heats about 10 K at 125 °C, 3.57 V and 12 mA (finding 33).
 - Not simulated on this page: the VTT that 16 switching gates with speed-up capacitors produce through 0.6 pF of decoupling and the track. The review's runs with 16 apdc.p3 gates switching in phase moved VTT by -11 to -21 mV and +73 to +86 mV per edge (runs ``build/spice/rev_sw_*``).

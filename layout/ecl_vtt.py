@@ -25,7 +25,7 @@ GROUPS = [
     ([["Q1A", "QSU"], ["Q1B", "Q2A", "Q2B"], ["Q3A", "Q3B"]],
      ["RL1A", "RL1B", "RT1", "RL2A", "RL2B", "RT2", "RL3A", "RL3B", "RT3"]),
     ([["QBA", "QBB", "QDA"], ["QDM", "QMO", "QDS", "QDSU2"], ["QDC", "QD", "QDSU1"]],
-     ["REA", "REB", "RSU", "RPU", "RX", "RBB", "RST"]),
+     ["REA", "REB", "REM", "REO", "RSU", "RPU", "RX", "RBB", "RST"]),
 ]
 
 # shunt hbts by tier, right of the last group
