@@ -216,7 +216,7 @@ The plan changed when the first supply study moved the supply to 3.4 V ± 5 % an
    * - 24
      - VTT - VEE spans about 1.19 to 1.90 V at the first point. A shunt cascode with its base referenced to VEE has a window of about 56 mV between saturating the shunt and saturating the cascode, and the VTT load row ran only at 3.4 V.
      - serious
-     - The locked ``vtt_load`` row runs at 3.23, 3.4 and 3.57 V up to 12 mA. The new point moved the range to 0.79 V (3.23 V, -40 °C, slow) to 1.49 V (3.57 V, 125 °C), where no cascode fits (finding 26), so the shunt of ``ecl_vtt`` is six uncascoded HBTs of four emitters, 0.55 mA an emitter at 12 mA. On the extracted cells VTT moves 0.63 to 11.23 mV from 0 to 12 mA at every corner, temperature and supply, and the shunt stays below 1.6 V in DC up to 12 mA and during the VCC ramp (1.495 V at most). It reaches 1.6417 V only 1 ns after a 12 mA load step with a 1 ns edge, a listed miss of the ``vce`` row.
+     - The locked ``vtt_load`` row runs at 3.23, 3.4 and 3.57 V up to 12 mA. The new point moved the range to 0.79 V (3.23 V, -40 °C, slow) to 1.49 V (3.57 V, 125 °C), where no cascode fits (finding 26), so the shunt of ``ecl_vtt`` is six uncascoded HBTs of four emitters, 0.55 mA an emitter at 12 mA. On the extracted cells VTT moves 0.63 to 11.23 mV from 0 to 12 mA at every corner, temperature and supply, and the shunt stays below 1.6 V in DC up to 12 mA and during the VCC ramp (1.495 V at most). It reaches 1.6416 V only 1 ns after a 12 mA load step with a 1 ns edge, a listed miss of the ``vce`` row.
      - ``vtt_load`` rows (``build/signoff/ecl/spec/bias/*``); stress bench with ``ecl_vtt`` from 0 to 12 mA in DC and as a step (``build/signoff/ecl/spec/stress/*``); range runs ``build/spice/vtt_dc_*``
    * - 25
      - Minor cases: stale rail values in the plan; 16 gates at 0.7 mA need 11.2 mA; the conventional twin latch's source reached 0.433 V forward base to collector at the clock crossing and was not in the study; the converter's rows ran at one supply; the divider's full swing was undefined; the first point drew 1.031 and 3.098 mW at 3.4 V.
@@ -249,12 +249,12 @@ The design of ``ecl_vtt`` at the point of 3.4 V changed the plan in one place: t
      - XQDM and XQMO got 6 kΩ emitter resistors, taken out of XREB so that the two bridge branches stay balanced over temperature. 180 seeds (60 each at slow 125 °C 3.23 and 3.57 V and typical 27 °C 3.4 V) all regulate, with at most 12.86 mV from 0 to 12 mA. The VTT offset (σ 41 to 51 mV, from the first pair and the sense ratio) is unchanged, and its highest seed gives the shunt 1.591 V at 125 °C and 3.57 V.
      - mismatch runs ``rev_mc_*`` (before), ``mm_mc_d6_*`` (after); nominal runs ``mm_d6_*``; sign-off ``vtt_load`` rows
    * - 28
-     - On the extracted netlist the loop has 37.5° of phase margin at 175 MHz (typical, -40 °C, 3.57 V, no load; 37.8° on the present layout with the mirror's emitter resistors, run ``lead_extloop_typical_m40_3p57_0ma`` of the review's script ``build/rev_/ext_loop.py``), against 60.8° or more on the schematic; 9.4 fF from ``c3a`` to the VCS track alone gives 45.4°, and 5 to 20 pF more on VTT lower the margin to 31.5 and 19.0°. A 1 mA step rings back by 1.47 mV (0.31 mV on the schematic).
+     - On the extracted netlist the loop has 37.5° of phase margin at 175 MHz (typical, -40 °C, 3.57 V, no load; 37.8° after the mirror got its emitter resistors, run ``lead_extloop_typical_m40_3p57_0ma`` of the review's script ``build/rev_/ext_loop.py``), against 60.8° or more on the schematic; 9.4 fF from ``c3a`` to the VCS track alone gives 45.4°, and 5 to 20 pF more on VTT lower the margin to 31.5 and 19.0°. A 1 mA step rings back by 1.47 mV (0.31 mV on the schematic).
      - serious
-     - Open. Move ``c3a`` and ``c3b`` off the VCS and VREF tracks or balance their coupling, decouple VCS inside the cell, run the loop on the extracted netlist, and state the largest VTT capacitance a block may add.
-     - ``rev_extloop_*``, ``rev_extstep_*``; pending ``vtt:phase_margin``
+     - The sense outputs and pair collectors may not take the bus heights beside the VCS and VREF tracks, and a test holds them 1.44 µm or more from both. The extracted margin is now 50.7° at the same point and 58.5° with 12 mA, and the 1 mA step rings back by 1.46 mV. The largest VTT capacitance a block may add is not stated yet.
+     - ``rev_extloop_*``, ``rev_extstep_*`` (before), ``pm_t2_extloop_*``, ``pm_t2_extstep_*`` (after); ``tests/test_vtt_layout.py``
    * - 29
-     - A 12 mA step of VTT load with a 1 ns edge lifts VTT by about 160 mV before the loop answers, 1.634 V collector to emitter on the shunt at 125 °C and 3.57 V on the slow corner (1.6417 V in the sign-off). 100 pF more on VTT still leaves 1.624 V, and 16 apdc.p3 gates switching in phase give 1.573 V.
+     - A 12 mA step of VTT load with a 1 ns edge lifts VTT by about 160 mV before the loop answers, 1.634 V collector to emitter on the shunt at 125 °C and 3.57 V on the slow corner (1.6416 V in the sign-off). 100 pF more on VTT still leaves 1.624 V, and 16 apdc.p3 gates switching in phase give 1.573 V.
      - serious
      - Open, listed on the ``vce`` row. The excursion is the VBE change of the shunt and its driver from 0.8 to 12.8 mA; a higher standing current, a clamp or a lower VTT at the top corner would reduce it.
      - stress bench ``vce`` row; ``rev_step_*``

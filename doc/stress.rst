@@ -71,80 +71,80 @@ The runs below hold ``ecl_bias``, ``ecl_vtt`` and ``ecl_bias_fixed`` in the gene
    * - typ_27C
      - -40
      - 3.23
-     - 1.4607 / 1.4571
-     - 0.1125 / 0.1191
-     - 0.4286 / 0.4320
+     - 1.4602 / 1.4571
+     - 0.1128 / 0.1191
+     - 0.4291 / 0.4320
    * - typ_27C
      - -40
      - 3.57
-     - 1.4706 / 1.4670
-     - 0.1096 / 0.1171
-     - 0.4118 / 0.4228
+     - 1.4701 / 1.4670
+     - 0.1100 / 0.1171
+     - 0.4141 / 0.4228
    * - typ_27C
      - 27
      - 3.23
-     - 1.3339 / 1.3316
-     - 0.0917 / 0.1005
-     - 0.4029 / 0.4109
+     - 1.3335 / 1.3316
+     - 0.0921 / 0.1005
+     - 0.4047 / 0.4109
    * - typ_27C
      - 27
      - 3.57
-     - 1.3494 / 1.3454
-     - 0.0885 / 0.0986
-     - 0.4050 / 0.4118
+     - 1.3492 / 1.3454
+     - 0.0891 / 0.0986
+     - 0.4105 / 0.4118
    * - typ_27C
      - 125
      - 3.23
-     - 1.3308 / 1.3258
-     - 0.0604 / 0.0705
-     - 0.3389 / 0.3420
+     - 1.3307 / 1.3258
+     - 0.0603 / 0.0705
+     - 0.3514 / 0.3420
    * - typ_27C
      - 125
      - 3.57
-     - 1.6337 / 1.6283
-     - 0.3318 / 0.3287
-     - 0.3993 / 0.4030
+     - 1.6333 / 1.6283
+     - 0.3317 / 0.3287
+     - 0.4218 / 0.4030
    * - slow_125C
      - -40
      - 3.23
-     - 1.4863 / 1.4830
-     - 0.1039 / 0.1160
-     - 0.4246 / 0.4260
+     - 1.4858 / 1.4830
+     - 0.1045 / 0.1160
+     - 0.4245 / 0.4260
    * - slow_125C
      - -40
      - 3.57
-     - 1.4952 / 1.4920
-     - 0.1002 / 0.1135
-     - 0.4111 / 0.4206
+     - 1.4947 / 1.4920
+     - 0.1010 / 0.1135
+     - 0.4128 / 0.4206
    * - slow_125C
      - 27
      - 3.23
-     - 1.3640 / 1.3622
-     - 0.0855 / 0.0972
-     - 0.4031 / 0.4097
+     - 1.3636 / 1.3622
+     - 0.0853 / 0.0972
+     - 0.4045 / 0.4097
    * - slow_125C
      - 27
      - 3.57
-     - 1.3744 / 1.3727
-     - 0.0820 / 0.0946
-     - 0.4032 / 0.4105
+     - 1.3740 / 1.3727
+     - 0.0818 / 0.0946
+     - 0.4121 / 0.4105
    * - slow_125C
      - 125
      - 3.23
-     - 1.3376 / 1.3329
-     - 0.0576 / 0.0684
-     - 0.3423 / 0.3451
+     - 1.3374 / 1.3329
+     - 0.0575 / 0.0684
+     - 0.3424 / 0.3451
    * - slow_125C
      - 125
      - 3.57
-     - 1.6417 / 1.6369
-     - 0.2967 / 0.2933
-     - 0.3950 / 0.4015
+     - 1.6416 / 1.6369
+     - 0.2964 / 0.2933
+     - 0.4107 / 0.4015
 
-Reverse VEB and forward VBC meet their rows in every run. The largest forward VBC is 0.4286 V on the replica's on pull-down XQPL of ``ecl_vtt`` (typical, -40 °C, 3.23 V, 109.5 ns into the ramp, just after VCC arrives), 21 mV inside the limit. The largest reverse VEB is 0.3318 V on XQCA of ``ecl_bias`` (typical, 125 °C, 3.57 V, at the load step).
+Reverse VEB and forward VBC meet their rows in every run. The largest forward VBC is 0.4291 V on the replica's on pull-down XQPL of ``ecl_vtt`` (typical, -40 °C, 3.23 V, 108.5 ns into the ramp, just after VCC arrives), 21 mV inside the limit. The largest reverse VEB is 0.3317 V on XQCA of ``ecl_bias`` (typical, 125 °C, 3.57 V, at the load step).
 
-VCE misses its row at 3.57 V and 125 °C on both corners: 1.6417 V (slow) and 1.6337 V (typical), both on the shunt of ``ecl_vtt`` 1 ns after the VTT load steps from 0 to 12 mA. Before the step VTT sits at 1.474 V on the slow corner. The shunt answers the 1 ns edge like a diode until the loop takes over, so VTT rises by about 160 mV and returns within about 50 ns (``stress_tran.txt`` of the slow run). More decoupling does not change this much: 2 and 4 pF added from VTT to VEE gave 1.6335 and 1.6332 V on the schematic. Without the step, in the DC sweeps up to 12 mA and during the VCC ramp, the largest VCE is 1.495 V (slow, -40 °C, 3.57 V, the shunt at 84 ns into the ramp). The load of a row changes with VCC and temperature, far more slowly than 1 ns, but the step stays in the bench and the miss is listed. Every run above 1.4 V also misses the stretch row.
+VCE misses its row at 3.57 V and 125 °C on both corners: 1.6416 V (slow) and 1.6333 V (typical), both on the shunt of ``ecl_vtt`` 1 ns after the VTT load steps from 0 to 12 mA. Before the step VTT sits at 1.474 V on the slow corner. The shunt answers the 1 ns edge like a diode until the loop takes over, so VTT rises by about 160 mV and returns within about 50 ns (``stress_tran.txt`` of the slow run). More decoupling does not change this much: 2 and 4 pF added from VTT to VEE gave 1.6335 and 1.6332 V on the schematic. Without the step, in the DC sweeps up to 12 mA and during the VCC ramp, the largest VCE is 1.495 V (slow, -40 °C, 3.57 V, the shunt at 84 ns into the ramp). The load of a row changes with VCC and temperature, far more slowly than 1 ns, but the step stays in the bench and the miss is listed. Every run above 1.4 V also misses the stretch row.
 
-The extracted and schematic runs agree within 5.4 mV in VCE, 11.0 mV in forward VBC and 13.3 mV in reverse VEB. The VCE and VBC peaks lie in the ramp or at the load step, where the extracted wiring capacitance of ``ecl_vtt`` (595 fF in all) slows the nodes slightly. The reverse VEB peaks at -40 and 27 °C lie on XQD of ``ecl_vtt`` early in the ramp (VCC below 1 V), where its base and emitter are held only by capacitance.
+The extracted and schematic runs agree within 5.0 mV in VCE, 18.8 mV in forward VBC and 12.8 mV in reverse VEB. The VCE and VBC peaks lie in the ramp or at the load step, where the extracted wiring capacitance of ``ecl_vtt`` (591 fF in all) changes the transient of the pairs. The largest difference is on XQ3A of the third pair at the load step (typical, 125 °C, 3.57 V: 0.4218 V extracted, 0.4030 V on XQ3B at the end of the ramp on the schematic). The reverse VEB peaks at -40 and 27 °C lie on XQD of ``ecl_vtt`` early in the ramp (VCC below 1 V), where its base and emitter are held only by capacitance.
 
 ``ecl_bias`` alone, with the ideal VTT source that the bias bench used before ``ecl_vtt`` existed, gave 1.4052 V, 0.3279 V and 0.2034 V for the three figures, within 0.6 mV (VCE) and 1.9 mV (VBC) of its schematic. Its extracted reverse VEB of 0.07 to 0.12 V on XQSW early in the ramp, against at most 0.016 V on the schematic, came from 2.85 fF of wiring from ``level`` to ``rail`` while both HBTs of that branch were off.

@@ -794,7 +794,7 @@ The phase margin is at least 60.8° (typical corner, -40 °C, 3.57 V, no sink cu
 Device voltages
 ---------------
 
-The stress bench (``doc/stress.rst``) holds every HBT of the extracted cell, with ``ecl_bias`` and ``ecl_bias_fixed``, to the device limits. In ``ecl_vtt`` the largest figures are 1.495 V collector to emitter on the shunt during the VCC ramp (slow, -40 °C, 3.57 V), 0.4286 V forward base to collector on the replica's on pull-down XQPL just after the ramp (typical, -40 °C, 3.23 V) and 0.1072 V reverse emitter to base on XQD early in the ramp. The shunt reaches 1.6417 V 1 ns after a 12 mA load step with a 1 ns edge, which is listed as a miss.
+The stress bench (``doc/stress.rst``) holds every HBT of the extracted cell, with ``ecl_bias`` and ``ecl_bias_fixed``, to the device limits. In ``ecl_vtt`` the largest figures are 1.495 V collector to emitter on the shunt during the VCC ramp (slow, -40 °C, 3.57 V), 0.4291 V forward base to collector on the replica's on pull-down XQPL just after the ramp (typical, -40 °C, 3.23 V) and 0.1072 V reverse emitter to base on XQD early in the ramp. The shunt reaches 1.6416 V 1 ns after a 12 mA load step with a 1 ns edge, which is listed as a miss.
 
 Layout
 ------
@@ -806,7 +806,7 @@ Layout
 Sign-off figures
 ----------------
 
-``signoff run signoff/ecl.toml`` passes drc, lvs (65 devices), pex (595 fF of wiring), lef, original and abutment (beside ``ecl_bias``) for the cell. The bias bench instantiates the extracted ``ecl_bias`` and ``ecl_vtt``, with 16 gates at 3 mW on VREF and VCS, and sweeps VCC from a few millivolts to its value and then the VTT load from 0 to 12 mA in one DC sweep. It prints the VTT change as ``bias.vtt_load_mv`` and the start-up from a VCC ramp of 100 ns as ``bias.starts``. Both rows hold at every point (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_V``).
+``signoff run signoff/ecl.toml`` passes drc, lvs (65 devices), pex (591 fF of wiring), lef, original and abutment (beside ``ecl_bias``) for the cell. The bias bench instantiates the extracted ``ecl_bias`` and ``ecl_vtt``, with 16 gates at 3 mW on VREF and VCS, and sweeps VCC from a few millivolts to its value and then the VTT load from 0 to 12 mA in one DC sweep. It prints the VTT change as ``bias.vtt_load_mv`` and the start-up from a VCC ramp of 100 ns as ``bias.starts``. Both rows hold at every point (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_V``).
 
 .. list-table::
    :header-rows: 1
@@ -825,7 +825,7 @@ Sign-off figures
      - 2.4316
      - 0.7984
      - 0.99
-     - 301
+     - 299
      - 0.942
    * - typ_27C
      - -40
@@ -961,7 +961,7 @@ Sign-off figures
      - 2.0899
      - 1.4801
      - 7.61
-     - 173
+     - 175
      - 0.902
 
 VTT settles within 1 % by 361 ns at the latest and the change from 0 to 12 mA is at most 11.23 mV, against the 25 mV limit. At the typical corner, 27 °C and 3.4 V, VCC - VTT is 2.2996 V on the extracted cells, against 2.3026 V in the schematic study (run ``build/spice/vtt_dc_typical_27_3p4``) and the design point's 2.2998 V.
@@ -972,10 +972,10 @@ Misses and open items
 - The shunt and XQD reach 1.480 to 1.488 V collector to emitter at 125 °C and 3.57 V on both corners, above the 1.4 V stretch row. A cascode cannot serve the bottom of the range (see above).
 - VCC - VTT leaves the design point's line by up to 49 mV, because the replica follows the real VCS. The share of a real stage on the made VTT stays between 60.1 and 61.5 %.
 - During the 100 ns ramp the replica's on pull-down reaches 0.436 V of forward base-collector bias at -40 °C, 14 mV inside the limit, while VTT overshoots its final value.
-- A 12 mA edge in 1 ns moves VTT by up to 161 mV for a few tens of nanoseconds. The excursion is the change of drive that the shunt needs for 12 mA, which the loop supplies only over that time. In the stress bench it lifts the shunt to 1.6417 V at 125 °C and 3.57 V, over the 1.6 V row; 2 and 4 pF of added decoupling gave 1.6335 and 1.6332 V on the schematic.
+- A 12 mA edge in 1 ns moves VTT by up to 161 mV for a few tens of nanoseconds. The excursion is the change of drive that the shunt needs for 12 mA, which the loop supplies only over that time. In the stress bench it lifts the shunt to 1.6416 V at 125 °C and 3.57 V, over the 1.6 V row; 2 and 4 pF of added decoupling gave 1.6335 and 1.6332 V on the schematic.
 - One loop-gain point (slow, 125 °C, 3.23 V, 12 mA) has no operating point.
 - Mismatch. Before the mirror had emitter resistors, the loop lost regulation in up to 22 % of samples at 125 °C, because the mirror's spread outran the range of the third pair (design review, finding 27). With them, 180 seeds of the kit's mismatch models (60 each at slow 125 °C 3.23 and 3.57 V and typical 27 °C 3.4 V, schematic, runs ``build/spice/mm_mc_d6_*``) all regulate, with a VTT change from 0 to 12 mA of at most 12.86 mV. VTT itself spreads with σ 41 to 51 mV from the offsets of the first pair and the sense ratio, which moves the share of a real gate by about 0.56 points each 10 mV, and the highest seed puts 1.591 V collector to emitter on the shunt at 125 °C and 3.57 V. Mismatch was not run on the extracted cell or during the ramp.
-- The extracted cell has 37.8° of phase margin at typical, -40 °C, 3.57 V with no load (run ``build/spice/lead_extloop_typical_m40_3p57_0ma``), against 59.5° on the schematic, because the third pair's outputs couple to the VCS track (finding 28).
+- The extracted cell has 50.7° of phase margin at typical, -40 °C, 3.57 V with no load and 58.5° with 12 mA (runs ``build/spice/pm_t2_extloop_typical_m40_3p57_*``), against 59.5° on the schematic. The sense and pair nets keep their buses away from the VCS and VREF tracks, whose coupling into the replica had lowered it to 37.8° (finding 28); the rest is the capacitance of the sense buses, which run about 60 µm from the replica to the pairs.
 - Operating conditions. VCC must rise in 50 ns or more: faster ramps forward bias XQMO beyond 0.45 V and lift the shunt above 1.6 V (finding 30). Power-down is outside the limits, because VTT and ``sb`` stay up on their capacitors while VCC falls (finding 31).
 - Each shunt HBT self-heats about 10 K at 125 °C, 3.57 V and 12 mA (finding 33).
 - Not simulated on this page: the VTT that 16 switching gates with speed-up capacitors produce through 0.6 pF of decoupling and the track. The review's runs with 16 apdc.p3 gates switching in phase moved VTT by -11 to -21 mV and +73 to +86 mV per edge (runs ``build/spice/rev_sw_*``).

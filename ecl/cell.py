@@ -56,6 +56,7 @@ class Plan:
         they join on a bus of the net's width in wires, clear of the track, and the first of them
         alone reaches the track, by a way of the narrow width labelled with the net's name (a tap),
         so that the current stays off the track
+    net_bands: inner net to the bus heights it may take, in place of bands
     """
 
     name: str
@@ -73,9 +74,11 @@ class Plan:
     pin_wires: dict = field(default_factory=dict)
     buses: dict = field(default_factory=dict)
     first: tuple = ()
+    net_bands: dict = field(default_factory=dict)
     local: dict = field(default_factory=dict)
     # filled by build: the router's report of each pin's way, the height of each resistor join, the
-    # contacts at each resistor end, the width of each track and the tapped pin of each local bus
+    # contacts at each resistor end, the width of each track, the tapped pin of each local bus and
+    # the height of each inner net's bus
     wiring: dict = field(default=None, init=False, repr=False)
 
 
@@ -652,14 +655,20 @@ def build(plan, path=None):
     unknown = sorted(set(plan.first) - set(nets))
     if unknown:
         raise CellError(f"{plan.name}: first names nets that are no inner net: {unknown}")
+    unknown = sorted(set(plan.net_bands) - set(nets))
+    if unknown:
+        raise CellError(f"{plan.name}: net_bands names nets that are no inner net: {unknown}")
+    heights = {}
     for net in [*plan.first, *sorted(set(nets) - set(plan.first), key=lambda n: (-span(n), n))]:
-        router.to_bus(net, nets[net], plan.bands, plan.buses.get(net, width_of(net)), labels[net],
-                      [width_of(net, label) for label in labels[net]])
+        bands = plan.net_bands.get(net, plan.bands)
+        bus = router.to_bus(net, nets[net], bands, plan.buses.get(net, width_of(net)), labels[net],
+                            [width_of(net, label) for label in labels[net]])
+        heights[net] = bus.center().y
     close_gaps(canvas, router)
     plan.wiring = {"pins": router.report, "joins": {name: join.height() for name, join in joins},
                    "contacts": ends_contacts,
                    "tracks": {net: track_width(net) for net in list(plan.tracks) + list(plan.own_tracks)},
-                   "taps": {net: wanted[0] for net, wanted in plan.local.items()}}
+                   "taps": {net: wanted[0] for net, wanted in plan.local.items()}, "buses": heights}
 
     if path is not None:
         layout.write(str(path))

@@ -48,6 +48,12 @@ BANDS = [1.92, 2.4, 2.88, 3.36, 3.84, 4.32, 4.8, 5.28, 5.76, 7.44,
          8.88, 9.36, 9.84, 10.32, 10.8, 11.28, 11.76, 12.24, 12.72,
          16.08, 18.24, 18.72, 19.2, 19.68, 20.16, 20.64, 21.12]
 
+# the pairs' collectors and the sense outputs keep off the heights beside VCS and VREF, because
+# those tracks drive the replica and a few fF from a third-pair collector close a second loop
+# around the pairs (design review finding 28)
+BESIDE_BIAS = (5.28, 5.76, 7.44, 8.88, 9.36)
+QUIET = ("soff", "son", "c1a", "c1b", "c2a", "c2b", "c3a", "c3b")
+
 # the shunt's current at 125 C, from VTT into VEE, shared by six hbts at 2.33 mA each; its path
 # as drawn, against the densities of tech/row.toml:
 #   path                                   drawn                                  allows
@@ -217,7 +223,8 @@ def plan(text=None):
 
     (first_tiers, first_resistors), *rest = groups
     return cell.Plan("ecl_vtt", first_tiers, first_resistors, capacitors, SPOTS, BANDS,
-                     shunt=cell.Shunt(shunt, column_width()), sections=rest, wires=WIRES, pin_wires=PIN_WIRES)
+                     shunt=cell.Shunt(shunt, column_width()), sections=rest, wires=WIRES, pin_wires=PIN_WIRES,
+                     net_bands={net: [band for band in BANDS if band not in BESIDE_BIAS] for net in QUIET})
 
 
 if __name__ == "__main__":

@@ -311,3 +311,29 @@ def test_a_bus_is_judged_by_its_narrowest_report(widths):
     for entry, width in zip(report["pins"], widths):
         entry["metal"]["Metal3"] = width
     assert vtt.shortfalls(report, [(0.161, "RA RB RC")], margin=1.25) == ["bus n: 0.30 um for 0.302 mA"]
+
+
+def bias_clearance(plan):
+    """the least distance from a quiet net's bus to the VCS and VREF tracks, um"""
+    centers = [row.load()["track"][net]["center"] for net in ("VCS", "VREF")]
+    return min(abs(plan.wiring["buses"][net] - center) for net in vtt.QUIET for center in centers)
+
+
+def test_quiet_nets_keep_off_the_bias_tracks(built):
+    plan, _ = built
+    assert set(vtt.QUIET) <= set(plan.wiring["buses"])
+    assert bias_clearance(plan) >= 1.44 - 1e-9
+
+
+def test_without_their_bands_the_quiet_nets_come_beside_the_bias_tracks():
+    plan = vtt.plan()
+    plan.net_bands = {}
+    cell.build(plan)
+    assert bias_clearance(plan) < 1.44 - 1e-9
+
+
+def test_bands_for_an_unknown_net_are_refused():
+    plan = vtt.plan()
+    plan.net_bands = {**plan.net_bands, "nonet": [1.92]}
+    with pytest.raises(cell.CellError, match="nonet"):
+        cell.build(plan)

@@ -12,7 +12,7 @@ Every cell is drawn by a klayout.db script from one rule table (`tech/rules.toml
 | drawn devices (npn13G2 Nx 1 to 4, rppd, cap_cmim) | eight test cells pass the kit's DRC, LVS and extraction |
 | design point of the output stage | schematic study at 3.4 V ± 5 % (`doc/supply.rst`), written to `tech/design.toml` |
 | ecl_bias | layout, CDL, LEF and bias bench, signed off for DRC, abutment, LVS, extraction, LEF and originality; starts at every corner, temperature and supply after extraction |
-| ecl_vtt | VTT shunt regulator referenced to a replica of the output stage (`doc/vtt.rst`): layout, CDL, LEF, schematic study, signed off for DRC, abutment, LVS, extraction, LEF and originality; VTT moves at most 11.2 mV from 0 to 12 mA of load after extraction and at most 12.9 mV in 180 mismatch seeds of the schematic; the extracted loop has 37.8° of phase margin, listed |
+| ecl_vtt | VTT shunt regulator referenced to a replica of the output stage (`doc/vtt.rst`): layout, CDL, LEF, schematic study, signed off for DRC, abutment, LVS, extraction, LEF and originality; VTT moves at most 11.2 mV from 0 to 12 mA of load after extraction and at most 12.9 mV in 180 mismatch seeds of the schematic; the extracted loop has 50.7° of phase margin |
 | ecl_bias_fixed | comparison twin of ecl_bias with VREF_FIXED flat over temperature, a block (`doc/bias.rst`), signed off for DRC, LVS, extraction, LEF and originality |
 | stress bench | every HBT of the three bias cells, DC, VCC ramp and VTT load (`doc/stress.rst`); the deck is generated from the extracted netlists; VCE misses 1.6 V by 42 mV at a 1 ns step of 12 mA of VTT load, listed |
 | every other cell, Liberty, routed block | not built, each listed in `signoff/pending` |
