@@ -24,7 +24,7 @@ The figures of the design point (`doc/supply.rst`) are schematic figures. The ca
 | command | what it does | time on the 8-core machine |
 |---|---|---|
 | `make` | builds every view (GDS under `build/`, LEF into `lef/`) and reruns the conventional baseline and the schematic study when their inputs have changed, printing a line per finished run | about 5 s, plus 12 to 15 min when the study reruns (12.4 and 13.9 min in two runs from a clean clone with `STUDY_WORKERS` at 6 and 7, and 14.6 and 11.9 min for the study alone with 4 workers in two later reruns) |
-| `make test` | runs the project's tests, extracts the cells and compares the committed stress deck with a fresh generation, runs the device proof (`signoff run signoff/devices.toml --only drc,lvs,pex`) and the whole sign-off, `signoff run signoff/ecl.toml` | about 2.5 min (2.6 min from a clean clone in `.ci/run`) |
+| `make test` | runs the project's tests, extracts the cells and compares the committed stress deck with a fresh generation, runs the device proof (`signoff run signoff/devices.toml --only drc,lvs,pex`) and the whole sign-off, `signoff run signoff/ecl.toml` | about 3 min (3.3 min from a clean clone in `.ci/run` on the 8-core machine) |
 
 `.ci/run` installs what the tests use (after `apt-get update`) and calls `make test`. `PDK_ROOT` and `PYTHON_EXE` (a Python with the klayout module) must be set. The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. Other commands: `$PYTHON_EXE -m benches.bias_sweep` runs the bias cells over corners, `$PYTHON_EXE -m benches.vtt.study` and `$PYTHON_EXE -m benches.vtt.cascode` run the schematic study of ecl_vtt (about 4.5 and 2 min), `make stress-deck` extracts the cells and generates the stress deck again (`make test` checks that the committed deck equals a fresh generation), and `make pictures` draws the layout pictures of the manual.
 
