@@ -735,7 +735,8 @@ def shortfalls(name, wiring, currents, ports, base, floor, margin, density=None)
             if net not in taps:
                 raise CellError(f"{name}: a way labelled {net} on a net without a local bus")
             return taps[net]
-        extra = taps[net] if wiring.get("taps", {}).get(net) == label and not on_track(entry) else 0.0
+        tapped = net in taps and wiring["taps"][net] == label
+        extra = taps[net] if tapped and not on_track(entry) else 0.0
         return current(label) + extra
 
     found = []

@@ -102,61 +102,18 @@ class LayoutError(Exception):
 
 def pin_currents(currents=CURRENTS):
     """worst current of each listed pin, as "DEVICE.terminal": mA"""
-    found = {}
-    for value, names in currents:
-        for name in names.split():
-            terminals = ("plus", "minus") if name.startswith("R") else ("c", "e")
-            for terminal in terminals:
-                if f"{name}.{terminal}" in found:
-                    raise LayoutError(f"ecl_vtt: {name} listed twice in the currents")
-                found[f"{name}.{terminal}"] = value
-    return found
+    return cell.pin_currents("ecl_vtt", currents)
 
 
 def carries(entry, density):
     """what a pin's way carries: its narrowest metal and its fewest cuts"""
-    metal = [width * density[f"{layer}_ma_per_um"] for layer, width in entry["metal"].items()]
-    cuts = [count * density["via_ma"] for count in entry["cuts"]]
-    if not metal or not cuts:
-        raise LayoutError(f"ecl_vtt: the way of {entry['pin'] or entry['net']} has no metal or no cuts")
-    return min(metal + cuts)
+    return cell.carries("ecl_vtt", entry, density)
 
 
 def shortfalls(wiring, currents=CURRENTS, floor=FLOOR_MA, margin=MARGIN, density=None):
     """ways, buses, resistor joins and resistor ends that carry less than margin times their current;
-    wiring is the report of cell.build"""
-    if not wiring or not wiring.get("pins"):
-        raise LayoutError("ecl_vtt: no wiring report; build the cell first")
-    density = density or row.load()["current_density"]
-    listed = pin_currents(currents)
-
-    def current(label):
-        return 0.0 if label is None else listed.get(label, floor)
-
-    found = []
-    buses = {}
-    for entry in wiring["pins"]:
-        need = margin * current(entry["pin"])
-        if carries(entry, density) < need - 1e-9:
-            found.append(f"{entry['pin']} on {entry['net']}: {carries(entry, density):.3f} mA for {need:.3f} mA")
-        if "Metal3" in entry["metal"]:
-            width, total = buses.get(entry["net"], (entry["metal"]["Metal3"], 0.0))
-            buses[entry["net"]] = (min(width, entry["metal"]["Metal3"]), total + current(entry["pin"]))
-
-    # a bus carries at most what enters it, half the sum of its pins' currents
-    for net, (width, total) in buses.items():
-        need = margin * total / 2
-        if width * density["Metal3_ma_per_um"] < need - 1e-9:
-            found.append(f"bus {net}: {width:.2f} um for {need:.3f} mA")
-    for name, height in wiring["joins"].items():
-        need = margin * current(f"{name}.plus")
-        if height * density["Metal1_ma_per_um"] < need - 1e-9:
-            found.append(f"join of {name}: {height:.2f} um for {need:.3f} mA")
-    for label, count in wiring["contacts"].items():
-        need = margin * current(label)
-        if count * density["contact_ma"] < need - 1e-9:
-            found.append(f"contacts of {label}: {count} for {need:.3f} mA")
-    return found
+    wiring is the report of cell.build, and hbt bases carry the floor current"""
+    return cell.shortfalls("ecl_vtt", wiring, currents, {}, floor, floor, margin, density)
 
 
 def column_width():

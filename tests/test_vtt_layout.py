@@ -286,11 +286,11 @@ def test_metal1_counts_at_its_own_density():
 
 
 def test_missing_or_garbled_wiring_is_refused():
-    with pytest.raises(vtt.LayoutError, match="no wiring"):
+    with pytest.raises(cell.CellError, match="no wiring"):
         vtt.shortfalls(None)
-    with pytest.raises(vtt.LayoutError, match="no metal or no cuts"):
+    with pytest.raises(cell.CellError, match="no metal or no cuts"):
         vtt.shortfalls(wiring(cuts=()), [(0.1, "RA")])
-    with pytest.raises(vtt.LayoutError, match="twice"):
+    with pytest.raises(cell.CellError, match="twice"):
         vtt.pin_currents([(0.1, "RA"), (0.2, "RA")])
 
 
