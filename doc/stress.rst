@@ -143,7 +143,7 @@ The runs below hold ``ecl_bias``, ``ecl_vtt`` and ``ecl_bias_fixed`` in the gene
 
 Reverse VEB and forward VBC meet their rows in every run. The largest forward VBC is 0.4291 V on the replica's on pull-down XQPL of ``ecl_vtt`` (typical, -40 °C, 3.23 V, 108.5 ns into the ramp, just after VCC arrives), 21 mV inside the limit. The largest reverse VEB is 0.3317 V on XQCA of ``ecl_bias`` (typical, 125 °C, 3.57 V, at the load step).
 
-VCE misses its row at 3.57 V and 125 °C on both corners: 1.6416 V (slow) and 1.6333 V (typical), both on the shunt of ``ecl_vtt`` 1 ns after the VTT load steps from 0 to 12 mA. Before the step VTT sits at 1.474 V on the slow corner. The shunt answers the 1 ns edge like a diode until the loop takes over, so VTT rises by about 160 mV and returns within about 50 ns (``stress_tran.txt`` of the slow run). More decoupling does not change this much: 2 and 4 pF added from VTT to VEE gave 1.6335 and 1.6332 V on the schematic. Without the step, in the DC sweeps up to 12 mA and during the VCC ramp, the largest VCE is 1.495 V (slow, -40 °C, 3.57 V, the shunt at 84 ns into the ramp). The load of a row changes with VCC and temperature, far more slowly than 1 ns, but the step stays in the bench and the miss is listed. Every run above 1.4 V also misses the stretch row.
+VCE misses its row at 3.57 V and 125 °C on both corners: 1.6416 V (slow) and 1.6333 V (typical), both on the shunt of ``ecl_vtt`` 1 ns after the VTT load steps from 0 to 12 mA. Before the step VTT sits at 1.474 V on the slow corner. The shunt answers the 1 ns edge like a diode until the loop takes over, so VTT rises by about 160 mV and returns within about 50 ns (``stress_tran.txt`` of the slow run). More decoupling does not change this much: 2 and 4 pF added from VTT to VEE gave 1.6335 and 1.6332 V on the schematic of that time, before the mirror's emitter resistors (``signoff sim`` on copies of the deck with the capacitor added, runs ``build/signoff/lead2.sim.stress`` and ``build/signoff/lead4.sim.stress``), and the design review found 1.624 V with 100 pF (finding 29). Without the step, in the DC sweeps up to 12 mA and during the VCC ramp, the largest VCE is 1.495 V (slow, -40 °C, 3.57 V, the shunt at 84 ns into the ramp). The load of a row changes with VCC and temperature, far more slowly than 1 ns, but the step stays in the bench and the miss is listed. Every run above 1.4 V also misses the stretch row.
 
 The extracted and schematic runs agree within 5.0 mV in VCE, 18.8 mV in forward VBC and 12.8 mV in reverse VEB. The VCE and VBC peaks lie in the ramp or at the load step, where the extracted wiring capacitance of ``ecl_vtt`` (591 fF in all) changes the transient of the pairs. The largest difference is on XQ3A of the third pair at the load step (typical, 125 °C, 3.57 V: 0.4218 V extracted, 0.4030 V on XQ3B at the end of the ramp on the schematic). The reverse VEB peaks at -40 and 27 °C lie on XQD of ``ecl_vtt`` early in the ramp (VCC below 1 V), where its base and emitter are held only by capacitance.
 
