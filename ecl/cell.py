@@ -223,22 +223,27 @@ def place_resistors(canvas, rules, resistors, pins, left, longest=None, joins=No
     return x
 
 
-def top_plate_to_track(canvas, router, plate, net, track_y, x):
-    """joins a capacitor's TopMetal1 plate, left of or above the point, to a Metal3 track
-    through a Metal5 island"""
+def top_plate_island(canvas, plate, y, x):
+    """brings a capacitor's TopMetal1 plate, left of or above the point, down to a Metal5 island
+    at the point, and returns the box of the via stack below the island"""
     rules = canvas.rules
     cut = rules["TV1_a"]
     half = max(rules["TM1_a"], cut + 2 * rules["TV1_d"]) / 2 + 0.1
-    tab = db.DBox(x - half, track_y - half, x + half, track_y + half)
-    if plate.bottom <= track_y <= plate.top:
+    tab = db.DBox(x - half, y - half, x + half, y + half)
+    if plate.bottom <= y <= plate.top:
         bridge = db.DBox(tab.left, tab.bottom, plate.left + 2 * half, tab.top)
     else:
         bridge = db.DBox(tab.left, tab.bottom, tab.right, plate.bottom + 2 * half)
     canvas.rect("TopMetal1", bridge)
-    canvas.rect("TopVia1", db.DBox(x - cut / 2, track_y - cut / 2, x + cut / 2, track_y + cut / 2))
+    canvas.rect("TopVia1", db.DBox(x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2))
     island = cut / 2 + rules["TV1_c"] + 0.05
-    canvas.rect("Metal5", db.DBox(x - island, track_y - island, x + island, track_y + island))
-    stack = db.DBox(x - 0.35, track_y - 0.25, x + 0.35, track_y + 0.25)
+    canvas.rect("Metal5", db.DBox(x - island, y - island, x + island, y + island))
+    return db.DBox(x - 0.35, y - 0.25, x + 0.35, y + 0.25)
+
+
+def top_plate_to_track(canvas, router, plate, net, track_y, x):
+    """joins a capacitor's TopMetal1 plate to a Metal3 track through a Metal5 island"""
+    stack = top_plate_island(canvas, plate, track_y, x)
     canvas.stack("Metal3", "Metal5", stack)
     router.claim("Metal3", net + "/stack", stack)
 
@@ -257,21 +262,9 @@ def bottom_plate_to_rail(canvas, router, plate, net, rail_y, x):
 
 
 def top_plate_to_pin(canvas, router, plate, net, y, x):
-    """takes a capacitor's TopMetal1 plate, left of or above the point, down to a Metal2 pad at the
-    point through a Metal5 island, and returns the pad for the router"""
-    rules = canvas.rules
-    cut = rules["TV1_a"]
-    half = max(rules["TM1_a"], cut + 2 * rules["TV1_d"]) / 2 + 0.1
-    tab = db.DBox(x - half, y - half, x + half, y + half)
-    if plate.bottom <= y <= plate.top:
-        bridge = db.DBox(tab.left, tab.bottom, plate.left + 2 * half, tab.top)
-    else:
-        bridge = db.DBox(tab.left, tab.bottom, tab.right, plate.bottom + 2 * half)
-    canvas.rect("TopMetal1", bridge)
-    canvas.rect("TopVia1", db.DBox(x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2))
-    island = cut / 2 + rules["TV1_c"] + 0.05
-    canvas.rect("Metal5", db.DBox(x - island, y - island, x + island, y + island))
-    stack = db.DBox(x - 0.35, y - 0.25, x + 0.35, y + 0.25)
+    """takes a capacitor's TopMetal1 plate down to a Metal2 pad at the point through a Metal5
+    island, and returns the pad for the router"""
+    stack = top_plate_island(canvas, plate, y, x)
     canvas.stack("Metal2", "Metal5", stack)
     router.claim("Metal2", net, stack)
     # Metal3 is claimed apart from its net, so that the bus keeps its via spacing from the stack
@@ -457,16 +450,6 @@ def close_gaps(canvas, router):
                 canvas.cell.shapes(canvas.index(layer)).insert(fill)
 
 
-def claim_rails_and_tracks(template, router, width, tracks):
-    for net, rail in template.row["rail"].items():
-        center, half = template.rail_center(net), rail["width_in_cell"] / 2
-        router.claim(rail["layer"], net, db.DBox(0, center - half, width, center + half))
-    for net in tracks:
-        track = template.track(net)
-        half = track["width"] / 2
-        router.claim(track["layer"], net, db.DBox(0, track["center"] - half, width, track["center"] + half))
-
-
 def draw_own_tracks(canvas, router, plan, width):
     for net, (center, size) in plan.own_tracks.items():
         box = db.DBox(0, center - size / 2, width, center + size / 2)
@@ -554,7 +537,7 @@ def build(plan, path=None):
     width, height = template.draw(sites, tracks=plan.tracks)
     router = route.Router(canvas, width, height)
 
-    claim_rails_and_tracks(template, router, width, plan.reserved)
+    template.claim(router, width, plan.reserved)
     draw_own_tracks(canvas, router, plan, width)
     for placed, nets in pins.values():
         router.claim_device(placed, nets)

@@ -76,12 +76,12 @@ class Row:
         inside = rail["width_in_cell"]
         return inside / 2 if rail["edge"] == "bottom" else self.height - inside / 2
 
-    def claim(self, router, width):
-        """hands the rails and every track, VDD too, to a router as metal of their nets"""
+    def claim(self, router, width, tracks=TRACKS):
+        """hands the rails and the tracks, VDD too unless left out, to a router as metal of their nets"""
         for net, rail in self.row["rail"].items():
             center, half = self.rail_center(net), rail["width_in_cell"] / 2
             router.claim(rail["layer"], net, db.DBox(0, center - half, width, center + half))
-        for net in TRACKS:
+        for net in tracks:
             track = self.track(net)
             half = track["width"] / 2
             router.claim(track["layer"], net, db.DBox(0, track["center"] - half, width, track["center"] + half))

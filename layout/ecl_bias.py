@@ -40,25 +40,26 @@ RESISTORS = [
     ("RBYP1", 0.5, 18.8, "byp", "VCC"),
 ]
 
-SECTIONS = [
-    ([[("QRAIL3", 1, "rail1", "rail1", "VEE"),
-       ("QREP", 1, "vcsi", "vcsi", "flat")],
-      [("QRAIL2", 1, "rail2", "rail2", "rail1"),
-       ("QRAIL1", 1, "rail", "rail", "rail2"),
-       ("QCA", 1, "vcsb", "vcsb", "ctail")],
-      [("QCB", 1, "cdio", "cref", "ctail"),
-       ("QCD", 1, "VCC", "VCC", "cdio"),
-       ("QCM", 1, "VCC", "cmb", "cref")]],
-     [("RFEED", 1.0, 17.91, "rail", "VCC"),
-      ("RTOP1", 0.5, 10.85, "rail", "rtop"),
-      ("RTOP2", 0.5, 10.85, "vcsb", "rtop"),
-      ("RFLAT", 1.0, 5.68, "flat", "VEE"),
-      ("RBLEED", 0.5, 18.8, "VEE", "VCS"),
-      ("RCT", 1.0, 22.935, "VEE", "ctail"),
-      ("RCB", 1.0, 37.65, "VEE", "cref"),
-      ("RCM2", 0.5, 18.8, "cref", "cmb"),
-      ("RCM1", 0.5, 9.2, "cmb", "VCC")]),
-]
+# the rail, the replica source of VCS and the ramp clamp, the same in ecl_bias_fixed
+RAIL_AND_CLAMP = ([[("QRAIL3", 1, "rail1", "rail1", "VEE"),
+                    ("QREP", 1, "vcsi", "vcsi", "flat")],
+                   [("QRAIL2", 1, "rail2", "rail2", "rail1"),
+                    ("QRAIL1", 1, "rail", "rail", "rail2"),
+                    ("QCA", 1, "vcsb", "vcsb", "ctail")],
+                   [("QCB", 1, "cdio", "cref", "ctail"),
+                    ("QCD", 1, "VCC", "VCC", "cdio"),
+                    ("QCM", 1, "VCC", "cmb", "cref")]],
+                  [("RFEED", 1.0, 17.91, "rail", "VCC"),
+                   ("RTOP1", 0.5, 10.85, "rail", "rtop"),
+                   ("RTOP2", 0.5, 10.85, "vcsb", "rtop"),
+                   ("RFLAT", 1.0, 5.68, "flat", "VEE"),
+                   ("RBLEED", 0.5, 18.8, "VEE", "VCS"),
+                   ("RCT", 1.0, 22.935, "VEE", "ctail"),
+                   ("RCB", 1.0, 37.65, "VEE", "cref"),
+                   ("RCM2", 0.5, 18.8, "cref", "cmb"),
+                   ("RCM1", 0.5, 9.2, "cmb", "VCC")])
+
+SECTIONS = [RAIL_AND_CLAMP]
 
 # decoupling capacitors: name, w, l, top plate, bottom plate
 CAPACITORS = [

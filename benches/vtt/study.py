@@ -5,6 +5,7 @@ import sys
 
 from benches.study import cells
 from benches.vtt import measure
+from ecl.cell import CellError, read_cdl
 from ecl import design, spice
 from ecl.paths import BUILD, ROOT
 
@@ -51,14 +52,14 @@ def nodes(cell):
     """internal nodes of ecl_vtt, as probed from a bench whose instance is xvtt"""
     ports = cell.splitlines()[0].split()[2:]
     found = set()
-    for line in cell.splitlines():
-        fields = line.split()
-        if not fields or fields[0][:1] not in ("X", "x"):
-            continue
-        model = next((field for field in fields if field in ("npn13G2", "rppd", "cap_cmim")), None)
-        if model is None:
-            raise VttError(f"unknown device line: {line.strip()!r}")
-        found.update(fields[1:fields.index(model)])
+    try:
+        devices = read_cdl(cell, "ecl_vtt")
+    except CellError as error:
+        raise VttError(str(error)) from None
+    for name, (terminals, model, _) in devices.items():
+        if model not in ("npn13G2", "rppd", "cap_cmim"):
+            raise VttError(f"unknown device {name}: {model}")
+        found.update(terminals)
     found -= set(ports)
     if not found:
         raise VttError("no internal nodes in ecl_vtt")
