@@ -6,57 +6,13 @@ import pytest
 
 from ecl import cell, design, draw, route, row, tables
 from ecl.paths import ROOT
+from plans import compare, schematic
 
 RULES = tables.load()
 DENSITY = row.load()["current_density"]
 bias = importlib.import_module("layout.ecl_bias")
 fixed = importlib.import_module("layout.ecl_bias_fixed")
 MODULES = {"ecl_bias": bias, "ecl_bias_fixed": fixed}
-
-
-def schematic(text, name):
-    """devices of one subcircuit read field by field, as name: (model, nodes, sizes)"""
-    found, inside = {}, False
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:2] == [".SUBCKT", name]:
-            inside = True
-        elif fields[:1] == [".ENDS"]:
-            inside = False
-        elif inside and fields and not fields[0].startswith("*"):
-            words = [field for field in fields if "=" not in field]
-            sizes = {key: value for key, value in (field.split("=") for field in fields if "=" in field)}
-            model, nodes = words[-1], tuple(words[1:-1])
-            if model == "npn13G2":
-                found[words[0]] = (model, nodes[:3], {"nx": int(sizes["Nx"])})
-            elif model in ("rppd", "cap_cmim"):
-                values = {key: float(sizes[key].removesuffix("u")) for key in ("w", "l")}
-                # a resistor's ends may be drawn either way round
-                ends = frozenset(nodes[:2]) if model == "rppd" else nodes[:2]
-                found[words[0]] = (model, ends, values)
-            else:
-                raise ValueError(f"unknown device line {line!r}")
-    return found
-
-
-def script(plan):
-    """the same list from a layout script's plan"""
-    found = {}
-    groups = [(plan.tiers, plan.resistors), *plan.sections]
-    for tiers, resistors in groups:
-        for name, nx, *nodes in (hbt for tier in tiers for hbt in tier):
-            found["X" + name] = ("npn13G2", tuple(nodes), {"nx": nx})
-        for name, w, l, *nodes in resistors:
-            found["X" + name] = ("rppd", frozenset(nodes), {"w": w, "l": l})
-    for name, w, l, *nodes in plan.capacitors:
-        found["X" + name] = ("cap_cmim", tuple(nodes), {"w": w, "l": l})
-    return found
-
-
-def compare(plan, text):
-    drawn, wanted = script(plan), schematic(text, plan.name)
-    differences = sorted(name for name in drawn.keys() | wanted.keys() if drawn.get(name) != wanted.get(name))
-    assert not differences, f"layout and schematic differ in {differences}"
 
 
 @pytest.mark.parametrize("name", MODULES)

@@ -5,53 +5,12 @@ import pytest
 
 from ecl import cell, draw, row, tables
 from ecl.paths import ROOT
+from plans import compare
 
 CDL = ROOT / "cdl" / "ecl_vtt.cdl"
 RULES = tables.load()
 DENSITY = row.load()["current_density"]
 vtt = importlib.import_module("layout.ecl_vtt")
-
-
-def schematic(text):
-    """devices of ecl_vtt read field by field, as name: (model, nodes, sizes)"""
-    found, inside = {}, False
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:2] == [".SUBCKT", "ecl_vtt"]:
-            inside = True
-        elif fields[:1] == [".ENDS"]:
-            inside = False
-        elif inside and fields and not fields[0].startswith("*"):
-            words = [field for field in fields if "=" not in field]
-            sizes = {key: value for key, value in (field.split("=") for field in fields if "=" in field)}
-            model, nodes = words[-1], tuple(words[1:-1])
-            if model == "npn13G2":
-                found[words[0]] = (model, nodes[:3], {"nx": int(sizes["Nx"])})
-            elif model in ("rppd", "cap_cmim"):
-                found[words[0]] = (model, nodes[:2], {key: float(sizes[key].removesuffix("u")) for key in ("w", "l")})
-            else:
-                raise ValueError(f"unknown device line {line!r}")
-    return found
-
-
-def script(plan):
-    """the same list from the layout script's plan"""
-    found = {}
-    for tiers in [plan.tiers, *(tiers for tiers, _ in plan.sections), plan.shunt.tiers]:
-        for name, nx, *nodes in (hbt for tier in tiers for hbt in tier):
-            found["X" + name] = ("npn13G2", tuple(nodes), {"nx": nx})
-    for resistors in [plan.resistors, *(resistors for _, resistors in plan.sections)]:
-        for name, w, l, *nodes in resistors:
-            found["X" + name] = ("rppd", tuple(nodes), {"w": w, "l": l})
-    for name, w, l, *nodes in plan.capacitors:
-        found["X" + name] = ("cap_cmim", tuple(nodes), {"w": w, "l": l})
-    return found
-
-
-def compare(plan, text):
-    drawn, wanted = script(plan), schematic(text)
-    differences = sorted(name for name in drawn.keys() | wanted.keys() if drawn.get(name) != wanted.get(name))
-    assert not differences, f"layout and schematic differ in {differences}"
 
 
 def test_layout_takes_the_schematic():
