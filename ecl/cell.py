@@ -5,12 +5,15 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ecl import devices, draw, route, row, tables
+from ecl.paths import ROOT
 
 RING_SHARE = 0.5
 RESISTOR_GAP = 1.6
 RESISTOR_BOTTOM = 1.9
 RESISTOR_MARGIN = 1.5
 RIGHT_MARGIN = 1.0
+# Metal1 pins of resistors stacked in one column keep this apart, so that each reaches its riser
+STACK_SPACE = 1.0
 RAILS = ("VEE", "VCC")
 # shunt strips and pins stay inside the cell's top and bottom edges, so rows can meet
 SHUNT_EDGE = 0.25
@@ -21,6 +24,10 @@ SHUNT_SPINE = 0.5
 SHUNT_STRIP = 0.6
 # the name of the shunt's base spine among the pins
 SPINE = "SHUNT.b"
+# metal kept free either side of a signal pin, so that a router can drop vias onto it from above
+SIGNAL_KEEP = 0.6
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
 
 
 class CellError(Exception):
@@ -57,6 +64,19 @@ class Plan:
         alone reaches the track, by a way of the narrow width labelled with the net's name (a tap),
         so that the current stays off the track
     net_bands: inner net to the bus heights it may take, in place of bands
+    passing: row tracks drawn across the cell that no device of it touches
+    signals: Metal2 pins of signal nets, as net: (column of the pin grid, bottom, top); Metal3 stays
+        free over them, and their nets reach them from a bus outside that span
+    shelf: resistors placed over the first tier's hbts right of the upper tiers, left to right, as in
+        resistors; the resistor row starts right of them
+    gap: space between resistor columns; the kit's rules need 0.82 um (Sal.b on the salicide blocks)
+    right_margin: room right of the last resistor column and its gap
+    pads: resistor ends, as NAME.plus (the bottom end) or NAME.minus, whose Metal1 pin grows to a pad
+        as tall as its way, away from the body where the rails leave room and over it elsewhere, so
+        that a lifted way holds two rows of Via1
+
+    An entry of resistors, shelf or a section's resistors may be a list of short resistors, drawn
+    one above the other in one column from the bottom up (a stack).
     """
 
     name: str
@@ -76,6 +96,12 @@ class Plan:
     first: tuple = ()
     net_bands: dict = field(default_factory=dict)
     local: dict = field(default_factory=dict)
+    passing: tuple = ()
+    signals: dict = field(default_factory=dict)
+    shelf: list = field(default_factory=list)
+    gap: float = RESISTOR_GAP
+    right_margin: float = RIGHT_MARGIN
+    pads: tuple = ()
     # filled by build: the router's report of each pin's way, the height of each resistor join, the
     # contacts at each resistor end, the width of each track, the tapped pin of each local bus and
     # the height of each inner net's bus
@@ -138,14 +164,168 @@ def read_cdl(text, name):
     return found
 
 
+def schematic_device(found, cell, name, model):
+    """nodes and values of XNAME in the devices of read_cdl, which must be a model"""
+    try:
+        nets, kind, values = found["X" + name]
+    except KeyError:
+        raise CellError(f"{cell}: the schematic has no X{name}") from None
+    if kind != model:
+        raise CellError(f"{cell}: X{name} is a {kind}, placed as a {model}")
+    return nets, values
+
+
+def _sizes(cell, name, values, keys):
+    if not all(key in values for key in keys):
+        raise CellError(f"{cell}: X{name} gives no {' or '.join(keys)}")
+    return [values[key] for key in keys]
+
+
+def schematic_hbt(found, cell, name):
+    """(name, Nx, collector, base, emitter) of an npn13G2 whose substrate is VEE"""
+    nets, values = schematic_device(found, cell, name, "npn13G2")
+    if len(nets) != 4 or nets[3] != "VEE":
+        raise CellError(f"{cell}: X{name} has nodes {nets}, not c b e VEE")
+    nx = values.get("nx", 1)
+    if nx != int(nx):
+        raise CellError(f"{cell}: X{name} has Nx={nx}")
+    return (name, int(nx), *nets[:3])
+
+
+def schematic_rppd(found, cell, name):
+    """(name, w, l, plus, minus) of a straight rppd whose body is on VEE"""
+    nets, values = schematic_device(found, cell, name, "rppd")
+    if len(nets) != 3 or nets[2] != "VEE" or values.get("b", 0) != 0:
+        raise CellError(f"{cell}: X{name} is not a straight rppd on VEE")
+    return (name, *_sizes(cell, name, values, ("w", "l")), nets[0], nets[1])
+
+
+def schematic_capacitors(found, cell):
+    """every cap_cmim of the schematic, as (name, w, l, top plate, bottom plate)"""
+    capacitors = []
+    for key, (nets, kind, values) in found.items():
+        if kind == "cap_cmim":
+            if len(nets) != 2:
+                raise CellError(f"{cell}: {key} has nodes {nets}, not two plates")
+            capacitors.append((key[1:], *_sizes(cell, key[1:], values, ("w", "l")), *nets))
+    return capacitors
+
+
+def schematic_plan(name, groups, bands, text=None, shunt=(), shunt_column=None, shelf=(), spots=None, turned=(),
+                   **options):
+    """a plan whose nets, Nx and sizes come from the schematic, cdl/NAME.cdl or text; the script
+    places the devices by name: groups left to right as (hbt names by tier, resistor names), the
+    first of them at the cell's left edge and the others as sections, shunt hbt names by tier with
+    the width of its pin column, and shelf resistor names; resistors in turned are drawn with their
+    second node at the bottom end; every device is placed exactly once and every capacitor of the
+    schematic is drawn at its spot; options go to Plan"""
+    if text is None:
+        path = ROOT / "cdl" / f"{name}.cdl"
+        if not path.is_file():
+            raise CellError(f"{name}: no schematic at {path}")
+        text = path.read_text()
+    found = read_cdl(text, name)
+    unknown = sorted(set(turned) - set(flat([entry for _, resistors in groups for entry in resistors] + list(shelf))))
+    if unknown:
+        raise CellError(f"{name}: turned names no placed resistor: {unknown}")
+
+    def rppd(resistor):
+        entry = schematic_rppd(found, name, resistor)
+        return (*entry[:3], entry[4], entry[3]) if resistor in turned else entry
+
+    def row_of(names):
+        return [[rppd(one) for one in entry] if isinstance(entry, list) else rppd(entry) for entry in names]
+
+    placed_groups = [([[schematic_hbt(found, name, hbt) for hbt in tier] for tier in tiers],
+                      row_of(resistors))
+                     for tiers, resistors in groups]
+    if not placed_groups:
+        raise CellError(f"{name}: no group of devices to place")
+    shunt_tiers = [[schematic_hbt(found, name, hbt) for hbt in tier] for tier in shunt]
+    shelf_resistors = row_of(shelf)
+    capacitors = schematic_capacitors(found, name)
+
+    tiers = [tier for hbts, _ in placed_groups for tier in hbts]
+    resistors = [resistor for _, group in placed_groups for resistor in flat(group)]
+    placed = [entry[0] for group in (*tiers, *shunt_tiers, resistors, flat(shelf_resistors), capacitors) for entry in group]
+    missing = sorted(set(key[1:] for key in found) - set(placed))
+    twice = sorted({device for device in placed if placed.count(device) > 1})
+    if missing or twice:
+        raise CellError(f"{name}: devices not placed {missing}, placed twice {twice}")
+
+    (first_tiers, first_resistors), *rest = placed_groups
+    if shunt_tiers:
+        options["shunt"] = Shunt(shunt_tiers, shunt_column)
+    return Plan(name, first_tiers, first_resistors, capacitors, spots or {}, bands, sections=rest,
+                shelf=shelf_resistors, **options)
+
+
+@dataclass(frozen=True)
+class Script:
+    """what a layout script gives the views and the build, as CELL in layout/NAME.py
+
+    name: the cell, as in its schematic and its script's file name
+    pins: LEF port to (direction, use)
+    plan: the cell's Plan, or a function of no arguments that returns it (a plan read from the
+        schematic waits until the cell is drawn)
+    row: a row cell on the row's site (LEF CLASS CORE), or a block (CLASS BLOCK)
+    obstruct: metal layer to a list of db.Box in database units, added to the LEF's obstructions
+    """
+
+    name: str
+    pins: dict
+    plan: object
+    row: bool = True
+    obstruct: dict = None
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", self.name):
+            raise CellError(f"cell script: name {self.name!r} is no cell name")
+        if not isinstance(self.pins, dict) or not self.pins:
+            raise CellError(f"{self.name}: pins must map each port to (direction, use)")
+        for port, entry in self.pins.items():
+            if not isinstance(port, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", port):
+                raise CellError(f"{self.name}: pin name {port!r} is no port name")
+            if (not isinstance(entry, tuple) or len(entry) != 2 or entry[0] not in DIRECTIONS
+                    or entry[1] not in USES):
+                raise CellError(f"{self.name}: pin {port} is {entry!r}, not (direction, use) with a direction "
+                                f"of {', '.join(DIRECTIONS)} and a use of {', '.join(USES)}")
+        if not isinstance(self.row, bool):
+            raise CellError(f"{self.name}: row is {self.row!r}, not True or False")
+        if self.row and not {"VCC", "VEE"} <= set(self.pins):
+            raise CellError(f"{self.name}: a row cell has pins VCC and VEE")
+        if self.obstruct is not None:
+            if not isinstance(self.obstruct, dict) or not set(self.obstruct) <= set(draw.STACK):
+                raise CellError(f"{self.name}: obstruct must map metal layers of {draw.STACK} to boxes")
+        if not (isinstance(self.plan, Plan) or callable(self.plan)):
+            raise CellError(f"{self.name}: plan is neither a Plan nor a function that makes one")
+
+    def make_plan(self):
+        found = self.plan() if callable(self.plan) else self.plan
+        if not isinstance(found, Plan):
+            raise CellError(f"{self.name}: the plan function gave {type(found).__name__}, not a Plan")
+        if found.name != self.name:
+            raise CellError(f"{self.name}: the plan draws {found.name}")
+        return found
+
+    def draw(self, path=None):
+        return build(self.make_plan(), path)
+
+    def main(self, arguments):
+        if len(arguments) != 1:
+            raise SystemExit(f"usage: python -m layout.{self.name} OUT.gds")
+        self.draw(arguments[0])
+
+
 def ring_width(rules, nx):
     table = rules.device("npn13G2")
     outer = table["stretched"]["tie_activ_outer"]
     return outer[2] - outer[0] + (nx - 1) * table["pitch"]
 
 
-def place_hbts(canvas, rules, template, tiers, pins, left=None):
-    """places hbts by tier from the cell's left edge, or with their tie rings from left"""
+def place_hbts(canvas, rules, template, tiers, pins, left=None, rights=None):
+    """places hbts by tier from the cell's left edge, or with their tie rings from left; rights
+    collects the right edge of each tier's rings"""
     if len(tiers) > len(template.tiers()):
         raise CellError(f"{len(tiers)} tiers of hbts, the row template has {len(template.tiers())}")
     right = 0.0
@@ -159,14 +339,24 @@ def place_hbts(canvas, rules, template, tiers, pins, left=None):
             width = ring_width(rules, nx)
             right = max(right, x - ring_left + width)
             x += width - RING_SHARE
+        if rights is not None:
+            rights.append(x + RING_SHARE - ring_left)
     return right
 
 
-def longest_resistor(rules, template):
-    """the longest straight rppd between the resistor row's bottom and the VCC rail"""
+def longest_resistor(rules, template, bottom=RESISTOR_BOTTOM):
+    """the longest straight rppd between a resistor row's bottom and the VCC rail"""
     rail = template.height - template.row["rail"]["VCC"]["width_in_cell"]
-    head = rules["Rppd_c"] + rules["Cnt_a"] + rules.device("rppd")["metal1_over_cont"]
-    return rules.snap(rail - route.SPACE["Metal1"] - head - RESISTOR_BOTTOM)
+    return rules.snap(rail - route.SPACE["Metal1"] - resistor_head(rules) - bottom)
+
+
+def shelf_bottom(rules, template):
+    """the bottom of resistors over the first tier, as far above its tie rings as the resistor row
+    stands above the substrate tie"""
+    y, flip = template.tiers()[0]
+    outer = rules.device("npn13G2")["stretched"]["tie_activ_outer"]
+    ring_top = y - outer[1] if flip else y + outer[3]
+    return round(ring_top + RESISTOR_BOTTOM - template.row["substrate_tie"]["activ_top"], 6)
 
 
 def pieces(rules, length, longest):
@@ -177,20 +367,51 @@ def pieces(rules, length, longest):
     return [round((base + (index < extra)) * rules.grid, 6) for index in range(count)]
 
 
+def flat(resistors):
+    """the resistors of a row, stacks opened"""
+    return [resistor for entry in resistors for resistor in (entry if isinstance(entry, list) else [entry])]
+
+
+def resistor_head(rules):
+    return rules["Rppd_c"] + rules["Cnt_a"] + rules.device("rppd")["metal1_over_cont"]
+
+
+def place_stack(canvas, rules, stack, pins, x, bottom, longest, ends):
+    """places short resistors one above the other from bottom; returns the column's width"""
+    if not stack:
+        raise CellError("an empty resistor stack")
+    head = resistor_head(rules)
+    y = bottom
+    for name, w, l, plus, minus in stack:
+        if longest is not None and y + l > bottom + longest + 1e-9:
+            raise CellError(f"the stack {[entry[0] for entry in stack]} is too tall for the row at {name}")
+        placed = canvas.place(devices.rppd(canvas.layout, w, l, rules=rules), x, y)
+        pins[name] = (placed, {"plus": plus, "minus": minus})
+        if ends is not None:
+            ends[(name, "plus")] = f"{name}.plus"
+            ends[(name, "minus")] = f"{name}.minus"
+        y = rules.snap(y + l + 2 * head + STACK_SPACE + rules.grid - 1e-9)
+    return max(w for _, w, *_ in stack)
+
+
 def place_resistors(canvas, rules, resistors, pins, left, longest=None, joins=None, ends=None, join_heights=None,
-                    room=None):
+                    room=None, bottom=RESISTOR_BOTTOM, gap=RESISTOR_GAP):
     """places resistors left to right; one longer than longest goes into neighbouring columns that
     Metal1 joins at alternate ends, and joins collects those Metal1 boxes by resistor; a join grows
     away from the bodies to the height in join_heights, or over the bodies where that would leave
     room, the span (bottom, top) left free by the rails; ends maps each placed pin to its schematic
-    terminal, as NAME.plus or NAME.minus"""
+    terminal, as NAME.plus or NAME.minus; a list among resistors is a stack in one column"""
     x = left
     join_heights = join_heights or {}
-    for name, w, l, plus, minus in resistors:
+    for entry in resistors:
+        if isinstance(entry, list):
+            x += place_stack(canvas, rules, entry, pins, x, bottom, longest, ends) + gap
+            continue
+        name, w, l, plus, minus = entry
         lengths = [l] if longest is None or l <= longest else pieces(rules, l, longest)
         previous = None
         for index, length in enumerate(lengths):
-            placed = canvas.place(devices.rppd(canvas.layout, w, length, rules=rules), x, RESISTOR_BOTTOM)
+            placed = canvas.place(devices.rppd(canvas.layout, w, length, rules=rules), x, bottom)
             nets = {}
             key = name if index == 0 else f"{name}.{index}"
             if index == 0:
@@ -219,7 +440,7 @@ def place_resistors(canvas, rules, resistors, pins, left, longest=None, joins=No
                 if joins is not None:
                     joins.append((name, join))
             previous = placed
-            x += w + RESISTOR_GAP
+            x += w + gap
     return x
 
 
@@ -457,9 +678,71 @@ def draw_own_tracks(canvas, router, plan, width):
         router.claim("Metal3", net, box)
 
 
-def wire_widths(plan, labelled):
-    """the width of each pin's way, from plan.wires by net and plan.pin_wires by pin; labelled maps
-    "DEVICE.terminal" to its net"""
+def grow_pads(canvas, plan, pins, ends, labelled, width_of, room):
+    """draws the Metal1 pads of plan.pads over their resistor ends and makes them the ends' pins;
+    returns them as (net, box)"""
+    placed_ends = {label: key for key, label in ends.items()}
+    drawn = []
+    for label in plan.pads:
+        if label not in placed_ends:
+            raise CellError(f"{plan.name}: pads names {label}, which is no resistor end")
+        key, terminal = placed_ends[label]
+        placed, nets = pins[key]
+        pin = placed.pin(terminal)
+        height = width_of(labelled[label], label)
+        if height <= pin.height() + 1e-9:
+            raise CellError(f"{plan.name}: the way of {label} is no taller than its pin, so it needs no pad")
+        if terminal == "plus":
+            pad = db.DBox(pin.left, pin.top - height, pin.right, pin.top)
+            if pad.bottom < room[0] - 1e-6:
+                pad = db.DBox(pin.left, pin.bottom, pin.right, pin.bottom + height)
+        else:
+            pad = db.DBox(pin.left, pin.bottom, pin.right, pin.bottom + height)
+            if pad.top > room[1] + 1e-6:
+                pad = db.DBox(pin.left, pin.top - height, pin.right, pin.top)
+        canvas.rect("Metal1", pad)
+        placed.pins[terminal] = [("Metal1", pad)]
+        drawn.append((nets[terminal], pad))
+    return drawn
+
+
+def signal_pins(plan, template, labelled):
+    """the Metal2 pin of each signal net, as "NET.pin": (net, box), on the row's pin grid"""
+    grid = template.row["pin_grid"]
+    if grid["layer"] != "Metal2":
+        raise CellError(f"{plan.name}: signal pins are drawn on Metal2, the pin grid is on {grid['layer']}")
+    found = {}
+    for net, entry in plan.signals.items():
+        try:
+            column, bottom, top = entry
+        except (TypeError, ValueError):
+            raise CellError(f"{plan.name}: signal pin {net} is {entry!r}, not (column, bottom, top)") from None
+        if net not in labelled.values():
+            raise CellError(f"{plan.name}: signal pin {net} is on a net of no device")
+        if net in RAILS or net in row.TRACKS or net in plan.own_tracks:
+            raise CellError(f"{plan.name}: signal pin {net} is on a rail or a track")
+        if not isinstance(column, int) or column < 1 or not bottom < top:
+            raise CellError(f"{plan.name}: signal pin {net} is at column {column!r} from {bottom} to {top}")
+        x = template.pin_x(column)
+        found[f"{net}.pin"] = (net, db.DBox(x - grid["width"] / 2, bottom, x + grid["width"] / 2, top))
+    return found
+
+
+def draw_signal_pins(canvas, router, signals, width):
+    """draws the signal pins and keeps Metal3 over them free of every net, their own too"""
+    for label, (net, box) in signals.items():
+        if box.right > width - SIGNAL_KEEP or box.left < SIGNAL_KEEP:
+            raise CellError(f"{canvas.cell.name}: signal pin {net} at {box.center().x:.2f} um is too near the cell's side")
+        canvas.pin("Metal2", net, box)
+        router.claim("Metal2", net, box)
+        keep = db.DBox(box.center().x - SIGNAL_KEEP, box.bottom, box.center().x + SIGNAL_KEEP, box.top)
+        router.claim("Metal3", f"keep/{net}", keep)
+
+
+def wire_widths(plan, labelled, fixed=None):
+    """the width of each pin's way, from plan.wires by net and plan.pin_wires by pin, or as wide as
+    the pin for those in fixed; labelled maps "DEVICE.terminal" to its net"""
+    fixed = fixed or {}
     for label in plan.pin_wires:
         if label not in labelled:
             raise CellError(f"{plan.name}: pin_wires names {label}, which is no pin of the cell")
@@ -471,6 +754,8 @@ def wire_widths(plan, labelled):
             raise CellError(f"{plan.name}: wire of {key} is {width} um, narrower than {route.WIDTH} um")
 
     def width(net, label=None):
+        if label in fixed:
+            return fixed[label]
         return plan.pin_wires.get(label, plan.wires.get(net, route.WIDTH))
     return width
 
@@ -500,14 +785,16 @@ def build(plan, path=None):
     for tiers in [plan.tiers, *(tiers for tiers, _ in plan.sections)] + ([plan.shunt.tiers] if plan.shunt else []):
         for name, _, *nets in (hbt for tier in tiers for hbt in tier):
             labelled.update({f"{name}.{terminal}": net for terminal, net in zip("cbe", nets)})
-    for resistors in [plan.resistors, *(resistors for _, resistors in plan.sections)]:
+    groups = [flat(plan.resistors), flat(plan.shelf), *(flat(resistors) for _, resistors in plan.sections)]
+    for resistors in groups:
         for name, _, _, plus, minus in resistors:
             labelled.update({f"{name}.plus": plus, f"{name}.minus": minus})
     if plan.shunt:
         labelled[SPINE] = plan.shunt.nets()[1]
-    width_of = wire_widths(plan, labelled)
+    signals = signal_pins(plan, template, labelled)
+    width_of = wire_widths(plan, labelled, {label: box.width() for label, (_, box) in signals.items()})
     join_heights = {}
-    for resistors in [plan.resistors, *(resistors for _, resistors in plan.sections)]:
+    for resistors in groups:
         for name, _, _, plus, minus in resistors:
             join_heights[name] = max(width_of(plus, f"{name}.plus"), width_of(minus, f"{name}.minus"))
 
@@ -515,30 +802,44 @@ def build(plan, path=None):
               template.rail_center(net) + template.row["rail"][net]["width_in_cell"] / 2) for net in RAILS]
     room = (rails[0][1] + route.SPACE["Metal1"], rails[1][0] - route.SPACE["Metal1"])
 
-    hbt_right = place_hbts(canvas, rules, template, plan.tiers, pins)
+    rights = []
+    hbt_right = place_hbts(canvas, rules, template, plan.tiers, pins, rights=rights)
     resistor_left = hbt_right + RESISTOR_MARGIN
     longest = longest_resistor(rules, template)
+    if plan.shelf:
+        if len(rights) < 2:
+            raise CellError(f"{plan.name}: a shelf needs hbts in more than one tier")
+        bottom = shelf_bottom(rules, template)
+        shelf_right = place_resistors(canvas, rules, plan.shelf, pins, max(rights[1:]) + RESISTOR_MARGIN,
+                                      longest_resistor(rules, template, bottom), joins, ends, join_heights, room, bottom,
+                                      plan.gap)
+        resistor_left = max(resistor_left, shelf_right)
     resistor_right = place_resistors(canvas, rules, plan.resistors, pins, resistor_left, longest, joins, ends,
-                                     join_heights, room)
+                                     join_heights, room, gap=plan.gap)
     for tiers, resistors in plan.sections:
-        hbt_right = place_hbts(canvas, rules, template, tiers, pins, resistor_right - RESISTOR_GAP + RESISTOR_MARGIN)
+        hbt_right = place_hbts(canvas, rules, template, tiers, pins, resistor_right - plan.gap + RESISTOR_MARGIN)
         resistor_right = place_resistors(canvas, rules, resistors, pins, hbt_right + RESISTOR_MARGIN, longest, joins, ends,
-                                         join_heights, room)
+                                         join_heights, room, gap=plan.gap)
     right = max(resistor_right, capacitor_right(rules, plan, resistor_left))
+    end_pads = grow_pads(canvas, plan, pins, ends, labelled, width_of, room)
     if plan.shunt:
-        shunt_left = resistor_right - RESISTOR_GAP + RESISTOR_MARGIN
+        shunt_left = resistor_right - plan.gap + RESISTOR_MARGIN
         # the stacks of a capacitor would meet the shunt's Metal4 pins
         if capacitor_right(rules, plan, resistor_left) + SHUNT_PIN_GAP > shunt_left:
             raise CellError(f"{plan.name}: capacitors reach over the shunt at {shunt_left:.2f} um")
         shunt, shunt_right = place_shunt(canvas, rules, template, plan.shunt, shunt_left)
         right = max(right, shunt_right + SHUNT_PIN_GAP + plan.shunt.column)
 
-    sites = int(-(-(right + RIGHT_MARGIN) // template.site["width"]))
-    width, height = template.draw(sites, tracks=plan.tracks)
+    sites = int(-(-(right + plan.right_margin) // template.site["width"]))
+    unknown = sorted(set(plan.passing) - set(plan.reserved))
+    if unknown:
+        raise CellError(f"{plan.name}: passing tracks that the cell does not keep: {unknown}")
+    width, height = template.draw(sites, tracks=tuple(plan.tracks) + tuple(plan.passing))
     router = route.Router(canvas, width, height)
 
     template.claim(router, width, plan.reserved)
     draw_own_tracks(canvas, router, plan, width)
+    draw_signal_pins(canvas, router, signals, width)
     for placed, nets in pins.values():
         router.claim_device(placed, nets)
     for name, join in joins:
@@ -546,6 +847,8 @@ def build(plan, path=None):
         if any(join.bottom < top + space and join.top > bottom - space for bottom, top in rails):
             raise CellError(f"{plan.name}: the join of {name}, {join.height():.2f} um tall, meets a rail")
         router.claim("Metal1", "obstruction", join)
+    for net, pad in end_pads:
+        router.claim("Metal1", net, pad)
     spine = None
     if plan.shunt:
         collector, base, emitter = plan.shunt.nets()
@@ -574,6 +877,9 @@ def build(plan, path=None):
     for net, pad in pads:
         nets.setdefault(net, []).append(pad)
         labels.setdefault(net, []).append(None)
+    for label, (net, box) in signals.items():
+        nets.setdefault(net, []).append(("Metal2", box))
+        labels.setdefault(net, []).append(label)
     if spine:
         nets.setdefault(plan.shunt.nets()[1], []).append(spine)
         labels.setdefault(plan.shunt.nets()[1], []).append(SPINE)
@@ -594,7 +900,7 @@ def build(plan, path=None):
         return sorted(groups.items(), key=lambda item: -item[0])
 
     # rails and tracks first, then the inner nets
-    for net in RAILS:
+    for net in (net for net in RAILS if net in nets):
         for size, (shapes, names) in by_width(net):
             router.to_track(net, shapes, "Metal1", template.rail_center(net), size, names,
                             template.row["rail"][net]["width_in_cell"])

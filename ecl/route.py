@@ -115,7 +115,11 @@ class Router:
         so that a wide net leaves the pin on Metal2; returns the strap"""
         y = pin.center().y
         height = max(width, 2 * STRAP_HALF)
-        for bottom in (y - STRAP_HALF, y + STRAP_HALF - height, y - height / 2):
+        bottoms = (y - STRAP_HALF, y + STRAP_HALF - height, y - height / 2)
+        # a pin as tall as the strap takes it centred, with every row of cuts it holds
+        if pin.height() >= height - 1e-9:
+            bottoms = (y - height / 2,)
+        for bottom in bottoms:
             strap = self.snap(db.DBox(pin.left, bottom, pin.right, bottom + height))
             if self.free("Metal2", net, strap):
                 self.straps[_key(strap)] = self.canvas.cuts("Metal1", pin & strap, strap)

@@ -145,5 +145,7 @@ def shortfalls(wiring, currents=CURRENTS, ports=PORT_MA, base=BASE_MA, floor=FLO
     return cell.shortfalls("ecl_bias", wiring, currents, ports, base, floor, margin, density)
 
 
+CELL = cell.Script("ecl_bias", PINS, PLAN)
+
 if __name__ == "__main__":
-    cell.build(PLAN, sys.argv[1])
+    CELL.main(sys.argv[1:])

@@ -149,5 +149,7 @@ def shortfalls(wiring, currents=CURRENTS, ports=PORT_MA, base=BASE_MA, floor=FLO
     return cell.shortfalls("ecl_bias_fixed", wiring, currents, ports, base, floor, margin, density)
 
 
+CELL = cell.Script("ecl_bias_fixed", PINS, PLAN, row=ROW)
+
 if __name__ == "__main__":
-    cell.build(PLAN, sys.argv[1])
+    CELL.main(sys.argv[1:])

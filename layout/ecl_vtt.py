@@ -2,9 +2,6 @@ import math
 import sys
 
 from ecl import cell, row
-from ecl.paths import ROOT
-
-CDL = ROOT / "cdl" / "ecl_vtt.cdl"
 
 PINS = {
     "VCC": ("INOUT", "POWER"),
@@ -96,10 +93,6 @@ PIN_WIRES = {
 }
 
 
-class LayoutError(Exception):
-    pass
-
-
 def pin_currents(currents=CURRENTS):
     """worst current of each listed pin, as "DEVICE.terminal": mA"""
     return cell.pin_currents("ecl_vtt", currents)
@@ -123,66 +116,14 @@ def column_width():
     return round(math.ceil(SHUNT_MA / template["current_density"]["Metal4_ma_per_um"] / site - 1e-9) * site, 3)
 
 
-def _device(found, name, model):
-    try:
-        nets, kind, values = found["X" + name]
-    except KeyError:
-        raise LayoutError(f"ecl_vtt: the schematic has no X{name}") from None
-    if kind != model:
-        raise LayoutError(f"ecl_vtt: X{name} is a {kind}, placed as a {model}")
-    return nets, values
-
-
-def _sizes(name, values, keys):
-    if not all(key in values for key in keys):
-        raise LayoutError(f"ecl_vtt: X{name} gives no {' or '.join(keys)}")
-    return [values[key] for key in keys]
-
-
-def _hbt(found, name):
-    nets, values = _device(found, name, "npn13G2")
-    if len(nets) != 4 or nets[3] != "VEE":
-        raise LayoutError(f"ecl_vtt: X{name} has nodes {nets}, not c b e VEE")
-    nx = values.get("nx", 1)
-    if nx != int(nx):
-        raise LayoutError(f"ecl_vtt: X{name} has Nx={nx}")
-    return (name, int(nx), *nets[:3])
-
-
-def _rppd(found, name):
-    nets, values = _device(found, name, "rppd")
-    if len(nets) != 3 or nets[2] != "VEE" or values.get("b", 0) != 0:
-        raise LayoutError(f"ecl_vtt: X{name} is not a straight rppd on VEE")
-    return (name, *_sizes(name, values, ("w", "l")), nets[0], nets[1])
-
-
 def plan(text=None):
     """the cell's plan from the schematic text, cdl/ecl_vtt.cdl by default"""
-    found = cell.read_cdl(CDL.read_text() if text is None else text, "ecl_vtt")
-    groups = [([[_hbt(found, name) for name in tier] for tier in tiers], [_rppd(found, name) for name in resistors])
-              for tiers, resistors in GROUPS]
-    shunt = [[_hbt(found, name) for name in tier] for tier in SHUNT]
+    return cell.schematic_plan("ecl_vtt", GROUPS, BANDS, text, shunt=SHUNT, shunt_column=column_width(), spots=SPOTS,
+                               wires=WIRES, pin_wires=PIN_WIRES,
+                               net_bands={net: [band for band in BANDS if band not in BESIDE_BIAS] for net in QUIET})
 
-    capacitors = []
-    for key, (nets, kind, values) in found.items():
-        if kind == "cap_cmim":
-            if len(nets) != 2:
-                raise LayoutError(f"ecl_vtt: {key} has nodes {nets}, not two plates")
-            capacitors.append((key[1:], *_sizes(key[1:], values, ("w", "l")), *nets))
 
-    tiers = [tier for hbts, _ in groups for tier in hbts]
-    resistors = [resistor for _, group in groups for resistor in group]
-    placed = [entry[0] for group in (*tiers, *shunt, resistors, capacitors) for entry in group]
-    missing = sorted(set(key[1:] for key in found) - set(placed))
-    twice = sorted({name for name in placed if placed.count(name) > 1})
-    if missing or twice:
-        raise LayoutError(f"ecl_vtt: devices not placed {missing}, placed twice {twice}")
-
-    (first_tiers, first_resistors), *rest = groups
-    return cell.Plan("ecl_vtt", first_tiers, first_resistors, capacitors, SPOTS, BANDS,
-                     shunt=cell.Shunt(shunt, column_width()), sections=rest, wires=WIRES, pin_wires=PIN_WIRES,
-                     net_bands={net: [band for band in BANDS if band not in BESIDE_BIAS] for net in QUIET})
-
+CELL = cell.Script("ecl_vtt", PINS, plan)
 
 if __name__ == "__main__":
-    cell.build(plan(), sys.argv[1])
+    CELL.main(sys.argv[1:])

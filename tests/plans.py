@@ -1,3 +1,6 @@
+from ecl import cell
+
+
 def schematic(text, name):
     """devices of one subcircuit read field by field, as name: (model, nodes, sizes)"""
     found, inside = {}, False
@@ -27,13 +30,13 @@ def schematic(text, name):
 def script(plan):
     """the same list from a layout script's plan, shunt included"""
     found = {}
-    groups = [(plan.tiers, plan.resistors), *plan.sections]
+    groups = [(plan.tiers, plan.resistors), ([], plan.shelf), *plan.sections]
     if plan.shunt is not None:
         groups.append((plan.shunt.tiers, []))
     for tiers, resistors in groups:
         for name, nx, *nodes in (hbt for tier in tiers for hbt in tier):
             found["X" + name] = ("npn13G2", tuple(nodes), {"nx": nx})
-        for name, w, l, *nodes in resistors:
+        for name, w, l, *nodes in cell.flat(resistors):
             found["X" + name] = ("rppd", frozenset(nodes), {"w": w, "l": l})
     for name, w, l, *nodes in plan.capacitors:
         found["X" + name] = ("cap_cmim", tuple(nodes), {"w": w, "l": l})
@@ -44,3 +47,17 @@ def compare(plan, text):
     drawn, wanted = script(plan), schematic(text, plan.name)
     differences = sorted(name for name in drawn.keys() | wanted.keys() if drawn.get(name) != wanted.get(name))
     assert not differences, f"layout and schematic differ in {differences}"
+
+
+# the current check of a layout script
+
+
+def way(plan, label):
+    found = [entry for entry in plan.wiring["pins"] if entry["pin"] == label]
+    assert len(found) == 1, label
+    return found[0]
+
+
+def without(currents, device, value):
+    rest = [(mA, " ".join(name for name in names.split() if name != device)) for mA, names in currents]
+    return [entry for entry in rest if entry[1]] + [(value, device)]

@@ -6,7 +6,7 @@ import pytest
 
 from ecl import cell, design, draw, route, row, tables
 from ecl.paths import ROOT
-from plans import compare, schematic
+from plans import compare, schematic, way, without
 
 RULES = tables.load()
 DENSITY = row.load()["current_density"]
@@ -90,17 +90,6 @@ def built(tmp_path_factory):
 def test_every_way_carries_its_current(built, name):
     plan, _ = built[name]
     assert MODULES[name].shortfalls(plan.wiring) == []
-
-
-def way(plan, label):
-    found = [entry for entry in plan.wiring["pins"] if entry["pin"] == label]
-    assert len(found) == 1, label
-    return found[0]
-
-
-def without(currents, device, value):
-    rest = [(mA, " ".join(name for name in names.split() if name != device)) for mA, names in currents]
-    return [entry for entry in rest if entry[1]] + [(value, device)]
 
 
 @pytest.mark.parametrize("name, label", [("ecl_bias", "RTERM.minus"), ("ecl_bias", "QFOL1.c"), ("ecl_bias", "QLOAD.c"),

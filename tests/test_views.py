@@ -1,7 +1,11 @@
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
-from ecl import draw, lef, row, tables
+from ecl import cell, draw, lef, row, tables, views
+from ecl.paths import ROOT
 from ecl.views import metal_layers
 
 RULES = tables.load()
@@ -81,3 +85,101 @@ def test_row_tracks_on_grid():
         steps = template["track"][net]["center"] / pitch
         assert abs(steps - round(steps)) < 1e-9
     assert round(template["site"]["height"] / template["site"]["core_site_height"], 9) == 6
+
+
+# the cell list and the contract of a layout script
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_cells_in_order_and_row_cells_without_blocks():
+    assert views.cells(CASES / "layout_cells.toml") == ["cell_one", "cell_block", "cell_two"]
+    assert views.cells(CASES / "layout_cells.toml", row_only=True) == ["cell_one", "cell_two"]
+
+
+def test_logic_cells_are_those_without_a_bench_in_place_of_logic():
+    assert views.cells(CASES / "layout_cells.toml", logic_only=True) == ["cell_one", "cell_block"]
+    assert views.cells(CASES / "layout_cells.toml", row_only=True, logic_only=True) == ["cell_one"]
+
+
+@pytest.mark.parametrize("name, message", [("layout_none.toml", "no such file"), ("layout_cells_garbled.toml", "Expected"),
+                                           ("layout_cells_no_library.toml", "no \\[library\\] cells"),
+                                           ("layout_cells_not_a_list.toml", "no \\[library\\] cells"),
+                                           ("layout_cells_row_not_bool.toml", "row = 'no'")])
+def test_a_missing_or_garbled_cell_list_is_refused(name, message):
+    with pytest.raises(views.ViewError, match=message):
+        views.cells(CASES / name)
+
+
+def make(config):
+    """the cell lists that make reads from config"""
+    show = "show: ; @echo $(CELLS) / $(ROW_CELLS)"
+    return subprocess.run(["make", "--eval", show, "show", f"CELL_CONFIG={config}", f"PYTHON={sys.executable}"], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_make_reads_the_cell_list():
+    done = make(CASES / "layout_cells.toml")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["cell_one", "cell_block", "cell_two", "/", "cell_one", "cell_two"]
+
+
+@pytest.mark.parametrize("name", ["layout_none.toml", "layout_cells_no_library.toml"])
+def test_make_stops_without_a_cell_list(name):
+    done = make(CASES / name)
+    assert done.returncode != 0
+    assert "no cell list" in done.stderr
+
+
+def test_every_listed_cell_has_a_script_of_its_row_kind():
+    rows = views.cells(row_only=True)
+    for name in views.cells():
+        assert views.script(name).row == (name in rows), name
+
+
+@pytest.mark.parametrize("name, message", [("layout_none", "no layout script"), ("layout_no_cell", "gives no CELL"),
+                                           ("layout_garbled_pins", "pin A is \\('IN', 'SIGNAL'\\)"),
+                                           ("layout_other_name", "draws ecl_other")])
+def test_a_script_without_its_contract_is_refused(name, message):
+    with pytest.raises(views.ViewError, match=message):
+        views.script(name, CASES)
+
+
+SUPPLIES = {"VCC": ("INOUT", "POWER"), "VEE": ("INOUT", "GROUND")}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"name": "Bad Name"}, "no cell name"),
+    ({"pins": {}}, "pins must map"),
+    ({"pins": {**SUPPLIES, "A": ("INPUT",)}}, "pin A is"),
+    ({"pins": {**SUPPLIES, "A": ("INPUT", "DATA")}}, "pin A is"),
+    ({"pins": {"VCC": ("INOUT", "POWER")}}, "pins VCC and VEE"),
+    ({"row": "yes"}, "row is 'yes'"),
+    ({"obstruct": {"Metal9": []}}, "obstruct"),
+    ({"plan": "plan"}, "neither a Plan"),
+])
+def test_a_garbled_script_entry_is_refused(changes, message):
+    entry = {"name": "probe", "pins": SUPPLIES, "plan": lambda: None, **changes}
+    with pytest.raises(cell.CellError, match=message):
+        cell.Script(**entry)
+
+
+def test_a_plan_function_must_give_the_cell_plan():
+    with pytest.raises(cell.CellError, match="gave NoneType"):
+        cell.Script("probe", SUPPLIES, lambda: None).make_plan()
+    bias = views.script("ecl_bias")
+    with pytest.raises(cell.CellError, match="draws ecl_bias"):
+        cell.Script("probe", SUPPLIES, bias.plan).make_plan()
+    assert cell.Script("ecl_bias", SUPPLIES, lambda: bias.plan).make_plan() is bias.plan
+
+
+def test_lef_takes_the_pins_of_the_script(tmp_path):
+    found = views.script("ecl_buf_conv_p1")
+    gds = tmp_path / "ecl_buf_conv_p1.gds"
+    found.draw(gds)
+    out = tmp_path / "ecl_buf_conv_p1.lef"
+    views.write_cell("ecl_buf_conv_p1", gds, out)
+    text = out.read_text()
+    assert "  CLASS CORE ;\n" in text and "  SITE ecl_site ;" in text
+    for port, (direction, use) in found.pins.items():
+        assert f"  PIN {port}\n    DIRECTION {direction} ;\n    USE {use} ;" in text

@@ -5,7 +5,7 @@ import pytest
 
 from ecl import cell, draw, row, tables
 from ecl.paths import ROOT
-from plans import compare
+from plans import compare, way, without
 
 CDL = ROOT / "cdl" / "ecl_vtt.cdl"
 RULES = tables.load()
@@ -42,13 +42,13 @@ def test_a_changed_schematic_is_caught(old, new):
 
 def test_a_device_left_out_of_the_placement_is_refused():
     text = CDL.read_text().replace(".ENDS ecl_vtt", "XQNEW a b c VEE npn13G2 Nx=1\n.ENDS ecl_vtt")
-    with pytest.raises(vtt.LayoutError, match="not placed"):
+    with pytest.raises(cell.CellError, match="not placed"):
         vtt.plan(text)
 
 
 def test_a_device_missing_from_the_schematic_is_refused():
     text = "\n".join(line for line in CDL.read_text().splitlines() if not line.startswith("XQSH6 "))
-    with pytest.raises(vtt.LayoutError, match="no XQSH6"):
+    with pytest.raises(cell.CellError, match="no XQSH6"):
         vtt.plan(text)
 
 
@@ -170,19 +170,12 @@ def test_every_way_carries_its_current(built):
     assert vtt.shortfalls(plan.wiring) == []
 
 
-def way(plan, label):
-    found = [entry for entry in plan.wiring["pins"] if entry["pin"] == label]
-    assert len(found) == 1, label
-    return found[0]
-
-
 @pytest.mark.parametrize("label, device", [("RST.plus", "RST"), ("QFH.c", "QFH"), ("RSON2.minus", "RSON2")])
 def test_a_current_just_past_a_way_is_caught(built, label, device):
     plan, _ = built
     limit = vtt.carries(way(plan, label), DENSITY) / vtt.MARGIN
-    others = [(value, " ".join(name for name in names.split() if name != device)) for value, names in vtt.CURRENTS]
-    below = [entry for entry in others if entry[1]] + [(limit - 0.001, device)]
-    past = [entry for entry in others if entry[1]] + [(limit + 0.001, device)]
+    below = without(vtt.CURRENTS, device, limit - 0.001)
+    past = without(vtt.CURRENTS, device, limit + 0.001)
     assert not [line for line in vtt.shortfalls(plan.wiring, below) if line.startswith(label)]
     assert [line for line in vtt.shortfalls(plan.wiring, past) if line.startswith(label)]
 

@@ -1,0 +1,6 @@
+[library]
+cells = ["cell_one", "cell_block"]
+
+[[cell]]
+name = "cell_block"
+row = "no"

@@ -1,0 +1,2 @@
+PINS = {"VCC": ("INOUT", "POWER"), "VEE": ("INOUT", "GROUND")}
+ROW = True
