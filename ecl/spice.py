@@ -6,6 +6,8 @@ import subprocess
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
+import numpy
+
 from ecl.paths import BUILD
 
 RUNS = BUILD / "spice"
@@ -186,3 +188,69 @@ def run_pool(jobs, workers=3):
 
 def map_pool(function, items, workers=3, describe=label):
     return gather(function, items, workers, describe)
+
+
+# every model section of the kit, as the sign-off loads them for a corner
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+
+def kit_lines(process, hbt="typ", res="typ", cap="typ"):
+    if process not in PROCESSES:
+        raise SpiceError(f"unknown process corner {process!r}")
+    for part, value in (("hbt", hbt), ("res", res), ("cap", cap)):
+        if value not in PASSIVES:
+            raise SpiceError(f"unknown {part} corner {value!r}")
+    diode = process if process in ("ss", "ff") else "tt"
+    return [
+        f".lib cornerMOSlv.lib mos_{process}",
+        f".lib cornerMOShv.lib mos_{process}",
+        f".lib cornerRES.lib res_{res}",
+        f".lib cornerCAP.lib cap_{cap}",
+        f".lib cornerHBT.lib hbt_{hbt}",
+        f".lib cornerDIO.lib dio_{diode}",
+        ".include sg13g2_bondpad.lib",
+    ]
+
+
+def nodesets(text):
+    """the node voltages that wrnodev wrote, as .nodeset lines"""
+    found = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = re.fullmatch(r"\s*\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise SpiceError(f"unreadable node voltage line {line.strip()!r}")
+        try:
+            volts = float(match[2])
+        except ValueError:
+            raise SpiceError(f"unreadable node voltage line {line.strip()!r}") from None
+        if not math.isfinite(volts):
+            raise SpiceError(f"non-finite node voltage in {line.strip()!r}")
+        found.append(f".nodeset v({match[1]})={volts:.9g}")
+    if not found:
+        raise SpiceError("no node voltages")
+    return found
+
+
+def read_waves(path, columns, until):
+    """a wrdata file written with wr_singlescale, as (time, *vectors); the run must reach until"""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no waveform file {path.name}")
+    try:
+        numbers = [float(word) for word in path.read_text().split()]
+    except ValueError:
+        raise SpiceError(f"{path.name}: garbled waveform file") from None
+    width = columns + 1
+    if len(numbers) < 2 * width or len(numbers) % width:
+        raise SpiceError(f"{path.name}: {len(numbers)} numbers do not make rows of {width}")
+    data = numpy.array(numbers).reshape(-1, width).T
+    if not numpy.isfinite(data).all():
+        raise SpiceError(f"{path.name}: non-finite values")
+    if (numpy.diff(data[0]) < 0).any():
+        raise SpiceError(f"{path.name}: time runs backwards")
+    if data[0, -1] < until * (1 - 1e-6):
+        raise SpiceError(f"{path.name}: ends at {data[0, -1]:.4g} s, short of {until:.4g} s")
+    return data

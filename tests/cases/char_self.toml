@@ -1,0 +1,1 @@
+include = "tests/cases/char_self.toml"

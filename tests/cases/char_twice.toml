@@ -1,0 +1,2 @@
+include = "tests/cases/char_limits.toml"
+kind = "models"
