@@ -3,31 +3,50 @@ VENV := build/venv
 TEST_PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-ROW_CELLS := ecl_bias ecl_vtt
-CELLS := $(ROW_CELLS) ecl_bias_fixed
+# the cell list of the sign-off; a [[cell]] entry with row = false marks a block
+CELL_CONFIG ?= signoff/ecl.toml
+CELLS := $(shell $(PYTHON) -m ecl.views cells $(CELL_CONFIG))
+ifneq ($(.SHELLSTATUS),0)
+$(error no cell list from $(CELL_CONFIG))
+endif
+ROW_CELLS := $(shell $(PYTHON) -m ecl.views cells --row $(CELL_CONFIG))
+ifneq ($(.SHELLSTATUS),0)
+$(error no row cells from $(CELL_CONFIG))
+endif
+LOGIC_CELLS := $(shell $(PYTHON) -m ecl.views cells --logic $(CELL_CONFIG))
+ifneq ($(.SHELLSTATUS),0)
+$(error no logic cells from $(CELL_CONFIG))
+endif
+
+# the two CI points are committed in lib/; make writes the other four under build/lib
+CI_CORNERS := typ_27C slow_125C
+OTHER_CORNERS := typ_m40C typ_125C slow_m40C slow_27C
+CHAR_WORKERS ?= $(shell nproc)
+CI_LIBS := $(patsubst %,build/lib/ci/ecl_%.lib,$(CI_CORNERS))
+OTHER_LIBS := $(patsubst %,build/lib/ecl_%.lib,$(OTHER_CORNERS))
+TABLES := $(patsubst %,doc/tables/%.rst,$(LOGIC_CELLS))
 
 # the study writes tech/design.toml and doc/supply.rst, so neither is an input
 STUDY_INPUTS := $(wildcard benches/study/*.py) ecl/spice.py ecl/paths.py ecl/design.py ecl/tables.py cdl/ecl_bias.cdl ecl/stress.py
 
-PICTURES := doc/images/ecl_bias.png doc/images/ecl_vtt.png
+PICTURES := doc/images/ecl_bias.png doc/images/ecl_vtt.png doc/images/ecl_buf_conv_p1.png doc/images/ecl_buf_conv_p3.png
 
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 BUILT_LEF := build/lef/ecl_site.lef $(patsubst %,build/lef/%.lef,$(CELLS))
 
-.PHONY: all views gds lef devices study pictures test pytest signoff signoff-devices stress-deck stress-check clean
+.PHONY: all views gds lef devices study extract lib libs tables tables-all pictures test pytest signoff signoff-devices stress-deck stress-check clean
 
-all: views study
+all: views study lib libs tables-all
 
 views: gds lef
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.py ecl/*.py tech/rules.toml tech/row.toml
+# scripts share tables, and some read their devices from the schematic
+.SECONDEXPANSION:
+build/gds/%.gds: layout/%.py layout/*.py ecl/*.py tech/rules.toml tech/row.toml $$(wildcard cdl/$$*.cdl)
 	@mkdir -p build/gds
 	$(PYTHON) -m layout.$* build/gds/$*.gds
-
-# the script reads its devices from the schematic
-build/gds/ecl_vtt.gds: cdl/ecl_vtt.cdl
 
 lef: $(BUILT_LEF)
 	cp $(BUILT_LEF) lef/
@@ -39,6 +58,42 @@ build/lef/ecl_site.lef: tech/row.toml ecl/lef.py ecl/views.py
 build/lef/%.lef: build/gds/%.gds ecl/lef.py ecl/views.py
 	@mkdir -p build/lef
 	$(PYTHON) -m ecl.views lef $* $< $@
+
+# the netlists that the characteriser, the tables and the sign-off simulate
+extract: build/extracted/done
+
+build/extracted/done: $(GDS)
+	signoff extract signoff/ecl.toml
+	touch $@
+
+# Liberty of the logic cells, on the extracted netlists with the extracted bias cells around them;
+# lib copies the two CI points into lib/ and writes the Verilog models from the typical one
+CHARACTERISE := ecl/characterise.py ecl/liberty.py ecl/spice.py signoff/ecl.toml build/extracted/done \
+	$(patsubst %,lef/%.lef,$(LOGIC_CELLS))
+
+$(CI_LIBS) &: $(CHARACTERISE)
+	$(PYTHON) -m ecl.characterise --workers $(CHAR_WORKERS) --folder build/lib/ci \
+		$(patsubst %,--corner %,$(CI_CORNERS)) $(LOGIC_CELLS)
+
+$(OTHER_LIBS) &: $(CHARACTERISE)
+	$(PYTHON) -m ecl.characterise --workers $(CHAR_WORKERS) --folder build/lib \
+		$(patsubst %,--corner %,$(OTHER_CORNERS)) $(LOGIC_CELLS)
+
+lib: $(CI_LIBS)
+	@mkdir -p lib
+	cp $(CI_LIBS) lib/
+	$(PYTHON) -m ecl.liberty verilog lib/ecl_typ_27C.lib $(LOGIC_CELLS)
+
+libs: $(OTHER_LIBS)
+
+# datasheet tables: the two CI points in doc/tables, the other four in build/sheet/tables
+tables: $(TABLES)
+
+$(TABLES) &: benches/datasheet.py ecl/spice.py build/extracted/done
+	$(PYTHON) -m benches.datasheet
+
+tables-all: build/extracted/done
+	$(PYTHON) -m benches.datasheet --all
 
 devices:
 	$(PYTHON) layout/devices_test.py
@@ -65,7 +120,7 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir --quiet pytest
 
-test: pytest stress-check signoff-devices signoff
+test: pytest stress-check signoff-devices $(CI_LIBS) signoff
 
 pytest: $(VENV)/bin/python
 	$(TEST_PYTHON) -m pytest -q tests
@@ -76,12 +131,10 @@ signoff-devices: devices
 
 # the stress deck probes every HBT of the extracted cells; it is generated, committed, and
 # compared with a fresh generation before the sign-off runs it
-stress-deck: $(GDS)
-	signoff extract signoff/ecl.toml
+stress-deck: build/extracted/done
 	$(PYTHON) -m ecl.stress deck benches/stress.sp
 
-stress-check: $(GDS)
-	signoff extract signoff/ecl.toml
+stress-check: build/extracted/done
 	$(PYTHON) -m ecl.stress check benches/stress.sp
 
 signoff: $(GDS) $(BUILT_LEF)

@@ -279,3 +279,48 @@ The design of ``ecl_vtt`` at the point of 3.4 V changed the plan in one place: t
      - Open. More shunt emitters would lower the rise.
      - ``rev_heat_*``; pending ``vtt:self_heating``
 
+
+Findings of the conventional buffers
+------------------------------------
+
+These came from the sign-off of the two conventional buffers, their characterisation and their tables, and were worked through the runs named in each row. The plan did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 34
+     - Drawn and extracted, the conventional baseline is slower into FI/FO = 3 and 0.3 pF than the baseline study found: 66 and 444 ps rising and falling for ``_p1`` and 42 and 173 ps for ``_p3`` at typical, 27 °C, timed at VREF, against 60 and 290 ps and 35 and 120 ps in the study. The falling output is pulled down by the follower resistor alone, about 0.105 mA in ``_p1``, and 0.32 pF through the 144 mV from the high level to VREF take about 440 ps by hand. The study timed its chains at their own mid-swing, 13 mV nearer, which explains only part of the gap. The power-delay ratios of ``doc/supply.rst`` and the README rest on the study's baseline.
+     - serious
+     - Open. The study's conventional chain must be compared with the drawn cell, fixture by fixture, before the power-delay bench is built (order item 4); that bench will time both families on the extracted cells.
+     - ``doc/tables/``, runs ``sheet_ecl_buf_conv_*_typ_27C_delay``; pending ``baseline:delay``
+   * - 35
+     - The source of ``ecl_buf_conv_p3`` reaches 1.586 V collector to emitter with its input high at 3.57 V and 125 °C on the typical corner, 14 mV inside the 1.6 V limit (1.581 V on the slow corner). The supply study gave 1.50 V for the single-level source on its schematic stage.
+     - minor
+     - None: the row holds. A longer level resistor would add margin and take headroom from the bottom of the supply.
+     - stress bench, ``vce`` row, 12 runs of ``signoff run signoff/ecl.toml``
+   * - 36
+     - The DC swing of both conventional buffers falls from 261 mV at typical, 27 °C to 225 to 228 mV at 125 °C on the slow corner, because their sources run on the VCS that ``ecl_bias`` makes for the cross-coupled replica.
+     - minor
+     - None: the swing rows hold the cross-coupled family, and the tables report the baseline's swing.
+     - ``doc/tables/``, runs ``sheet_ecl_buf_conv_*_slow_125C_delay``
+   * - 37
+     - The input window of the Liberty characterisation is fixed over corners (VCC - 1.088 to VCC - 0.688 V), and VREF moves with temperature. At -40 °C VREF sits 75 to 80 mV above the window's low end, so the off side of the switch keeps about 2 % of the current at those two points; at the CI points the margin is 150 mV or more.
+     - minor
+     - None for this release: signoff judges only the two CI points, where the window holds. The characteriser centres its output decision between each output's own DC levels at the other four points.
+     - ``make libs`` runs ``char_*_m40C_*``; ``doc/conventional.rst``
+   * - 38
+     - The followers of ``ecl_buf_conv_p1`` carry up to 0.1198 mA, and one contact at each end of a 0.5 µm rppd allows 0.15 mA, which is 1.252 times the current against a margin of 1.25.
+     - minor
+     - None: the check passes. A 0.75 µm resistor would add a second contact and about 5 µm of width.
+     - ``tests/test_buffer_layout.py``; runs ``cur_buf_*``
+   * - 39
+     - In the stress bench, input edges of 50 or 100 ps stop ngspice at the first edge after the VCC ramp (time step too small, in ``xbias.xqodio``), with the deck's 1 ns largest step.
+     - minor
+     - The bench uses 200 ps edges. A trial with 50 ps edges and a 0.2 ns step moved the buffers' largest figures by 2.4 mV (VCE) and 5.2 mV (VEB and VBC).
+     - ``build/spice/stress_edge_trial``; ``doc/stress.rst``

@@ -25,6 +25,9 @@ The bias cells are wired as a block wires them. ``ecl_bias`` and ``ecl_vtt`` sha
    * - ecl_bias_fixed
      - ``xbias_fixed``
      - VCC ``vcc``, VEE ``vee``, VREF_FIXED ``vref_fixed``, VCS ``vcs_fixed``
+   * - every logic cell (ecl_buf_conv_p1, ecl_buf_conv_p3)
+     - ``xbuf_conv_p1`` and ``xbuf_conv_p1_b``, and so on
+     - the shared nodes for VCC, VEE, VTT, VREF and VCS; the input on ``data`` (first copy) or ``datab`` (second copy); each output on a node of its own, such as ``buf_conv_p1_b_y_n``, with 0.3 pF to ground
 
 One sweep variable drives VCC and the external VTT load. VCC rises with it to ``{vdd}`` at 1, and the load, a current pushed from VCC into VTT, rises to 12 mA between 1 and 2, so that it never meets a VCC that is still low. VCC starts at 0.4 % of ``{vdd}``, where the loop of ``ecl_vtt`` converges. Each run writes two files into its run folder, with the voltage of every node on an HBT terminal and of ``vcc``:
 
@@ -38,7 +41,9 @@ One sweep variable drives VCC and the external VTT load. VCC rises with it to ``
    * - ``stress_tran.txt``
      - transient from every node at 0 V (``uic``), VCC rising to ``{vdd}`` in 100 ns and held, the VTT load stepped from 0 to 12 mA at 1.2 µs and back at 1.6 µs with 1 ns edges, to 2 µs
 
-The DC state is taken from sweeps because a plain operating point from zero can fail to converge (self-heating of the HBTs). Cells with inputs (buffers, latches, dividers) need stimulus that the generator does not have yet, so it refuses such a cell with a message instead of leaving its inputs open.
+The DC state is taken from sweeps because a plain operating point from zero can fail to converge (self-heating of the HBTs).
+
+Each logic cell is placed twice, so that both input states are held through the DC sweep: ``data`` is low and ``datab`` high at DC. Both sit 150 mV either side of the design point's VREF (``tech/design.toml``, VCC less 0.9382 V at 27 °C, rising 0.985 mV/°C) and never below 0 V, and they toggle in antiphase every 10 ns through the whole transient, VCC ramp included, with 200 ps edges. The inputs follow VCC rather than ``v(vref)``, so that the stimulus does not load the bias loop. With 50 or 100 ps edges and the deck's 1 ns largest step, ngspice stops at the first input edge after the ramp with a time step too small. A trial with 50 ps edges and a 0.2 ns largest step ran eight times as long, and against 200 ps edges it moved the buffers' largest figures by 2.4 mV (VCE, 1.5845 against 1.5821 V on the p3 source), 5.2 mV (reverse VEB) and -5.2 mV (forward VBC) (slow, 125 °C, 3.57 V, schematic buffers with the extracted bias cells, runs in ``build/spice/stress_edge_trial``, decks edited from the generated one). A cell with inputs that ``ecl/stress.py`` does not list (``INPUTS``) is refused with a message instead of leaving its inputs open.
 
 Generation
 ----------
@@ -57,7 +62,7 @@ The bench runs ``python3 -m ecl.stress post benches/stress.sp`` after each run, 
 Results
 -------
 
-The runs below hold ``ecl_bias``, ``ecl_vtt`` and ``ecl_bias_fixed`` in the generated deck. The extracted runs are those of ``signoff run signoff/ecl.toml`` (``build/signoff/ecl/spec/stress/CORNER_temp_T_vdd_V``), and the schematic runs come from ``signoff sim signoff/ecl.toml stress --schematic`` on the same deck (``build/signoff/ecl.sim.stress/spec/stress/CORNER_temp_T_vdd_V``).
+The runs below hold ``ecl_bias``, ``ecl_vtt``, ``ecl_bias_fixed`` and both conventional buffers in the generated deck. The extracted runs are those of ``signoff run signoff/ecl.toml`` (``build/signoff/ecl/spec/stress/CORNER_temp_T_vdd_V``), and the schematic runs come from ``signoff sim signoff/ecl.toml stress --schematic`` on the same deck (``build/signoff/ecl.sim.stress/spec/stress/CORNER_temp_T_vdd_V``).
 
 .. list-table::
    :header-rows: 1
@@ -71,80 +76,82 @@ The runs below hold ``ecl_bias``, ``ecl_vtt`` and ``ecl_bias_fixed`` in the gene
    * - typ_27C
      - -40
      - 3.23
-     - 1.4602 / 1.4571
-     - 0.1128 / 0.1191
-     - 0.4291 / 0.4320
+     - 1.4604 / 1.4571
+     - 0.1358 / 0.1356
+     - 0.4290 / 0.4323
    * - typ_27C
      - -40
      - 3.57
-     - 1.4701 / 1.4670
-     - 0.1100 / 0.1171
-     - 0.4141 / 0.4228
+     - 1.4703 / 1.4670
+     - 0.1349 / 0.1347
+     - 0.4145 / 0.4227
    * - typ_27C
      - 27
      - 3.23
-     - 1.3335 / 1.3316
-     - 0.0921 / 0.1005
-     - 0.4047 / 0.4109
+     - 1.3336 / 1.3316
+     - 0.1573 / 0.1572
+     - 0.4052 / 0.4108
    * - typ_27C
      - 27
      - 3.57
-     - 1.3492 / 1.3454
-     - 0.0891 / 0.0986
-     - 0.4105 / 0.4118
+     - 1.3496 / 1.3459
+     - 0.1508 / 0.1507
+     - 0.4106 / 0.4131
    * - typ_27C
      - 125
      - 3.23
-     - 1.3307 / 1.3258
-     - 0.0603 / 0.0705
-     - 0.3514 / 0.3420
+     - 1.3314 / 1.3265
+     - 0.1944 / 0.1947
+     - 0.3508 / 0.3420
    * - typ_27C
      - 125
      - 3.57
-     - 1.6333 / 1.6283
-     - 0.3317 / 0.3287
-     - 0.4218 / 0.4030
+     - 1.6336 / 1.6286
+     - 0.3318 / 0.3295
+     - 0.4213 / 0.4029
    * - slow_125C
      - -40
      - 3.23
-     - 1.4858 / 1.4830
-     - 0.1045 / 0.1160
-     - 0.4245 / 0.4260
+     - 1.4859 / 1.4830
+     - 0.1344 / 0.1342
+     - 0.4248 / 0.4260
    * - slow_125C
      - -40
      - 3.57
-     - 1.4947 / 1.4920
-     - 0.1010 / 0.1135
-     - 0.4128 / 0.4206
+     - 1.4949 / 1.4919
+     - 0.1334 / 0.1332
+     - 0.4127 / 0.4204
    * - slow_125C
      - 27
      - 3.23
-     - 1.3636 / 1.3622
-     - 0.0853 / 0.0972
-     - 0.4045 / 0.4097
+     - 1.3640 / 1.3622
+     - 0.1519 / 0.1518
+     - 0.4040 / 0.4092
    * - slow_125C
      - 27
      - 3.57
-     - 1.3740 / 1.3727
-     - 0.0818 / 0.0946
-     - 0.4121 / 0.4105
+     - 1.3743 / 1.3727
+     - 0.1462 / 0.1461
+     - 0.4063 / 0.4114
    * - slow_125C
      - 125
      - 3.23
-     - 1.3374 / 1.3329
-     - 0.0575 / 0.0684
-     - 0.3424 / 0.3451
+     - 1.3388 / 1.3343
+     - 0.1822 / 0.1824
+     - 0.3418 / 0.3454
    * - slow_125C
      - 125
      - 3.57
-     - 1.6416 / 1.6369
-     - 0.2964 / 0.2933
-     - 0.4107 / 0.4015
+     - 1.6413 / 1.6382
+     - 0.2986 / 0.2942
+     - 0.4384 / 0.4012
 
-Reverse VEB and forward VBC meet their rows in every run. The largest forward VBC is 0.4291 V on the replica's on pull-down XQPL of ``ecl_vtt`` (typical, -40 °C, 3.23 V, 108.5 ns into the ramp, just after VCC arrives), 21 mV inside the limit. The largest reverse VEB is 0.3317 V on XQCA of ``ecl_bias`` (typical, 125 °C, 3.57 V, at the load step).
+Reverse VEB and forward VBC meet their rows in every run. The largest forward VBC is 0.4384 V on XQ3A of the third pair of ``ecl_vtt`` at the load step (slow, 125 °C, 3.57 V), 12 mV inside the limit. Without the buffers in the deck the same run gave 0.4107 V there, and with the schematic buffers 0.4258 V, so the buffers on VREF and VCS change the pairs' answer to the step. The largest reverse VEB is 0.3318 V on XQCA of ``ecl_bias`` (typical, 125 °C, 3.57 V, at the load step).
 
-VCE misses its row at 3.57 V and 125 °C on both corners: 1.6416 V (slow) and 1.6333 V (typical), both on the shunt of ``ecl_vtt`` 1 ns after the VTT load steps from 0 to 12 mA. Before the step VTT sits at 1.474 V on the slow corner. The shunt answers the 1 ns edge like a diode until the loop takes over, so VTT rises by about 160 mV and returns within about 50 ns (``stress_tran.txt`` of the slow run). More decoupling does not change this much: 2 and 4 pF added from VTT to VEE gave 1.6335 and 1.6332 V on the schematic of that time, before the mirror's emitter resistors (``signoff sim`` on copies of the deck with the capacitor added, runs ``build/signoff/lead2.sim.stress`` and ``build/signoff/lead4.sim.stress``), and the design review found 1.624 V with 100 pF (finding 29). Without the step, in the DC sweeps up to 12 mA and during the VCC ramp, the largest VCE is 1.495 V (slow, -40 °C, 3.57 V, the shunt at 84 ns into the ramp). The load of a row changes with VCC and temperature, far more slowly than 1 ns, but the step stays in the bench and the miss is listed. Every run above 1.4 V also misses the stretch row.
+The conventional buffers stay inside every limit. Their largest VCE is 1.5861 V on the source XQS of ``ecl_buf_conv_p3`` with its input high (typical, 125 °C, 3.57 V; 1.5811 V on the slow corner), their largest reverse VEB 0.2013 V on the switch XQA of the same cell, and their largest forward VBC 0.3217 V on its cascode XKA (typical, -40 °C, 3.57 V). These figures were read from the runs of the whole sign-off by the stress module's own functions, with the table restricted to the buffers' rows.
 
-The extracted and schematic runs agree within 5.0 mV in VCE, 18.8 mV in forward VBC and 12.8 mV in reverse VEB. The VCE and VBC peaks lie in the ramp or at the load step, where the extracted wiring capacitance of ``ecl_vtt`` (591 fF in all) changes the transient of the pairs. The largest difference is on XQ3A of the third pair at the load step (typical, 125 °C, 3.57 V: 0.4218 V extracted, 0.4030 V on XQ3B at the end of the ramp on the schematic). The reverse VEB peaks at -40 and 27 °C lie on XQD of ``ecl_vtt`` early in the ramp (VCC below 1 V), where its base and emitter are held only by capacitance.
+VCE misses its row at 3.57 V and 125 °C on both corners: 1.6413 V (slow) and 1.6336 V (typical), both on the shunt of ``ecl_vtt`` 1 ns after the VTT load steps from 0 to 12 mA. Before the step VTT sits at 1.474 V on the slow corner. The shunt answers the 1 ns edge like a diode until the loop takes over, so VTT rises by about 160 mV and returns within about 50 ns (``stress_tran.txt`` of the slow run). More decoupling does not change this much: 2 and 4 pF added from VTT to VEE gave 1.6335 and 1.6332 V on the schematic of that time, before the mirror's emitter resistors (``signoff sim`` on copies of the deck with the capacitor added, runs ``build/signoff/lead2.sim.stress`` and ``build/signoff/lead4.sim.stress``), and the design review found 1.624 V with 100 pF (finding 29). Without the step, in the DC sweeps up to 12 mA and during the VCC ramp, the largest VCE is 1.495 V (slow, -40 °C, 3.57 V, the shunt at 84 ns into the ramp). The load of a row changes with VCC and temperature, far more slowly than 1 ns, but the step stays in the bench and the miss is listed. Every run above 1.4 V also misses the stretch row.
+
+The extracted and schematic runs agree within 5.0 mV in VCE, 37.2 mV in forward VBC and 4.4 mV in reverse VEB. The VCE and VBC peaks lie in the ramp or at the load step, where the extracted wiring capacitance of ``ecl_vtt`` (591 fF in all) changes the transient of the pairs. The largest difference is on XQ3A of the third pair at the load step (slow, 125 °C, 3.57 V: 0.4384 V extracted, 0.4012 V on the schematic), 18.8 mV before the buffers joined the deck. The reverse VEB peaks at -40 and 27 °C lie on XQD of ``ecl_vtt`` early in the ramp (VCC below 1 V), where its base and emitter are held only by capacitance.
 
 ``ecl_bias`` alone, with the ideal VTT source that the bias bench used before ``ecl_vtt`` existed, gave 1.4052 V, 0.3279 V and 0.2034 V for the three figures, within 0.6 mV (VCE) and 1.9 mV (VBC) of its schematic. Its extracted reverse VEB of 0.07 to 0.12 V on XQSW early in the ramp, against at most 0.016 V on the schematic, came from 2.85 fF of wiring from ``level`` to ``rail`` while both HBTs of that branch were off.

@@ -8,6 +8,7 @@ from typing import NamedTuple
 
 import numpy
 
+from ecl import design
 from ecl.paths import ROOT
 
 FIGURES = ("vce", "veb", "vbc")
@@ -19,13 +20,26 @@ CONFIG = "signoff/ecl.toml"
 EXTRACTED = "build/extracted/{cell}.spice"
 
 # bench nodes for each port of the cells the bench can drive; every other cell needs stimulus
+SHARED = {"VCC": "vcc", "VEE": "vee", "VTT": "vtt", "VREF": "vref", "VCS": "vcs"}
 WIRING = {
-    "ecl_bias": {"VCC": "vcc", "VEE": "vee", "VTT": "vtt", "VREF": "vref", "VCS": "vcs"},
-    "ecl_vtt": {"VCC": "vcc", "VEE": "vee", "VTT": "vtt", "VREF": "vref", "VCS": "vcs"},
+    "ecl_bias": SHARED,
+    "ecl_vtt": SHARED,
     "ecl_bias_fixed": {"VCC": "vcc", "VEE": "vee", "VREF_FIXED": "vref_fixed", "VCS": "vcs_fixed"},
 }
 DRIVERS = {"vtt": "ecl_vtt", "vref": "ecl_bias", "vcs": "ecl_bias", "vref_fixed": "ecl_bias_fixed",
            "vcs_fixed": "ecl_bias_fixed"}
+
+# logic cells sit on the shared nets with their inputs on the data pair, twice, so that each input
+# state is held through the dc sweep; every other port is an output with its own loaded node
+INPUTS = {"ecl_buf_conv_p1": ("A",), "ecl_buf_conv_p3": ("A",)}
+DATA = (("data", ""), ("datab", "_b"))
+DATA_SWING_V = 0.15
+TOGGLE_NS = 10
+# with 50 to 100 ps edges and the deck's 1 ns step the transient stops at the first edge after the ramp
+# (time step too small); 50 ps edges at a 0.2 ns step run but take eight times as long, and moved the
+# buffers' peaks by 5 mV at most (doc/stress.rst)
+DATA_EDGE_PS = 200
+LOAD_PF = 0.3
 
 RAMP_NS = 100
 LOAD_MA = 12
@@ -240,8 +254,8 @@ def instance(cell):
     return "x" + cell.removeprefix("ecl_")
 
 
-def probe(cell, wiring, net):
-    return wiring.get(net.upper(), f"{instance(cell)}.{net}").lower()
+def probe(name, wiring, net):
+    return wiring.get(net.upper(), f"{name}.{net}").lower()
 
 
 def schematic_names(path, cell):
@@ -253,14 +267,33 @@ def schematic_names(path, cell):
     return {key: "/".join(found) for key, found in names.items()}
 
 
+def wirings(cell, ports):
+    """(instance, wiring) of each copy of a cell in the bench"""
+    if cell in WIRING:
+        return [(instance(cell), WIRING[cell])]
+    if cell not in INPUTS:
+        raise StressError(f"the stress bench has no stimulus for {cell}; its inputs need wiring in ecl/stress.py")
+    found = []
+    for data, suffix in DATA:
+        name = instance(cell) + suffix
+        wiring = dict(SHARED)
+        for port in ports:
+            key = port.upper()
+            if key in INPUTS[cell]:
+                wiring[key] = data
+            elif key not in SHARED:
+                wiring[key] = f"{name[1:]}_{port.lower()}"
+        found.append((name, wiring))
+    return found
+
+
 def probed(config, root=ROOT):
-    """cells with their ports and the bench's HBT table, from the configuration and the extracted netlists"""
-    cells, table = [], []
+    """instances with their cell, ports and wiring, and the bench's HBT table, from the configuration and
+    the extracted netlists"""
+    instances, table = [], []
     for cell, ports, schematic in read_config(root / config):
-        wiring = WIRING.get(cell)
-        if wiring is None:
-            raise StressError(f"the stress bench has no stimulus for {cell}; its inputs need wiring in ecl/stress.py")
-        unwired = [port for port in ports if port.upper() not in wiring]
+        copies = wirings(cell, ports)
+        unwired = [port for port in ports if port.upper() not in copies[0][1]]
         if unwired:
             raise StressError(f"the stress bench has no node for port {', '.join(unwired)} of {cell}")
         path = root / EXTRACTED.format(cell=cell)
@@ -272,12 +305,14 @@ def probed(config, root=ROOT):
             raise StressError(f"{EXTRACTED.format(cell=cell)} has ports {' '.join(extracted_ports)}, "
                               f"the configuration {' '.join(ports)}")
         names = schematic_names(root / schematic, cell)
-        for device in read_hbts(text, cell):
-            nets = tuple(net.lower() for net in device[1:])
-            table.append((f"{instance(cell)}.{device.name}", *(probe(cell, wiring, net) for net in nets),
-                          names.get(nets, "-")))
-        cells.append((cell, ports, wiring))
-    return cells, table
+        hbts = read_hbts(text, cell)
+        for name, wiring in copies:
+            for device in hbts:
+                nets = tuple(net.lower() for net in device[1:])
+                table.append((f"{name}.{device.name}", *(probe(name, wiring, net) for net in nets),
+                              names.get(nets, "-")))
+            instances.append((cell, name, ports, wiring))
+    return instances, table
 
 
 def nodes_of(table):
@@ -285,18 +320,19 @@ def nodes_of(table):
     return ["vcc"] + sorted(found - {"vcc"})
 
 
-def deck_text(output, config=CONFIG, root=ROOT, stand_ins=None):
-    """stand_ins maps a bench node to the lines that drive it in place of its cell"""
+def deck_text(output, config=CONFIG, root=ROOT, stand_ins=None, point=None):
+    """stand_ins maps a bench node to the lines that drive it in place of its cell; point is the design
+    point that places the logic inputs, tech/design.toml by default"""
     stand_ins = stand_ins or {}
-    cells, table = probed(config, root)
-    names = {cell for cell, _, _ in cells}
-    used = {node for _, _, wiring in cells for node in wiring.values()}
+    instances, table = probed(config, root)
+    names = {cell for cell, _, _, _ in instances}
+    used = {node for _, _, _, wiring in instances for node in wiring.values()}
     for node in sorted(used & DRIVERS.keys()):
         if DRIVERS[node] not in names and node not in stand_ins:
             raise StressError(f"{node.upper()} is driven by {DRIVERS[node]}, which {config} does not list")
 
     command = f"$PYTHON_EXE -m ecl.stress deck {output}" + ("" if config == CONFIG else f" --config {config}")
-    sources = ", ".join(EXTRACTED.format(cell=cell) for cell, _, _ in cells)
+    sources = ", ".join(dict.fromkeys(EXTRACTED.format(cell=cell) for cell, _, _, _ in instances))
     lines = [f"stress of every HBT, generated by `{command}`", f"* from {config} and {sources}"]
     if stand_ins:
         lines.append("* with stand-ins for " + ", ".join(node.upper() for node in stand_ins))
@@ -307,8 +343,12 @@ def deck_text(output, config=CONFIG, root=ROOT, stand_ins=None):
         lines.append(" ".join([start] + [field.ljust(width) for field, width in zip(row, widths)] + [row[4]]))
 
     lines += [""]
-    for cell, ports, wiring in cells:
-        lines.append(" ".join([instance(cell)] + [wiring[port.upper()] for port in ports] + [cell]))
+    outputs = []
+    for cell, name, ports, wiring in instances:
+        lines.append(" ".join([name] + [wiring[port.upper()] for port in ports] + [cell]))
+        if cell in INPUTS:
+            outputs += [wiring[port.upper()] for port in ports
+                        if port.upper() not in SHARED and port.upper() not in INPUTS[cell]]
     for node, text in stand_ins.items():
         lines += [f"* stand-in for {DRIVERS[node]}"] + list(text)
 
@@ -326,6 +366,22 @@ def deck_text(output, config=CONFIG, root=ROOT, stand_ins=None):
         f"vsink sink_ma 0 dc 0 {load}",
         f"bsink vcc vtt i=1m * (v(sink_ma) + {LOAD_MA} * max(v(sweep) - 1, 0))",
     ]
+    if outputs:
+        point = point or design.load()
+        period = 2 * TOGGLE_NS
+        lines += [
+            "",
+            f"* inputs of the logic cells {1000 * DATA_SWING_V:g} mV either side of the design point's VREF, data",
+            f"* low and datab high at dc, toggling every {TOGGLE_NS} ns through the transient; {LOAD_PF:g} pF on",
+            "* every output",
+            f"vtoggle toggle 0 dc 0 pulse(0 1 {TOGGLE_NS / 2:g}n {DATA_EDGE_PS}p {DATA_EDGE_PS}p "
+            f"{TOGGLE_NS - DATA_EDGE_PS / 1000:g}n {period}n)",
+        ]
+        middle = (f"v(vcc) - {point.block['vref_below_vcc_v_27c']:g} + "
+                  f"{point.block['vref_slope_mv_per_c']:g}m * (temper - 27)")
+        lines += [f"b{node} {node} 0 v=max({middle} {sign} {DATA_SWING_V:g} * (2 * v(toggle) - 1), 0)"
+                  for (node, _), sign in zip(DATA, "+-")]
+        lines += [f"c{node} {node} 0 {LOAD_PF:g}p" for node in outputs]
 
     recorded = " ".join(f"v({node})" for node in nodes_of(table))
     (dc, _), (tran, _) = RECORDS

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from ecl import stress
+from ecl import design, stress
 from ecl.paths import ROOT
 
 CASES = Path(__file__).parent / "cases"
@@ -214,7 +214,8 @@ def project(tmp_path, cells=("ecl_bias", "ecl_vtt", "ecl_bias_fixed")):
     (tmp_path / "cdl").mkdir()
     names = {"ecl_bias": ("stress_extracted.spice", "stress_schematic.cdl"),
              "ecl_vtt": ("stress_vtt.spice", "stress_vtt.cdl"),
-             "ecl_bias_fixed": ("stress_bias_fixed.spice", "stress_bias_fixed.cdl")}
+             "ecl_bias_fixed": ("stress_bias_fixed.spice", "stress_bias_fixed.cdl"),
+             "ecl_buf_conv_p1": ("stress_buffer.spice", "stress_buffer.cdl")}
     for cell in cells:
         extracted, schematic = names[cell]
         shutil.copy(CASES / extracted, tmp_path / "build" / "extracted" / f"{cell}.spice")
@@ -314,3 +315,37 @@ def test_check_finds_a_stale_deck(tmp_path):
     path = root / "stress.sp"
     path.write_text(path.read_text().replace("xvtt vcc", "xvtt vee"))
     assert any(line.startswith("+xvtt vcc") for line in stress.check("stress.sp", "config.toml", root))
+
+
+def with_buffer(root):
+    config = root / "config.toml"
+    config.write_text(config.read_text().replace('"ecl_bias_fixed"]', '"ecl_bias_fixed", "ecl_buf_conv_p1"]')
+                      + '\n[[cell]]\nname = "ecl_buf_conv_p1"\nports = "A Y Y_N VCC VEE VTT VREF VCS"\n')
+    return root
+
+
+def test_deck_holds_each_input_state_of_a_logic_cell(tmp_path):
+    root = with_buffer(project(tmp_path, cells=("ecl_bias", "ecl_vtt", "ecl_bias_fixed", "ecl_buf_conv_p1")))
+    lines = generated(root)
+    assert "xbuf_conv_p1 data buf_conv_p1_y buf_conv_p1_y_n vcc vee vtt vref vcs ecl_buf_conv_p1" in lines
+    assert "xbuf_conv_p1_b datab buf_conv_p1_b_y buf_conv_p1_b_y_n vcc vee vtt vref vcs ecl_buf_conv_p1" in lines
+    block = design.load().block
+    middle = f"v(vcc) - {block['vref_below_vcc_v_27c']:g} + {block['vref_slope_mv_per_c']:g}m * (temper - 27)"
+    assert f"bdata data 0 v=max({middle} + 0.15 * (2 * v(toggle) - 1), 0)" in lines
+    assert f"bdatab datab 0 v=max({middle} - 0.15 * (2 * v(toggle) - 1), 0)" in lines
+    assert "vtoggle toggle 0 dc 0 pulse(0 1 5n 200p 200p 9.8n 20n)" in lines
+    loads = sorted(line for line in lines if line.startswith("c"))
+    assert loads == ["cbuf_conv_p1_b_y buf_conv_p1_b_y 0 0.3p", "cbuf_conv_p1_b_y_n buf_conv_p1_b_y_n 0 0.3p",
+                     "cbuf_conv_p1_y buf_conv_p1_y 0 0.3p", "cbuf_conv_p1_y_n buf_conv_p1_y_n 0 0.3p"]
+
+    table = stress.read_table(root / "stress.sp")
+    assert ("xbuf_conv_p1.XQA", "xbuf_conv_p1.ca", "data", "xbuf_conv_p1.tail", "XQA") in table
+    assert ("xbuf_conv_p1_b.XQA", "xbuf_conv_p1_b.ca", "datab", "xbuf_conv_p1_b.tail", "XQA") in table
+    assert ("xbuf_conv_p1_b.X2", "vcc", "xbuf_conv_p1_b.ca", "buf_conv_p1_b_y", "XFY") in table
+    assert "* from config.toml and build/extracted/ecl_bias.spice, build/extracted/ecl_vtt.spice, " \
+           "build/extracted/ecl_bias_fixed.spice, build/extracted/ecl_buf_conv_p1.spice" in lines
+
+
+def test_deck_without_logic_cells_has_no_data_sources(tmp_path):
+    lines = generated(project(tmp_path))
+    assert not any(line.startswith(("vtoggle", "bdata", "c")) for line in lines)
