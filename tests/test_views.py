@@ -114,8 +114,9 @@ def test_a_missing_or_garbled_cell_list_is_refused(name, message):
 def make(config):
     """the cell lists that make reads from config"""
     show = "show: ; @echo $(CELLS) / $(ROW_CELLS)"
-    return subprocess.run(["make", "--eval", show, "show", f"CELL_CONFIG={config}", f"PYTHON={sys.executable}"], cwd=ROOT,
-                          capture_output=True, text=True)
+    # make under make prints the folders it enters unless told not to
+    return subprocess.run(["make", "--no-print-directory", "--eval", show, "show", f"CELL_CONFIG={config}",
+                           f"PYTHON={sys.executable}"], cwd=ROOT, capture_output=True, text=True)
 
 
 def test_make_reads_the_cell_list():
