@@ -42,9 +42,10 @@ views: gds lef
 
 gds: $(GDS)
 
-# scripts share tables, and some read their devices from the schematic
+# the drawing code; scripts share tables, and some read their devices from the schematic
+DRAWING := ecl/cell.py ecl/devices.py ecl/draw.py ecl/route.py ecl/row.py ecl/tables.py ecl/paths.py
 .SECONDEXPANSION:
-build/gds/%.gds: layout/%.py layout/*.py ecl/*.py tech/rules.toml tech/row.toml $$(wildcard cdl/$$*.cdl)
+build/gds/%.gds: layout/%.py layout/*.py $(DRAWING) tech/rules.toml tech/row.toml $$(wildcard cdl/$$*.cdl)
 	@mkdir -p build/gds
 	$(PYTHON) -m layout.$* build/gds/$*.gds
 
