@@ -141,7 +141,7 @@ Both cells are fed by the extracted ``ecl_bias`` and ``ecl_vtt``. The full table
 
 The conventional levels sit below the cross-coupled ones, so VREF from ``ecl_bias`` lies about 13 mV (5 % of the swing) above the conventional mid-swing, and the delays of the tables are timed at VREF. The swing falls to about 225 mV at 125 °C on the slow corner, because the source current falls with the VCS that ``ecl_bias`` makes for the cross-coupled replica. The swing rows of the specification hold the cross-coupled family, and the baseline is reported.
 
-A falling output is pulled down by its follower resistor alone, at about V(Y)/R_PY (0.105 mA in ``_p1``), so into 0.3 pF its falling delay is six to seven times its rising delay. The rising output is driven by the follower. This is the weakness that the cross-coupled pull-down removes.
+A falling output is pulled down by its follower resistor alone, at about V(Y)/R_PY (0.105 mA in ``_p1``), so into 0.3 pF its falling delay is six to seven times its rising delay. The rising output is driven by the follower. This is the weakness that the cross-coupled pull-down removes. The tables drive the cell from an unloaded cell of its own kind, so the input edge is fast. In a chain in which every stage drives three inputs and 0.3 pF, the slow input edge lets the switch turn over before the input reaches VREF, and the typical Liberty, walked stage by stage with each output slew fed back as the next input slew, gives 71 and 362 ps for ``_p1`` and 43 and 158 ps for ``_p3`` (rise and fall, timed at the output's mid-swing; design review finding 34).
 
 Liberty
 -------

@@ -295,10 +295,10 @@ These came from the sign-off of the two conventional buffers, their characterisa
      - fix
      - covered by
    * - 34
-     - Drawn and extracted, the conventional baseline is slower into FI/FO = 3 and 0.3 pF than the baseline study found: 66 and 444 ps rising and falling for ``_p1`` and 42 and 173 ps for ``_p3`` at typical, 27 °C, timed at VREF, against 60 and 290 ps and 35 and 120 ps in the study. The falling output is pulled down by the follower resistor alone, about 0.105 mA in ``_p1``, and 0.32 pF through the 144 mV from the high level to VREF take about 440 ps by hand. The study timed its chains at their own mid-swing, 13 mV nearer, which explains only part of the gap. The power-delay ratios of ``doc/supply.rst`` and the README rest on the study's baseline.
-     - serious
-     - Open. The study's conventional chain must be compared with the drawn cell, fixture by fixture, before the power-delay bench is built (order item 4); that bench will time both families on the extracted cells.
-     - ``doc/tables/``, runs ``sheet_ecl_buf_conv_*_typ_27C_delay``; pending ``baseline:delay``
+     - Drawn and extracted, the conventional baseline is slower into FI/FO = 3 and 0.3 pF than the baseline study found: the tables give 66 and 444 ps rising and falling for ``_p1`` and 42 and 173 ps for ``_p3`` at typical, 27 °C, timed at VREF, against 60 and 290 ps and 35 and 120 ps in the study. The falling output is pulled down by the follower resistor alone, about 0.105 mA in ``_p1``, and 0.32 pF through the 144 mV from the high level to VREF take about 440 ps by hand. Most of the gap is the input edge. The tables drive the cell from an unloaded cell of its own kind, so its input edge is fast, while in the study's chain every stage carries the full load and the next switch starts to turn over well before its slow input reaches VREF. Walking the committed Liberty of typ_27C to a chain in which every stage drives three inputs and 0.3 pF (its own output slew fed back as the input slew) gives 71 and 362 ps for ``_p1`` and 43 and 158 ps for ``_p3``, timed at the output's own mid-swing. The rest, 30 to 70 ps, is not explained yet.
+     - minor
+     - Open. The power-delay bench (order item 4) will time both families in the same loaded chain on extracted cells, and the ratios of ``doc/supply.rst`` stand until then as schematic figures.
+     - ``doc/tables/``, runs ``sheet_ecl_buf_conv_*_typ_27C_delay``; the Liberty walk, by a script that was not kept, on ``lib/ecl_typ_27C.lib``; pending ``baseline:delay``
    * - 35
      - The source of ``ecl_buf_conv_p3`` reaches 1.586 V collector to emitter with its input high at 3.57 V and 125 °C on the typical corner, 14 mV inside the 1.6 V limit (1.581 V on the slow corner). The supply study gave 1.50 V for the single-level source on its schematic stage.
      - minor
