@@ -61,3 +61,8 @@ def way(plan, label):
 def without(currents, device, value):
     rest = [(mA, " ".join(name for name in names.split() if name != device)) for mA, names in currents]
     return [entry for entry in rest if entry[1]] + [(value, device)]
+
+
+def either_side(module, wiring, device, limit):
+    """the shortfalls of a layout script with one device's current just below and just past limit"""
+    return [module.shortfalls(wiring, without(module.CURRENTS, device, limit + step)) for step in (-0.001, 0.001)]

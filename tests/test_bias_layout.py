@@ -6,7 +6,7 @@ import pytest
 
 from ecl import cell, design, draw, route, row, tables
 from ecl.paths import ROOT
-from plans import compare, schematic, way, without
+from plans import compare, either_side, schematic, way
 
 RULES = tables.load()
 DENSITY = row.load()["current_density"]
@@ -100,8 +100,7 @@ def test_a_current_just_past_a_way_is_caught(built, name, label):
     module = MODULES[name]
     limit = cell.carries(name, way(plan, label), DENSITY) / module.MARGIN
     device = label.split(".")[0]
-    below = module.shortfalls(plan.wiring, without(module.CURRENTS, device, limit - 0.001))
-    past = module.shortfalls(plan.wiring, without(module.CURRENTS, device, limit + 0.001))
+    below, past = either_side(module, plan.wiring, device, limit)
     assert not [line for line in below if line.startswith(label)]
     assert [line for line in past if line.startswith(label)]
 
@@ -113,8 +112,7 @@ def test_contacts_just_past_are_caught(built, name, device, count):
     module = MODULES[name]
     assert plan.wiring["contacts"][f"{device}.plus"] == count
     limit = count * DENSITY["contact_ma"] / module.MARGIN
-    below = module.shortfalls(plan.wiring, without(module.CURRENTS, device, limit - 0.001))
-    past = module.shortfalls(plan.wiring, without(module.CURRENTS, device, limit + 0.001))
+    below, past = either_side(module, plan.wiring, device, limit)
     assert not [line for line in below if line.startswith("contacts")]
     assert [line for line in past if line.startswith(f"contacts of {device}.plus: {count} for")]
 
@@ -124,10 +122,9 @@ def test_a_join_just_past_is_caught(built):
     height = plan.wiring["joins"]["RCB"]
     assert height == pytest.approx(0.8)
     limit = height * DENSITY["Metal1_ma_per_um"] / bias.MARGIN
-    assert not [line for line in bias.shortfalls(plan.wiring, without(bias.CURRENTS, "RCB", limit - 0.001))
-                if line.startswith("join")]
-    assert [line for line in bias.shortfalls(plan.wiring, without(bias.CURRENTS, "RCB", limit + 0.001))
-            if line.startswith("join of RCB")]
+    below, past = either_side(bias, plan.wiring, "RCB", limit)
+    assert not [line for line in below if line.startswith("join")]
+    assert [line for line in past if line.startswith("join of RCB")]
 
 
 def test_the_followers_and_their_termination_keep_off_the_vref_track(built):

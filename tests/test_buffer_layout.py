@@ -5,7 +5,7 @@ import pytest
 
 from ecl import cell, design, row, tables
 from ecl.paths import ROOT
-from plans import compare, schematic, way, without
+from plans import compare, either_side, schematic, way
 
 RULES = tables.load()
 TEMPLATE = row.load()
@@ -151,8 +151,7 @@ def test_a_current_just_past_a_way_is_caught(built, name, label):
     module = MODULES[name]
     limit = cell.carries(name, way(plan, label), DENSITY) / module.MARGIN
     device = label.split(".")[0]
-    below = module.shortfalls(plan.wiring, without(module.CURRENTS, device, limit - 0.001))
-    past = module.shortfalls(plan.wiring, without(module.CURRENTS, device, limit + 0.001))
+    below, past = either_side(module, plan.wiring, device, limit)
     assert not [line for line in below if line.startswith(label)]
     assert [line for line in past if line.startswith(label)]
 
@@ -164,8 +163,7 @@ def test_contacts_just_past_are_caught(built, name, device, count):
     module = MODULES[name]
     assert plan.wiring["contacts"][f"{device}.plus"] == plan.wiring["contacts"][f"{device}.minus"] == count
     limit = count * DENSITY["contact_ma"] / module.MARGIN
-    below = module.shortfalls(plan.wiring, without(module.CURRENTS, device, limit - 0.001))
-    past = module.shortfalls(plan.wiring, without(module.CURRENTS, device, limit + 0.001))
+    below, past = either_side(module, plan.wiring, device, limit)
     assert not [line for line in below if line.startswith("contacts")]
     assert [line for line in past if line.startswith(f"contacts of {device}.plus: {count} for")]
 

@@ -5,7 +5,7 @@ import pytest
 
 from ecl import cell, draw, row, tables
 from ecl.paths import ROOT
-from plans import compare, way, without
+from plans import compare, either_side, way
 
 CDL = ROOT / "cdl" / "ecl_vtt.cdl"
 RULES = tables.load()
@@ -174,10 +174,9 @@ def test_every_way_carries_its_current(built):
 def test_a_current_just_past_a_way_is_caught(built, label, device):
     plan, _ = built
     limit = vtt.carries(way(plan, label), DENSITY) / vtt.MARGIN
-    below = without(vtt.CURRENTS, device, limit - 0.001)
-    past = without(vtt.CURRENTS, device, limit + 0.001)
-    assert not [line for line in vtt.shortfalls(plan.wiring, below) if line.startswith(label)]
-    assert [line for line in vtt.shortfalls(plan.wiring, past) if line.startswith(label)]
+    below, past = either_side(vtt, plan.wiring, device, limit)
+    assert not [line for line in below if line.startswith(label)]
+    assert [line for line in past if line.startswith(label)]
 
 
 def test_wide_ways_are_drawn_as_reported(built):
