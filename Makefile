@@ -69,7 +69,7 @@ build/extracted/done: $(GDS)
 
 # Liberty of the logic cells, on the extracted netlists with the extracted bias cells around them;
 # lib copies the two CI points into lib/ and writes the Verilog models from the typical one
-CHARACTERISE := ecl/characterise.py ecl/liberty.py ecl/spice.py signoff/ecl.toml build/extracted/done \
+CHARACTERISE := ecl/characterise.py ecl/liberty.py ecl/spice.py signoff/ecl.toml signoff/ecl.limits.toml build/extracted/done \
 	$(patsubst %,lef/%.lef,$(LOGIC_CELLS))
 
 $(CI_LIBS) &: $(CHARACTERISE)
@@ -90,7 +90,7 @@ libs: $(OTHER_LIBS)
 # datasheet tables: the two CI points in doc/tables, the other four in build/sheet/tables
 tables: $(TABLES)
 
-$(TABLES) &: benches/datasheet.py ecl/spice.py build/extracted/done
+$(TABLES) &: benches/datasheet.py ecl/spice.py ecl/characterise.py signoff/ecl.toml signoff/ecl.limits.toml build/extracted/done
 	$(PYTHON) -m benches.datasheet
 
 tables-all: build/extracted/done

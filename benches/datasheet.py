@@ -1,10 +1,12 @@
 import argparse
 import math
+import re
 import sys
 import textwrap
 
 import numpy
 
+import ecl.characterise
 from ecl import spice
 from ecl.paths import BUILD, ROOT
 
@@ -22,7 +24,7 @@ POINTS = {
 CI_POINTS = ("typ_27C", "slow_125C")
 CORNER_WORDS = {"typical": "typical hbt, res and cap", "slow": "wcs hbt, res and cap"}
 
-VCC = 3.4
+CONFIG = "signoff/ecl.toml"
 DRIVE_V = 0.2
 LOADS = 3
 LOAD_PF = 0.3
@@ -68,6 +70,22 @@ class DatasheetError(RuntimeError):
     pass
 
 
+def supply(point, config=CONFIG):
+    """VCC - VEE of a point, that of its corner in the sign-off configuration"""
+    if point not in POINTS:
+        raise DatasheetError(f"unknown point {point!r}")
+    family, temperature = POINTS[point]
+    try:
+        found = ecl.characterise.corner(ecl.characterise.read_config(config), point)
+    except ecl.characterise.CharacteriseError as error:
+        raise DatasheetError(f"{config}: {error}") from None
+    models = (f"hbt_{found.hbt}", f"res_{found.res}", f"cap_{found.cap}")
+    if models != spice.CORNERS[family] or found.temperature != temperature:
+        raise DatasheetError(f"{config}: {point} is {', '.join(models)} at {found.temperature:g} C, "
+                             f"not the {family} models at {temperature} C of the tables")
+    return found.vdd
+
+
 def netlist(cell, schematic=False):
     path = ROOT / "cdl" / f"{cell}.cdl" if schematic else BUILD / "extracted" / f"{cell}.spice"
     if not path.is_file():
@@ -89,7 +107,7 @@ def fixture(cell, point, schematic, title):
     lines.append(".options rshunt=1e12")
     lines += [netlist(name, schematic) for name in BIAS_CELLS + (cell,)]
     lines += [
-        f"vvcc vcc 0 {VCC}",
+        f"vvcc vcc 0 {supply(point)}",
         "vvee vee 0 0",
         "efixture vccfix 0 vcc 0 1",
         "xfixbias vccfix vee vtt vref vcs ecl_bias",
@@ -279,7 +297,7 @@ def search(judge, low=TOGGLE_LOW_GHZ, high=TOGGLE_HIGH_GHZ, steps=TOGGLE_STEPS):
 
 def characterise(job):
     cell, point, schematic = job
-    row = {"cell": cell, "point": point, "runs": {}}
+    row = {"cell": cell, "point": point, "supply_v": supply(point), "runs": {}}
 
     name = run_name(cell, point, "delay", schematic)
     values = spice.run(delay_deck(cell, point, schematic), name, DC_FIGURES)
@@ -308,14 +326,25 @@ def describe(job, result, index):
     return run_name(cell, point, "", schematic).rstrip("_")
 
 
+def listed(words):
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else words[0]
+
+
 def table(cell, rows, command, schematic=False):
     source = "schematics (``cdl/*.cdl``)" if schematic else "extracted netlists (``build/extracted/*.spice``)"
     share = f"{100 * TOGGLE_SHARE:.0f}\u00a0%"
+    supplies = {}
+    for row in rows:
+        supplies.setdefault(row["supply_v"], []).append(row["point"])
+    stated = listed([f"{volts} V at {listed(points)}" for volts, points in supplies.items()])
+    families = [f"that of {name} for the {POINTS[name][0]} points" for name in ecl.characterise.FAMILIES.values()]
+    families[0] = families[0].replace(" for ", f" in the sign-off configuration (``{CONFIG}``) for ", 1)
     paragraphs = [
         f"The figures below were simulated on the {source} of {cell}, ecl_bias and ecl_vtt, "
-        f"with the bias cells feeding VREF, VCS and VTT at VCC - VEE = {VCC} V. The cell is driven by a "
-        f"cell of its own kind, whose input is held {DRIVE_V} V either side of VREF, and its Y output drives "
-        f"the A inputs of {LOADS} cells of its own kind and {LOAD_PF} pF. Y_N is unloaded.",
+        f"with the bias cells feeding VREF, VCS and VTT. Every point runs at the supply at which its Liberty "
+        f"is characterised, {listed(families)}. VCC - VEE is {stated}. The cell is driven by a cell of its "
+        f"own kind, whose input is held {DRIVE_V} V either side of VREF, and its Y output drives the A inputs "
+        f"of {LOADS} cells of its own kind and {LOAD_PF} pF. Y_N is unloaded.",
         "The supply current is the cell's own VCC current in the larger of its two input states. Delays "
         "run from A crossing VREF to Y crossing VREF. The toggle rate is the highest input frequency at "
         f"which Y still swings at least {share} of its DC swing peak to peak in each of the last "
@@ -328,7 +357,9 @@ def table(cell, rows, command, schematic=False):
         "V(es)/R_E, less the base currents fed from A, VREF and VCS. A falling Y is pulled down by its "
         "follower resistor alone, at about V(Y)/R_PY at mid-swing. The falling delay must therefore hold "
         f"the slew of half the swing into {LOAD_PF} pF, and a half period at the toggle rate lies between "
-        f"the slew of {share} of the swing and that slew plus the falling delay.",
+        f"the slew of {share} of the swing and that slew plus the falling delay. V(Y) stays about a fixed "
+        "drop below VCC, so this current, and with it the falling delay and the toggle rate, follows the "
+        "supply of the point.",
     ]
     lines = [f".. generated by ``{command}``, do not edit", "", cell, "=" * len(cell)]
     for paragraph in paragraphs:
@@ -336,7 +367,7 @@ def table(cell, rows, command, schematic=False):
     header = ("figure", "value", "run folder")
     for row in rows:
         corner, temperature = POINTS[row["point"]]
-        heading = f"{row['point']}: {CORNER_WORDS[corner]}, {temperature} °C"
+        heading = f"{row['point']}: {CORNER_WORDS[corner]}, {temperature} °C, VCC - VEE = {row['supply_v']} V"
         entries = [(label, form.format(row[key]), f"build/spice/{row['runs'][key]}") for key, label, form in FIGURES]
         widths = [max(len(text) for text in column) for column in zip(header, *entries)]
         rule = "  ".join("=" * width for width in widths)
@@ -374,6 +405,23 @@ def read_table(path):
         missing = [key for key, _, _ in FIGURES if key not in figures]
         if missing:
             raise DatasheetError(f"{path}: {point} lacks " + ", ".join(missing))
+    return found
+
+
+def read_supplies(path):
+    """{point: VCC - VEE} from the headings of a generated table"""
+    if not path.is_file():
+        raise DatasheetError(f"no table {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        point = line.split(":")[0]
+        if point in POINTS:
+            match = re.fullmatch(r".*, VCC - VEE = (\d+(?:\.\d+)?) V", line)
+            if not match:
+                raise DatasheetError(f"{path}: {point} states no supply")
+            found[point] = float(match[1])
+    if not found:
+        raise DatasheetError(f"no point in {path}")
     return found
 
 

@@ -126,40 +126,123 @@ Both cells are fed by the extracted ``ecl_bias`` and ``ecl_vtt``. The full table
      - 0.990 mW
      - 2.980 mW
      - ``signoff run signoff/ecl.toml``, power bench, typ_27C
-   * - DC swing of Y, typ_27C / slow_125C
-     - 261 / 228 mV
-     - 260 / 225 mV
+   * - DC swing of Y, typ_27C (3.4 V) / slow_125C (3.23 V)
+     - 261 / 220 mV
+     - 260 / 216 mV
      - ``build/spice/sheet_CELL_POINT_delay``
    * - delay into FI/FO = 3 and 0.3 pF, rise / fall, typ_27C
      - 66 / 444 ps
      - 42 / 173 ps
      - ``build/spice/sheet_CELL_typ_27C_delay``
    * - maximum toggle rate, typ_27C / slow_125C
-     - 0.72 / 0.71 GHz
-     - 1.80 / 1.66 GHz
+     - 0.72 / 0.68 GHz
+     - 1.80 / 1.60 GHz
      - ``build/spice/sheet_CELL_POINT_toggle09``
+   * - stage of the loaded chain, rise / fall, typ_27C
+     - 68 / 323 ps
+     - 43 / 141 ps
+     - ``signoff run signoff/ecl.toml``, chain bench, typ_27C
 
-The conventional levels sit below the cross-coupled ones, so VREF from ``ecl_bias`` lies about 13 mV (5 % of the swing) above the conventional mid-swing, and the delays of the tables are timed at VREF. The swing falls to about 225 mV at 125 °C on the slow corner, because the source current falls with the VCS that ``ecl_bias`` makes for the cross-coupled replica. The swing rows of the specification hold the cross-coupled family, and the baseline is reported.
+VREF from ``ecl_bias`` lies about 13 mV (5 % of the swing) below the conventional mid-swing, so the low noise margin of a conventional chain is the smaller one. The delays of the tables are timed at VREF. The swing falls to about 220 mV at 125 °C on the slow corner at 3.23 V, because the source current falls with the VCS that ``ecl_bias`` makes for the cross-coupled replica. The swing rows of the specification hold the cross-coupled family, and the baseline is reported.
 
-A falling output is pulled down by its follower resistor alone, at about V(Y)/R_PY (0.105 mA in ``_p1``), so into 0.3 pF its falling delay is six to seven times its rising delay. The rising output is driven by the follower. This is the weakness that the cross-coupled pull-down removes. The tables drive the cell from an unloaded cell of its own kind, so the input edge is fast. In a chain in which every stage drives three inputs and 0.3 pF, the slow input edge lets the switch turn over before the input reaches VREF, and the typical Liberty, walked stage by stage with each output slew fed back as the next input slew, gives 71 and 362 ps for ``_p1`` and 43 and 158 ps for ``_p3`` (rise and fall, timed at the output's mid-swing; design review finding 34).
+A falling output is pulled down by its follower resistor alone, at about V(Y)/R_PY (0.105 mA in ``_p1``), so into 0.3 pF its falling delay is six to seven times its rising delay. The rising output is driven by the follower. This is the weakness that the cross-coupled pull-down removes. The tables drive the cell from an unloaded cell of its own kind, so the input edge is fast. In a chain in which every stage drives three inputs and 0.3 pF, the slow input edge lets the switch turn over before the input reaches VREF, so a stage takes 323 ps falling in ``_p1`` against 444 ps in the tables.
+
+Loaded chain
+------------
+
+The chain bench (``benches/chain.sp``, post-processed by ``python3 -m ecl.chain``) holds the Liberty to a chain of the extracted cells. Each kind has six cells fed by its own extracted ``ecl_bias`` and ``ecl_vtt`` with 2 pF on VTT. The first cell is driven 0.2 V either side of VREF through 100 Ω and drives only the second. Each later cell drives three A inputs of its own kind and 0.3 pF on Y, and three A inputs and 0.3 pF on Y_N. Every stage is timed as the Liberty defines it, and OpenSTA walks the committed Liberty along the same netlist from the simulated input slew of the second cell. The rows ``chain_stage`` and ``chain_path`` of ``signoff/ecl.toml`` hold each of stages 2 to 6 and the five-stage path to 5 % of the simulated delay or 2 ps. The deck starts from its operating point and runs with the characteriser's gear method and tolerances, which keep every stage within 0.2 ps of a run with 1 ps steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stages 3 to 6, ngspice / Liberty
+     - ``_p1`` rise
+     - ``_p1`` fall
+     - ``_p3`` rise
+     - ``_p3`` fall
+   * - typ_27C
+     - 68.6 to 68.8 / 68.0 ps
+     - 322.7 to 323.6 / 330 to 331 ps
+     - 42.5 to 43.4 / 41.6 to 41.7 ps
+     - 140.5 to 141.3 / 145.1 to 145.2 ps
+   * - slow_125C
+     - 107.3 to 107.7 / 104.9 to 105.4 ps
+     - 345 to 359 / 353 to 355 ps
+     - 63.5 to 64.9 / 60.3 to 61.7 ps
+     - 155 to 162 / 162.5 to 162.7 ps
+
+The worst stage is 0.79 of the allowance at typ_27C and 1.19 at slow_125C, and the paths are 0.50 and 0.86 of it. The miss is the rising ``_p3`` stage at slow_125C, 4.9 to 5.9 % fast. That stage driven alone by the chain's own input wave, with three real loads on each output, is 2.8 ps faster than in the chain, so most of the gap comes from the 32 cells that share one ``ecl_bias`` in the chain, which a Liberty characterised with one cell on the bias cannot show. The row stays on the pending list.
 
 Liberty
 -------
 
-``lib/ecl_typ_27C.lib`` and ``lib/ecl_slow_125C.lib`` are committed, and ``make libs`` writes the four other points (typical and slow at -40, 27 and 125 °C) into ``build/lib``. Each file is written by ``ecl/liberty.py`` from the runs of ``ecl/characterise.py`` on the netlists of ``signoff extract``. The characteriser reads the corners from ``signoff/ecl.limits.toml`` and the levels, bias and fixture of each cell from ``signoff/ecl.toml``, so that it drives the cell exactly as the sign-off does.
+``lib/ecl_typ_27C.lib`` (3.4 V) and ``lib/ecl_slow_125C.lib`` (3.23 V) are committed, and ``make libs`` writes the four other points (typical at 3.4 V and slow at 3.23 V, at -40, 27 and 125 °C) into ``build/lib``. Each file is written by ``ecl/liberty.py`` from the runs of ``ecl/characterise.py`` on the netlists of ``signoff extract``. The characteriser reads the corners from ``signoff/ecl.limits.toml`` and the levels, bias and fixture of each cell from ``signoff/ecl.toml``, so that it drives the cell exactly as the sign-off does.
+
+The tables describe a chain of the cell. A swings between the cell's own output levels, every threshold is a share of a net's own swing, and an input edge has the shape of the edge that Y drives, so the transition that a table reports is the slew with which the next cell is looked up.
 
 * Around the cell sit the extracted ``ecl_bias`` and ``ecl_vtt``, fed by a voltage-controlled copy of VCC, so that their current stays out of the cell's VCC source. VTT, VREF and VCS are therefore not signal pins of the Liberty.
-* A is driven by a straight ramp from VCC - 1.088 V to VCC - 0.688 V. The window holds VREF with at least 150 mV to spare at both CI points. The library's ``input_threshold_pct`` is VREF's place in that window at the corner's DC operating point, 37.46 % at typ_27C and 62.56 % at slow_125C, so every table times A where it crosses VREF. At -40 °C VREF lies at 19 to 20 % of the window, 75 to 80 mV above its low end.
-* Outputs are timed at 50 % of their own swing, and slews run from 20 to 80 %. Both outputs carry the same load.
-* The tables have 11 input slews from 10 to 800 ps and 9 loads from 2 to 350 fF, enough for 0.3 pF and three inputs of ``_p3``. Between grid points, bilinear interpolation was within 5 % or 2 ps of ngspice at both CI points (0.91 of the allowance at worst).
-* ``cell_leakage_power`` states the DC power from VCC (990 and 894 µW for ``_p1``, 2980 and 2684 µW for ``_p3``, at typ_27C and slow_125C), because an ECL cell's static power is its whole power. There are no internal-power tables.
-* The pin capacitance of A is the charge delivered by its source over the 0.4 V window, 4.4 and 6.0 fF for ``_p1`` and 12.0 and 16.8 fF for ``_p3``.
+* The levels of A are the fixed point of a chain of the cell: the DC levels of Y with A driven at them. The characteriser finds them from VREF ± 0.2 V in 14 rounds, the last of which must move neither level by more than 0.1 mV. At typ_27C and slow_125C ``signoff/ecl.toml`` states the same levels for the sign-off, and the characteriser stops if they lie more than 1 mV from the fixed point. Each input pin of the Liberty names its levels in a comment.
+* Inputs and outputs are timed at 50 % of their levels and slews run from 20 to 80 %, so a path is the sum of its stages. VREF lies below the middle of the levels, at the places in the table below.
+* The input edge of each table row is a normalized driver waveform (``driver_waveform_rise`` and ``driver_waveform_fall`` of A), taken from a first pass of straight ramps: the edge of Y at the load where its own slew equals the row's input slew. The sign-off's arcs check drives A with the same waveforms.
+* The tables have 11 input slews from 10 to 800 ps and 9 loads from 2 to 350 fF, enough for 0.3 pF and three inputs of ``_p3``. Both outputs carry the same load.
+* ``cell_leakage_power`` states the DC power from VCC (990 and 803 µW for ``_p1``, 2979 and 2412 µW for ``_p3``, at typ_27C and slow_125C), because an ECL cell's static power is its whole power. There are no internal-power tables.
+* ``capacitance`` of A is the charge that its source delivers over a whole edge, over the swing. ``rise_capacitance`` and ``fall_capacitance`` are the charge up to the 50 % crossing over half the swing, the load that a net sees before its own crossing. The switch takes most of its base charge when A passes VREF, which comes before the crossing of a rising edge and after that of a falling one.
 
-One ngspice process of one thread finds the operating point of each cell and corner, and then one process for each input edge sweeps all 99 table points in a control loop. The processes are spread over the cores by a pool of ``CHAR_WORKERS`` (default: the core count). Both cells at the two CI points took 1.78 min with 8 workers and 3.9 min with 2, and the four other points 7.7 min with 2. The sweeps at slow_125C take about four times as long as at typ_27C, because every operating point there needs gmin stepping.
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - levels of A, ``_p1``
+     - levels of A, ``_p3``
+     - VREF in the levels, ``_p1`` / ``_p3``
+   * - typ_m40C
+     - VCC - 1.1344 to VCC - 0.8557 V
+     - VCC - 1.1332 to VCC - 0.8550 V
+     - 45.7 / 45.4 %
+   * - typ_27C
+     - VCC - 1.0556 to VCC - 0.7946 V
+     - VCC - 1.0534 to VCC - 0.7937 V
+     - 45.0 / 44.4 %
+   * - typ_125C
+     - VCC - 0.9275 to VCC - 0.7021 V
+     - VCC - 0.9223 to VCC - 0.7007 V
+     - 44.0 / 42.4 %
+   * - slow_m40C
+     - VCC - 1.1281 to VCC - 0.8590 V
+     - VCC - 1.1272 to VCC - 0.8583 V
+     - 44.7 / 44.4 %
+   * - slow_27C
+     - VCC - 1.0500 to VCC - 0.7988 V
+     - VCC - 1.0478 to VCC - 0.7979 V
+     - 43.3 / 42.7 %
+   * - slow_125C
+     - VCC - 0.9173 to VCC - 0.7075 V
+     - VCC - 0.9101 to VCC - 0.7061 V
+     - 39.9 / 37.6 %
+
+The levels come from the operating-point runs ``build/spice/char_POINT_CELL_op``. At slow_125C the fixed point is 204 to 210 mV wide, and VREF sits 77 to 84 mV above its low end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin capacitance of A
+     - ``_p1``, typ_27C / slow_125C
+     - ``_p3``, typ_27C / slow_125C
+   * - ``capacitance``
+     - 4.82 / 5.10 fF
+     - 13.09 / 13.71 fF
+   * - ``rise_capacitance``
+     - 5.64 / 6.03 fF
+     - 16.18 / 17.14 fF
+   * - ``fall_capacitance``
+     - 3.33 / 4.08 fF
+     - 8.70 / 10.80 fF
+
+One ngspice process of one thread finds the levels and the operating point of each cell and point, one process for each input edge sweeps all 99 table points with straight ramps, and one more sweeps them again with the driver waveforms. The processes are spread over the cores by a pool of ``CHAR_WORKERS`` (default: the core count). Both cells at the two CI points took 11.2 min with 8 workers. The sweeps at slow_125C take three to four times as long as at typ_27C, because every operating point there needs gmin stepping.
 
 The Verilog models ``verilog/ecl_buf_conv_p1.v`` and ``_p3.v`` are written from the typical Liberty by ``python -m ecl.liberty verilog``. Their ``specify`` delays are the ``cell_rise`` and ``cell_fall`` entries at 55 ps input slew and 40 fF load.
 
 Sign-off
 --------
 
-``signoff run signoff/ecl.toml`` holds both cells to drc, abutment, lvs, pex, lef and original, to logic, liberty and arcs at typ_27C and slow_125C, and to the two power rows. The arcs check simulates every table again at one grid point and at each sharp bend, and compares pin capacitance and leakage. The stress bench places each buffer twice, with its input low and high at DC, and toggles both through the transient (``doc/stress.rst``). The rebuilt check holds the committed Liberty to a fresh characterisation within 1 % or 0.5 ps.
+``signoff run signoff/ecl.toml`` holds both cells to drc, abutment, lvs, pex, lef and original, to logic, liberty and arcs at typ_27C and slow_125C, and to the two power rows and the two chain rows. The arcs check simulates every table again at one grid point and at each sharp bend, and compares pin capacitance and leakage. It holds ``fall_capacitance`` within a factor of 1.35 of the charge over a whole edge, and at typ_27C the stated charge up to the crossing lies below that (3.33 against 4.71 fF for ``_p1``, 8.70 against 12.77 fF for ``_p3``). These two items stay on the pending list as a difference of definition, and the chain bench, which walks the capacitances against ngspice, stands in for them. The stress bench places each buffer twice, with its input low and high at DC, and toggles both through the transient (``doc/stress.rst``). The rebuilt check holds the committed Liberty to a fresh characterisation within 1 % or 0.5 ps.

@@ -295,10 +295,10 @@ These came from the sign-off of the two conventional buffers, their characterisa
      - fix
      - covered by
    * - 34
-     - Drawn and extracted, the conventional baseline is slower into FI/FO = 3 and 0.3 pF than the baseline study found: the tables give 66 and 444 ps rising and falling for ``_p1`` and 42 and 173 ps for ``_p3`` at typical, 27 °C, timed at VREF, against 60 and 290 ps and 35 and 120 ps in the study. The falling output is pulled down by the follower resistor alone, about 0.105 mA in ``_p1``, and 0.32 pF through the 144 mV from the high level to VREF take about 440 ps by hand. Most of the gap is the input edge. The tables drive the cell from an unloaded cell of its own kind, so its input edge is fast, while in the study's chain every stage carries the full load and the next switch starts to turn over well before its slow input reaches VREF. Walking the committed Liberty of typ_27C to a chain in which every stage drives three inputs and 0.3 pF (its own output slew fed back as the input slew) gives 71 and 362 ps for ``_p1`` and 43 and 158 ps for ``_p3``, timed at the output's own mid-swing. The rest, 30 to 70 ps, is not explained yet.
+     - Drawn and extracted, the conventional baseline is slower into FI/FO = 3 and 0.3 pF than the baseline study found: the tables give 66 and 444 ps rising and falling for ``_p1`` and 42 and 173 ps for ``_p3`` at typical, 27 °C, timed at VREF, against 60 and 290 ps and 35 and 120 ps in the study. The falling output is pulled down by the follower resistor alone, about 0.105 mA in ``_p1``, and 0.32 pF through the 144 mV from the high level to VREF take about 440 ps by hand. Most of the gap is the input edge. The tables drive the cell from an unloaded cell of its own kind, so its input edge is fast, while in the study's chain every stage carries the full load and the next switch starts to turn over well before its slow input reaches VREF. In the chain bench, loaded so at every stage, the extracted stages take 68 and 323 ps for ``_p1`` and 43 and 141 ps for ``_p3``, and the Liberty walked along it 68 and 331 ps and 42 and 145 ps (finding 45). The extracted cells remain 13 to 23 % slower than the study's.
      - minor
      - Open. The power-delay bench (order item 4) will time both families in the same loaded chain on extracted cells, and the ratios of ``doc/supply.rst`` stand until then as schematic figures.
-     - ``doc/tables/``, runs ``sheet_ecl_buf_conv_*_typ_27C_delay``; the Liberty walk, by a script that was not kept, on ``lib/ecl_typ_27C.lib``; pending ``baseline:delay``
+     - ``doc/tables/``, runs ``sheet_ecl_buf_conv_*_typ_27C_delay``; chain bench, rows ``chain_stage`` and ``chain_path``; pending ``baseline:delay``
    * - 35
      - The source of ``ecl_buf_conv_p3`` reaches 1.586 V collector to emitter with its input high at 3.57 V and 125 °C on the typical corner, 14 mV inside the 1.6 V limit (1.581 V on the slow corner). The supply study gave 1.50 V for the single-level source on its schematic stage.
      - minor
@@ -312,8 +312,8 @@ These came from the sign-off of the two conventional buffers, their characterisa
    * - 37
      - The input window of the Liberty characterisation is fixed over corners (VCC - 1.088 to VCC - 0.688 V), and VREF moves with temperature. At -40 °C VREF sits 75 to 80 mV above the window's low end, so the off side of the switch keeps about 2 % of the current at those two points; at the CI points the margin is 150 mV or more.
      - minor
-     - None for this release: signoff judges only the two CI points, where the window holds. The characteriser centres its output decision between each output's own DC levels at the other four points.
-     - ``make libs`` runs ``char_*_m40C_*``; ``doc/conventional.rst``
+     - A now swings between the cell's own levels at every point (finding 45), which VREF divides at 37.6 to 45.7 %, 77 mV or more above the low level.
+     - operating-point runs ``char_*_op``; ``doc/conventional.rst``
    * - 38
      - The followers of ``ecl_buf_conv_p1`` carry up to 0.1198 mA, and one contact at each end of a 0.5 µm rppd allows 0.15 mA, which is 1.252 times the current against a margin of 1.25.
      - minor
@@ -324,3 +324,48 @@ These came from the sign-off of the two conventional buffers, their characterisa
      - minor
      - The bench uses 200 ps edges. A trial with 50 ps edges and a 0.2 ns step moved the buffers' largest figures by 2.4 mV (VCE) and 5.2 mV (VEB and VBC).
      - ``build/spice/stress_edge_trial``; ``doc/stress.rst``
+   * - 45
+     - Walked along a loaded chain, the Liberty missed by up to 29 %: slews indexed a 0.4 V ramp timed at VREF, transitions the 0.26 V swing.
+     - serious
+     - A spans the cell's own levels, with shaped edges and per-edge capacitance.
+     - chain bench
+
+Findings of the third review
+----------------------------
+
+The plan changed a third time when the slow corner moved to the lowest supply, the capacitor variant gained power rows, and the baseline's return rail became a study variable. One reviewer read that change against the built project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - 40
+     - With the slow corner at 3.23 V the table generator still set VCC to 3.4 V at every point, so the tables would state 3.4 V for slow_125C beside a Liberty at 3.23 V, where the conventional falling edge has less current.
+     - serious
+     - The generator takes each point's supply from the sign-off configuration and states it in every heading. At slow_125C the falling delay grew 5.6 and 5.3 % and the toggle rate fell about 3.5 %.
+     - ``tests/test_datasheet.py``, which holds the tables' supply to the Liberty's; ``doc/tables/``
+   * - 41
+     - Copying the lock alone leaves CI failing: the two new power rows have no figure and no pending row, the slow Liberty still states 3.4 V, and the characterisation's make rule does not depend on the locked file.
+     - serious
+     - The lock copy, the pending rows ``power_apdc_p1`` and ``power_apdc_p3``, the slow Liberty at 3.23 V and the make dependency on ``signoff/ecl.limits.toml`` land together. The input window is now each cell's own levels, and VREF's place in it is stated at every point in ``doc/conventional.rst``.
+     - CI on that landing; rebuilt check on ``lib/ecl_slow_125C.lib``
+   * - 42
+     - The changed plan said the VCE row holds at the 1 ns, 12 mA VTT step, but the built shunt reaches 1.6413 V (slow) and 1.6336 V (typical) at 125 °C and 3.57 V.
+     - serious
+     - The plan states the miss with its value. The repair will change the shunt, not the step.
+     - stress bench, ``vce`` row; pending ``ecl:spec:vce``
+   * - 43
+     - The locked gain rows hold one ratio each while the plan reports two gains, and a baseline returned to a rail that no cell makes could not be drawn or signed off.
+     - serious
+     - The locked rows use the drawn baseline, extracted, at the same power. A faster return is a printed schematic figure at the same power.
+     - powerdelay bench (order item 4); pending ``stretch:gain_*``
+   * - 44
+     - The plan said the level-2 low sits below VTT, but at the chosen point it sits about 0.35 V above it.
+     - minor
+     - The reason for the rppd load to VEE is restated: the level-2 follower's current must not depend on the off-branch share.
+     - stress bench with the latch (order item 5)

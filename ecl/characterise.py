@@ -23,8 +23,18 @@ FOLDER = "build/lib"
 SLEWS = (10e-12, 20e-12, 35e-12, 55e-12, 80e-12, 120e-12, 180e-12, 270e-12, 400e-12, 580e-12, 800e-12)
 LOADS = (2e-15, 8e-15, 20e-15, 40e-15, 70e-15, 110e-15, 170e-15, 250e-15, 350e-15)
 
-# thresholds in percent of each pin's own levels
-SLEW_LOWER, OUTPUT_THRESHOLD, SLEW_UPPER = 20.0, 50.0, 80.0
+# thresholds in percent of each pin's own levels; an input's levels are those of the output that follows it, so an
+# input edge and the output edge that drives it are the same edge in the tables
+SLEW_LOWER, INPUT_THRESHOLD, OUTPUT_THRESHOLD, SLEW_UPPER = 20.0, 50.0, 50.0, 80.0
+
+# An input's levels are the fixed point of a chain of the cell: the output levels with the input driven at them. The
+# search starts 0.2 V either side of VREF, or at the stated levels, and its last round must move no level by more
+# than LEVEL_SETTLED. Levels that the configuration states must lie within LEVEL_TOLERANCE of the fixed point.
+START_OVERDRIVE = 0.2
+START_BELOW_VDD = 0.9
+LEVEL_ROUNDS = 14
+LEVEL_SETTLED = 0.1e-3
+LEVEL_TOLERANCE = 1e-3
 
 # logic functions by cell name prefix
 FUNCTIONS = {"ecl_buf_": {"Y": "A", "Y_N": "!A"}}
@@ -47,10 +57,13 @@ SETTLE_DELAYS, SETTLE_SLEWS = 4, 5
 RUN_SETTLE, RUN_SETTLE_PER_FARAD = 3e-9, 12e3
 STEPS = 40
 
-# every cell's VREF must sit at one share of its input levels, since a library has one input threshold
-SPREAD = 0.5
-
 CAPACITANCE_SLEW = 50e-12
+
+# Each input edge has the shape of the edge that the output following the input drives. A first pass of straight
+# ramps gives, for each table slew, the output edge whose own slew equals it; the tables come from a second pass
+# with those shapes, which the Liberty states as normalized driver waveforms. The shares run from 1 to 99 % of the
+# swing, since the tail of an edge never ends.
+SHAPE_SHARES = (0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99)
 
 # Nodesets on the thermal nodes of the HBT and resistor models make the slow corner's operating point about
 # eight times slower, so only electrical nodes are set.
@@ -119,6 +132,7 @@ class Corner:
     cap: str
     vdd: float
     temperature: float
+    stated: bool = True  # a corner of the configuration, whose stated input levels hold
 
     def lines(self):
         return spice.kit_lines(self.process, self.hbt, self.res, self.cap) + [f".temp {self.temperature:g}"]
@@ -141,7 +155,9 @@ def corner(config, point):
     except (KeyError, TypeError, ValueError):
         raise CharacteriseError(f"corner {entry.get('name')} needs a vdd and a temp") from None
     found.lines()
-    return found if temperature is None else replace(found, temperature=float(temperature))
+
+    # the stated input levels belong to the configuration's corner, so other points find their own
+    return found if temperature is None else replace(found, temperature=float(temperature), stated=False)
 
 
 def volts(text, names):
@@ -185,7 +201,7 @@ class Setup:
     inputs: list
     outputs: dict  # pin: function
     supplies: dict  # port: volts
-    levels: dict  # pin: (low, high); an output's are its highest 0 and lowest 1
+    levels: dict  # pin: (low, high); an output's are its highest 0 and lowest 1; an input's is None until found
     fixture: str
     netlists: list
 
@@ -256,6 +272,10 @@ def setup(config, cell, corner, netlist=NETLIST, fixture_netlist=FIXTURE_NETLIST
         pair = entry.get("levels", {}).get(pin)
         if not isinstance(pair, list) or len(pair) != 2:
             raise CharacteriseError(f"{cell}: levels.{pin} must be [low, high]")
+        if pin in inputs and not corner.stated:
+            follower(outputs, pin)
+            levels[pin] = None
+            continue
         low, high = (volts(level, names) for level in pair)
         if not low < high:
             raise CharacteriseError(f"{cell}: levels.{pin} is not [low, high] with high above low")
@@ -268,6 +288,14 @@ def setup(config, cell, corner, netlist=NETLIST, fixture_netlist=FIXTURE_NETLIST
         subckt_ports(ROOT / fixture_netlist.format(cell=name), name)
     around = [ROOT / fixture_netlist.format(cell=name) for name in around]
     return Setup(cell, ports, inputs, outputs, supplies, levels, fixture, around + netlists)
+
+
+def follower(outputs, pin):
+    """the output whose function is the input itself, whose levels the input takes"""
+    found = [output for output, tree in outputs.items() if tree == pin]
+    if len(found) != 1:
+        raise CharacteriseError(f"{len(found)} outputs follow {pin}, so its levels can't be found")
+    return found[0]
 
 
 def circuit(setup, corner):
@@ -289,11 +317,31 @@ def states(setup):
 def operating_deck(setup, corner):
     every = states(setup)
     lines = [f"operating points of {setup.name} at {corner.name}"] + circuit(setup, corner)
-    lines += [f"v{node(pin)} {node(pin)} 0 {setup.levels[pin][every[0][pin]]:.9g}" for pin in setup.inputs]
+    # inputs start near the middle of the ECL levels
+    lines += [f"v{node(pin)} {node(pin)} 0 {corner.vdd - START_BELOW_VDD:.9g}" for pin in setup.inputs]
     lines += [".control", "set num_threads=1"]
+
+    # levels of each input: the fixed point of a chain of the cell, from the stated levels or from VREF
     figures = []
+    for pin in setup.inputs:
+        output, source, name = node(follower(setup.outputs, pin)), f"v{node(pin)}", node(pin)
+        if setup.levels[pin]:
+            lines += [f"set low_{name} = {setup.levels[pin][0]:.9g}", f"set high_{name} = {setup.levels[pin][1]:.9g}"]
+        else:
+            lines += ["op", f"let start = v({node(REFERENCE)}) - {START_OVERDRIVE}", f'set low_{name} = "$&start"',
+                      f"let start = v({node(REFERENCE)}) + {START_OVERDRIVE}", f'set high_{name} = "$&start"']
+        for _ in range(LEVEL_ROUNDS):
+            for level in ("low", "high"):
+                lines += [f"alter {source} dc = ${level}_{name}", "op", f"let moved = abs(v({output}) - ${level}_{name})",
+                          f'set moved_{level}_{name} = "$&moved"', f"let found = v({output})", f'set {level}_{name} = "$&found"']
+        lines += [f"echo window_low_{name} = $low_{name}", f"echo window_high_{name} = $high_{name}",
+                  f"echo window_moved_low_{name} = $moved_low_{name}", f"echo window_moved_high_{name} = $moved_high_{name}"]
+        figures += [f"window_{part}_{name}" for part in ("low", "high", "moved_low", "moved_high")]
+        if setup.levels[pin]:
+            lines += [f"set low_{name} = {setup.levels[pin][0]:.9g}", f"set high_{name} = {setup.levels[pin][1]:.9g}"]
+
     for at, state in enumerate(every):
-        lines += [f"alter v{node(pin)} dc = {setup.levels[pin][level]:.9g}" for pin, level in state.items()]
+        lines += [f"alter v{node(pin)} dc = ${'high' if level else 'low'}_{node(pin)}" for pin, level in state.items()]
         lines += ["op", f"wrnodev state{at}.nodes"]
         probes = {f"current_{node(port)}_{at}": f"-i(v{node(port)})" for port in setup.supplies}
         probes |= {f"level_{node(pin)}_{at}": f"v({node(pin)})" for pin in setup.outputs}
@@ -323,21 +371,30 @@ def operate(job):
             "levels": {pin: values[f"level_{node(pin)}_{at}"] for pin in setup.outputs},
             "nodes": [line for line in spice.nodesets(path.read_text()) if not THERMAL.match(line)],
         })
-    return found
+    windows = {pin: tuple(values[f"window_{part}_{node(pin)}"] for part in ("low", "high", "moved_low", "moved_high")) for pin in setup.inputs}
+    return {"states": found, "windows": windows}
 
 
-def threshold(shares):
-    """the input threshold in percent, from each cell's VREF as a share of its input levels"""
-    shares = list(shares)
-    if not shares:
-        raise CharacteriseError("no VREF to set the input threshold")
-    if max(shares) - min(shares) > SPREAD:
-        raise CharacteriseError(f"VREF sits at {min(shares):.2f} to {max(shares):.2f} % of the input levels, "
-                                f"more than {SPREAD} % apart")
-    middle = sum(shares) / len(shares)
-    if not 0 < middle < 100:
-        raise CharacteriseError(f"VREF sits at {middle:.2f} % of the input levels, outside them")
-    return round(middle, 2)
+def window_levels(setup, found):
+    """{input: (low, high)}: the fixed point that the search found, or the stated levels where they lie within
+    LEVEL_TOLERANCE of it"""
+    levels = {}
+    for pin, (low, high, moved_low, moved_high) in found.items():
+        if max(moved_low, moved_high) > LEVEL_SETTLED:
+            raise CharacteriseError(f"{setup.name}: the levels of {pin} still moved {max(moved_low, moved_high) * 1e3:.3f} mV "
+                                    f"in the last of {LEVEL_ROUNDS} rounds")
+        if not low < high:
+            raise CharacteriseError(f"{setup.name}: the output that follows {pin} does not switch ({low:.4f} and {high:.4f} V)")
+        stated = setup.levels[pin]
+        if stated is None:
+            levels[pin] = (low, high)
+            continue
+        if max(abs(stated[0] - low), abs(stated[1] - high)) > LEVEL_TOLERANCE:
+            raise CharacteriseError(f"{setup.name}: levels.{pin} states {stated[0]:.4f} and {stated[1]:.4f} V, but the cell's own "
+                                    f"levels are {low:.4f} and {high:.4f} V (vdd - {setup.supplies.get('VCC', 0) - low:.4f} and "
+                                    f"vdd - {setup.supplies.get('VCC', 0) - high:.4f})")
+        levels[pin] = stated
+    return levels
 
 
 def bounds(setup, points):
@@ -374,6 +431,25 @@ class Group:
 
 
 @dataclass(frozen=True)
+class Shape:
+    """an input edge: the times at which it has made each share of its swing"""
+
+    times: tuple
+    shares: tuple
+
+    def points(self, slew, share, rising):
+        """(times from the crossing of share, shares from 0 to 1) of an edge with this 20 to 80 % slew"""
+        times, shares = numpy.array(self.times, float), numpy.array(self.shares, float)
+        shares = (shares - shares[0]) / (shares[-1] - shares[0])
+        marks = [SLEW_LOWER / 100, share, SLEW_UPPER / 100]
+        lower, middle, upper = numpy.interp(marks if rising else [1 - mark for mark in marks], shares, times)
+        return (times - middle) * slew / abs(upper - lower), shares
+
+
+STRAIGHT = Shape((0.0, 1.0), (0.0, 1.0))
+
+
+@dataclass(frozen=True)
 class Window:
     begin: float  # the input ramp starts
     cross: float  # the input crosses the threshold
@@ -395,9 +471,9 @@ def groups(setup):
     return found
 
 
-def window(slew, share, edge, load):
-    ramp = slew * 100 / (SLEW_UPPER - SLEW_LOWER)
-    cross = HOLD + ramp * (share if edge else 1 - share)
+def window(shape, slew, share, edge, load):
+    times, _ = shape.points(slew, share, edge)
+    cross, ramp = HOLD - times[0], times[-1] - times[0]
     return Window(HOLD, cross, ramp, cross + ramp + RUN_SETTLE + RUN_SETTLE_PER_FARAD * load)
 
 
@@ -408,7 +484,7 @@ def switching(setup, group):
             if liberty.evaluate(tree, before) != liberty.evaluate(tree, after)}
 
 
-def sweep_deck(setup, corner, group, nodes, share, slews, loads):
+def sweep_deck(setup, corner, group, nodes, share, slews, loads, shapes):
     low, high = setup.levels[group.related]
     start, end = (low, high) if group.edge else (high, low)
     source = f"v{node(group.related)}"
@@ -420,10 +496,12 @@ def sweep_deck(setup, corner, group, nodes, share, slews, loads):
     probes = [f"v({node(pin)})" for pin in setup.outputs] + [f"i({source})"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "save " + " ".join(probes)]
     windows = []
-    for at, (slew, load) in enumerate(itertools.product(slews, loads)):
-        times = window(slew, share / 100, group.edge, load)
+    for at, ((row, slew), load) in enumerate(itertools.product(enumerate(slews), loads)):
+        times = window(shapes[row], slew, share / 100, group.edge, load)
         windows.append(times)
-        wave = [(0, start), (times.begin, start), (times.begin + times.ramp, end), (2 * times.end, end)]
+        moments, made = shapes[row].points(slew, share / 100, group.edge)
+        wave = [(0, start)] + [(times.cross + moment, start + (end - start) * part) for moment, part in zip(moments, made)]
+        wave.append((2 * times.end, end))
         lines.append(f"alter @{source}[pwl] = [ " + " ".join(f"{moment:.6g} {level:.9g}" for moment, level in wave) + " ]")
         lines += [f"alter cload_{node(pin)} = {load:.6g}" for pin in setup.outputs]
         step = times.end / STEPS
@@ -432,16 +510,17 @@ def sweep_deck(setup, corner, group, nodes, share, slews, loads):
     return "\n".join(lines), windows
 
 
-def run_name(corner, setup, group):
+def run_name(corner, setup, group, shapes=None):
     side = "".join(f"_{pin}{level}" for pin, level in group.side)
-    return f"char_{corner.name}_{setup.name}_{group.related}{side}_{'rise' if group.edge else 'fall'}"
+    ramp = "_ramp" if shapes and all(shape == STRAIGHT for shape in shapes) else ""
+    return f"char_{corner.name}_{setup.name}_{group.related}{side}_{'rise' if group.edge else 'fall'}{ramp}"
 
 
 def sweep(job):
     """the waves of every table point of one group, from one ngspice process"""
-    setup, corner, group, nodes, share, slews, loads = job
-    name = run_name(corner, setup, group)
-    deck, windows = sweep_deck(setup, corner, group, nodes, share, slews, loads)
+    setup, corner, group, nodes, share, slews, loads, shapes = job
+    name = run_name(corner, setup, group, shapes)
+    deck, windows = sweep_deck(setup, corner, group, nodes, share, slews, loads, shapes)
     spice.run(deck, name)
     found = []
     for at, times in enumerate(windows):
@@ -485,6 +564,51 @@ def edge(times, volts, cross, end, rising, bounds):
     return found[OUTPUT_THRESHOLD] - cross, slew
 
 
+def shape_of(times, volts, end, rising):
+    """the times, from the first, at which an output edge makes each of SHAPE_SHARES of its swing, over its 20 to 80 % slew"""
+    inside = times < end
+    times, volts = numpy.append(times[inside], end), numpy.append(volts[inside], numpy.interp(end, times, volts))
+    found = []
+    for share in SHAPE_SHARES:
+        level = volts[0] + share * (volts[-1] - volts[0])
+        passes = crossings(times, volts, level, rising)
+        if not len(passes):
+            raise CharacteriseError(f"the output never makes {100 * share:g} % of its swing")
+        found.append(passes[-1])
+    found = numpy.array(found)
+    if (numpy.diff(found) <= 0).any():
+        raise CharacteriseError("the output edge turns back")
+    lower, upper = numpy.interp([SLEW_LOWER / 100, SLEW_UPPER / 100], SHAPE_SHARES, found)
+    return (found - found[0]) / (upper - lower)
+
+
+def matching_load(transitions, slew):
+    """(column, weight of the next column): the first pair of loads whose output slews bracket the input slew, or the
+    load whose output slew lies nearest to it"""
+    for column, (light, heavy) in enumerate(zip(transitions, transitions[1:])):
+        if min(light, heavy) <= slew <= max(light, heavy) and light != heavy:
+            return column, (slew - light) / (heavy - light)
+    nearest = min(range(len(transitions)), key=lambda column: (abs(transitions[column] - slew), column))
+    return min(nearest, len(transitions) - 2), float(nearest == len(transitions) - 1)
+
+
+def own_shapes(setup, group, waves, slews, loads, transitions, ends):
+    """[Shape] of each slew row: the edge of the output that follows the group's input, at the load where its slew
+    equals the row's"""
+    output = follower(setup.outputs, group.related)
+    found = []
+    for row, slew in enumerate(slews):
+        column, weight = matching_load(list(transitions[row]), slew)
+        shapes = []
+        for at in (column, column + 1):
+            point = waves[row * len(loads) + at]
+            end = point["window"].cross + point["window"].ramp + ends[at]
+            shapes.append(shape_of(point["time"], point["outputs"][output], end, group.edge))
+        times = (1 - weight) * shapes[0] + weight * shapes[1]
+        found.append(Shape(tuple(float(value) for value in times * slew), SHAPE_SHARES))
+    return found
+
+
 def charge(times, current, begin):
     """what a source delivered from begin on, less its current at the end"""
     if not times[0] <= begin < times[-1]:
@@ -492,6 +616,17 @@ def charge(times, current, begin):
     inside = times > begin
     moments = numpy.concatenate([[begin], times[inside]])
     flow = numpy.concatenate([[numpy.interp(begin, times, current)], current[inside]]) - current[-1]
+    return float(numpy.sum((flow[1:] + flow[:-1]) / 2 * numpy.diff(moments)))
+
+
+def charge_until(times, current, begin, end):
+    """what a source delivered from begin to end, less its current at begin"""
+    if not times[0] <= begin < end <= times[-1]:
+        raise CharacteriseError("the charge runs outside the run")
+    inside = (times > begin) & (times < end)
+    moments = numpy.concatenate([[begin], times[inside], [end]])
+    flow = numpy.concatenate([[numpy.interp(begin, times, current)], current[inside], [numpy.interp(end, times, current)]])
+    flow = flow - flow[0]
     return float(numpy.sum((flow[1:] + flow[:-1]) / 2 * numpy.diff(moments)))
 
 
@@ -561,13 +696,49 @@ def capacitance(setup, pin, groups_waves, slews, loads):
     return sum(values) / len(values)
 
 
+def edge_capacitance(setup, pin, groups_waves, slews, loads):
+    """{edge: the charge of an input up to its threshold crossing over the swing it has made there}, the load that a
+    net sees before its own crossing, the mean over the groups of each edge, at the lightest load and the slew nearest
+    CAPACITANCE_SLEW; a switch whose reference lies below mid-swing takes its base charge before a rising crossing and
+    after a falling one"""
+    row = min(range(len(slews)), key=lambda at: abs(slews[at] - CAPACITANCE_SLEW))
+    low, high = setup.levels[pin]
+    made = INPUT_THRESHOLD / 100
+    values = {1: [], 0: []}
+    for group, waves in groups_waves.items():
+        if group.related == pin:
+            point = waves[row * len(loads)]
+            window = point["window"]
+            swing = (high - low) * (made if group.edge else 1 - made)
+            values[group.edge].append(abs(charge_until(point["time"], point["current"], window.begin, window.cross)) / swing)
+    if not values[1] or not values[0]:
+        raise CharacteriseError(f"{setup.name}: {pin} has no {'rising' if not values[1] else 'falling'} edge")
+    return {edge: sum(found) / len(found) for edge, found in values.items()}
+
+
 # the whole run
 
 
 def describe(item, result, index):
     if len(item) == 2:
         return f"char_{item[1].name}_{item[0].name}_op"
-    return run_name(item[1], item[0], item[2])
+    return run_name(item[1], item[0], item[2], item[-1])
+
+
+def sweeps(jobs, workers):
+    """{(point, cell, group): waves}; the operating point at every table point is slowest at high temperature, so
+    those groups start first"""
+    jobs = sorted(jobs, key=lambda job: -job[1].temperature)
+    return dict(zip(((job[1].name, job[0].name, job[2]) for job in jobs), spice.map_pool(sweep, jobs, workers, describe)))
+
+
+def timed_groups(setup, points, waves, slews, loads):
+    """({group: {output: (delays, slews)}}, settling window of each load); a first pass against the end of each run
+    sets the settling window of the second"""
+    limits = bounds(setup, points)
+    pairs = [pair for group, found in waves.items() for pair in measure(setup, group, found, slews, loads, limits).values()]
+    ends = [settle(pairs, column) for column in range(len(loads))]
+    return {group: measure(setup, group, found, slews, loads, limits, ends) for group, found in waves.items()}, ends
 
 
 def characterise(points, cells, config=CONFIG, netlist=NETLIST, fixture_netlist=FIXTURE_NETLIST, lef=LEF,
@@ -578,21 +749,20 @@ def characterise(points, cells, config=CONFIG, netlist=NETLIST, fixture_netlist=
     setups = {(where.name, cell): setup(settings, cell, where, netlist, fixture_netlist) for where in corners for cell in cells}
     areas = {cell: liberty.area(ROOT / lef.format(cell=cell), cell) for cell in cells}
 
-    # operating points, then one threshold for each library
+    # operating points, which also find each input's levels
+    for (_, cell), one in setups.items():
+        if REFERENCE not in one.ports:
+            raise CharacteriseError(f"{cell} has no {REFERENCE} port to start the search for its levels")
     jobs = [(setups[where.name, cell], where) for where in corners for cell in cells]
-    operating = dict(zip(((where.name, setup.name) for setup, where in jobs), spice.map_pool(operate, jobs, workers, describe)))
-    shares = {}
-    for where in corners:
-        found = []
-        for cell in cells:
-            one = setups[where.name, cell]
-            if REFERENCE not in one.ports:
-                raise CharacteriseError(f"{cell} has no {REFERENCE} port to set the input threshold")
-            for point in operating[where.name, cell]:
-                found += [100 * (point["reference"] - low) / (high - low) for low, high in (one.levels[pin] for pin in one.inputs)]
-        shares[where.name] = threshold(found)
+    operating = {}
+    for (one, where), found in zip(jobs, spice.map_pool(operate, jobs, workers, describe)):
+        try:
+            one.levels.update(window_levels(one, found["windows"]))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{where.name}: {error}") from None
+        operating[where.name, one.name] = found["states"]
 
-    # sweeps from each group's start state
+    # straight ramps, then the edges that the cells drive themselves
     jobs = []
     for where in corners:
         for cell in cells:
@@ -600,11 +770,19 @@ def characterise(points, cells, config=CONFIG, netlist=NETLIST, fixture_netlist=
             for group in groups(one):
                 start = {**dict(group.side), group.related: 1 - group.edge}
                 nodes = next(point["nodes"] for point in operating[where.name, cell] if point["state"] == start)
-                jobs.append((one, where, group, nodes, shares[where.name], slews, loads))
-
-    # the operating point at every table point is slowest at high temperature, so those groups start first
-    jobs.sort(key=lambda job: -job[1].temperature)
-    waves = dict(zip(((job[1].name, job[0].name, job[2]) for job in jobs), spice.map_pool(sweep, jobs, workers, describe)))
+                jobs.append((one, where, group, nodes, INPUT_THRESHOLD, slews, loads, [STRAIGHT] * len(slews)))
+    ramps = sweeps(jobs, workers)
+    shapes = {}
+    for (where, cell, group), found in ramps.items():
+        one = setups[where, cell]
+        try:
+            tables, ends = timed_groups(one, operating[where, cell], {group: found}, slews, loads)
+            output = follower(one.outputs, group.related)
+            shapes.setdefault((where, cell, group.related, group.edge), own_shapes(one, group, found, slews, loads, tables[group][output][1], ends))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+    jobs = [job[:-1] + (shapes[job[1].name, job[0].name, job[2].related, job[2].edge],) for job in jobs]
+    waves = sweeps(jobs, workers)
 
     libraries = {}
     for where in corners:
@@ -612,21 +790,19 @@ def characterise(points, cells, config=CONFIG, netlist=NETLIST, fixture_netlist=
         for cell in cells:
             one = setups[where.name, cell]
             mine = {group: found for (name, owner, group), found in waves.items() if (name, owner) == (where.name, cell)}
-
-            # a first pass against the end of each run sets the settling window of the second
-            limits = bounds(one, operating[where.name, cell])
             try:
-                first = arcs(one, {group: measure(one, group, found, slews, loads, limits) for group, found in mine.items()})
-                pairs = [tables for _, edges in first.values() for tables in edges.values()]
-                ends = [settle(pairs, column) for column in range(len(loads))]
-                timed = arcs(one, {group: measure(one, group, found, slews, loads, limits, ends) for group, found in mine.items()})
+                timed = arcs(one, timed_groups(one, operating[where.name, cell], mine, slews, loads)[0])
             except CharacteriseError as error:
                 raise CharacteriseError(f"{where.name}: {error}") from None
 
             pins = []
             for pin in [port for port in one.ports if port in one.inputs or port in one.outputs]:
                 if pin in one.inputs:
-                    pins.append(liberty.Pin(pin, "input", capacitance=capacitance(one, pin, mine, slews, loads)))
+                    waveforms = {edge: (f"{cell}_{pin}_{'rise' if edge else 'fall'}", [shape.times for shape in shapes[where.name, cell, pin, edge]])
+                                 for edge in (1, 0)}
+                    edges = edge_capacitance(one, pin, mine, slews, loads)
+                    pins.append(liberty.Pin(pin, "input", capacitance=capacitance(one, pin, mine, slews, loads), levels=one.levels[pin],
+                                            waveforms=waveforms, rise_capacitance=edges[1], fall_capacitance=edges[0]))
                     continue
                 timing = []
                 for (output, related), (sense, edges) in timed.items():
@@ -637,8 +813,8 @@ def characterise(points, cells, config=CONFIG, netlist=NETLIST, fixture_netlist=
             if sorted(one.supplies.items()) != sorted({"VCC": where.vdd, "VEE": 0.0}.items()):
                 raise CharacteriseError(f"{cell}: supplies {one.supplies} are not VCC at vdd and VEE at 0")
             made.append(liberty.Cell(cell, areas[cell], leakage(operating[where.name, cell], one.supplies), pins))
-        libraries[where.name] = liberty.Library(f"ecl_{where.name}", command, where.vdd, where.temperature, shares[where.name],
-                                                tuple(slews), tuple(loads), made)
+        libraries[where.name] = liberty.Library(f"ecl_{where.name}", command, where.vdd, where.temperature, INPUT_THRESHOLD,
+                                                tuple(slews), tuple(loads), made, shares=SHAPE_SHARES)
     return libraries
 
 
@@ -663,7 +839,10 @@ def main(arguments=None):
                                  workers=options.workers, command=command)
         for name, library in libraries.items():
             path = liberty.write(library, ROOT / options.folder / f"ecl_{name}.lib")
-            print(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}: input threshold {library.input_threshold:.2f} %")
+            shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+            for cell in library.cells:
+                for pin in (pin for pin in cell.pins if pin.levels):
+                    print(f"{shown}: {cell.name} {pin.name} from vdd - {library.vdd - pin.levels[0]:.4f} to vdd - {library.vdd - pin.levels[1]:.4f} V")
     except (CharacteriseError, spice.SpiceError, liberty.LibertyError) as error:
         sys.exit(f"ecl.characterise: {error}")
     minutes = (time.monotonic() - started) / 60

@@ -45,6 +45,10 @@ class Pin:
     function: str = None
     max_capacitance: float = None
     arcs: list = field(default_factory=list)
+    levels: tuple = None  # an input's 0 and 100 % levels, in volts
+    rise_capacitance: float = None
+    fall_capacitance: float = None
+    waveforms: dict = field(default_factory=dict)  # edge (1 rise, 0 fall): (name, times of each share, a row for each slew)
 
 
 @dataclass
@@ -69,6 +73,7 @@ class Library:
     output_threshold: float = 50.0
     slew_lower: float = 20.0
     slew_upper: float = 80.0
+    shares: tuple = ()  # normalized voltages of the driver waveforms
 
 
 # functions
@@ -205,6 +210,9 @@ def check(library):
             raise LibertyError(f"the {what} threshold {value} is not a percentage")
     if library.slew_lower >= library.slew_upper:
         raise LibertyError("the lower slew threshold is not below the upper one")
+    if library.shares and (any(later <= earlier for earlier, later in zip(library.shares, library.shares[1:]))
+                           or not 0 <= library.shares[0] < library.shares[-1] <= 1):
+        raise LibertyError("the normalized voltages of the driver waveforms do not rise from 0 to 1")
     if not library.cells:
         raise LibertyError("a library needs a cell")
     for cell in library.cells:
@@ -217,8 +225,20 @@ def check(library):
                 raise LibertyError(f"{cell.name}/{pin.name}: direction {pin.direction}")
             if pin.direction == "input" and (pin.capacitance is None or not pin.capacitance > 0):
                 raise LibertyError(f"{cell.name}/{pin.name}: an input needs a positive capacitance")
+            for value in (pin.rise_capacitance, pin.fall_capacitance):
+                if value is not None and not (math.isfinite(value) and value > 0):
+                    raise LibertyError(f"{cell.name}/{pin.name}: a rise or fall capacitance of {value}")
             if pin.direction == "output" and not pin.function:
                 raise LibertyError(f"{cell.name}/{pin.name}: an output needs a function")
+            for edge, (name, rows) in pin.waveforms.items():
+                where = f"{cell.name}/{pin.name} driver waveform {name}"
+                if edge not in (0, 1) or not library.shares:
+                    raise LibertyError(f"{where}: no edge {edge!r} or no normalized voltages")
+                if len(rows) != len(library.slews) or any(len(times) != len(library.shares) for times in rows):
+                    raise LibertyError(f"{where}: not {len(library.slews)} rows of {len(library.shares)} times")
+                if not all(math.isfinite(value) for times in rows for value in times) or any(
+                        later <= earlier for times in rows for earlier, later in zip(times, times[1:])):
+                    raise LibertyError(f"{where}: its times do not rise")
             for arc in pin.arcs:
                 if arc.sense not in SENSES:
                     raise LibertyError(f"{cell.name}/{pin.name}: timing sense {arc.sense}")
@@ -236,6 +256,25 @@ def check(library):
 
 def template_name(library):
     return f"delay_{len(library.slews)}x{len(library.loads)}"
+
+
+def waveform_text(library):
+    """the template and the normalized driver waveforms of every input pin"""
+    if not library.shares:
+        return []
+    template = f"wave_{len(library.slews)}x{len(library.shares)}"
+    slews = f'index_1 ("{", ".join(number(value / TIME_SCALE) for value in library.slews)}");'
+    shares = f'index_2 ("{", ".join(number(value) for value in library.shares)}");'
+    lines = [f"  lu_table_template ({template}) {{", "    variable_1 : input_net_transition;",
+             "    variable_2 : normalized_voltage;", f"    {slews}", f"    {shares}", "  }"]
+    for cell in library.cells:
+        for pin in cell.pins:
+            for _, (name, rows) in sorted(pin.waveforms.items(), reverse=True):
+                rows = [f'"{row(times, TIME_SCALE, 5)}"' for times in rows]
+                lines += [f"  normalized_driver_waveform ({template}) {{", f'    driver_waveform_name : "{name}";',
+                          f"    {slews}", f"    {shares}",
+                          "    values ( \\\n      " + ", \\\n      ".join(rows) + " \\\n    );", "  }"]
+    return lines
 
 
 def text(library):
@@ -281,6 +320,7 @@ def text(library):
         f'    index_2 ("{", ".join(number(value / CAPACITANCE_SCALE) for value in library.loads)}");',
         "  }",
     ]
+    lines += waveform_text(library)
     for cell in library.cells:
         lines += cell_text(library, cell, template)
     lines.append("}")
@@ -301,7 +341,12 @@ def cell_text(library, cell, template):
         lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};",
                   f"      related_power_pin : {power};", f"      related_ground_pin : {ground};"]
         if pin.direction == "input":
+            if pin.levels:
+                lines.append(f"      /* thresholds in percent of {number(pin.levels[0], 5)} to {number(pin.levels[1], 5)} V */")
             lines.append(f"      capacitance : {number(pin.capacitance / CAPACITANCE_SCALE, 4)};")
+            lines += [f"      {edge}_capacitance : {number(value / CAPACITANCE_SCALE, 4)};"
+                      for edge, value in (("rise", pin.rise_capacitance), ("fall", pin.fall_capacitance)) if value is not None]
+            lines += [f'      driver_waveform_{"rise" if edge else "fall"} : "{name}";' for edge, (name, _) in sorted(pin.waveforms.items(), reverse=True)]
         else:
             lines += [f'      function : "{pin.function}";',
                       f"      max_capacitance : {number(library.loads[-1] / CAPACITANCE_SCALE)};"]

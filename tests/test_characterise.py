@@ -138,21 +138,41 @@ def test_groups_hold_the_other_inputs_where_the_edge_shows():
 # operating points and thresholds
 
 
-def test_threshold_is_the_mean_share_of_vref():
-    assert characterise.threshold([37.40, 37.52]) == 37.46
-    assert characterise.threshold([37.52, 37.40]) == 37.46
+def test_levels_of_an_input_are_the_fixed_point_where_none_are_stated():
+    setup = gate({"Y": "A"})
+    setup.levels["A"] = None
+    assert characterise.window_levels(setup, {"A": (2.3444, 2.6054, 0.02e-3, 0.01e-3)}) == {"A": (2.3444, 2.6054)}
 
 
-def test_threshold_spread_just_past_the_limit_raises():
-    edge = characterise.SPREAD
-    assert characterise.threshold([37.0, 37.0 + edge - 0.01]) == pytest.approx(37.0 + (edge - 0.01) / 2, abs=0.01)
-    for shares in ([37.0, 37.0 + edge + 0.01], [37.0 + edge + 0.01, 37.0]):
-        with pytest.raises(CharacteriseError, match="apart"):
-            characterise.threshold(shares)
-    with pytest.raises(CharacteriseError, match="outside"):
-        characterise.threshold([-0.1, 0.1])
-    with pytest.raises(CharacteriseError, match="no VREF"):
-        characterise.threshold([])
+def test_stated_levels_hold_within_the_tolerance():
+    setup = gate({"Y": "A"})
+    setup.levels["A"] = (2.3444, 2.6054)
+    edge = characterise.LEVEL_TOLERANCE
+    for found in ((2.3444 + edge - 1e-5, 2.6054), (2.3444, 2.6054 - edge + 1e-5)):
+        assert characterise.window_levels(setup, {"A": (*found, 0, 0)}) == {"A": (2.3444, 2.6054)}
+    for found in ((2.3444 + edge + 1e-5, 2.6054), (2.3444, 2.6054 - edge - 1e-5)):
+        with pytest.raises(CharacteriseError, match="own levels"):
+            characterise.window_levels(setup, {"A": (*found, 0, 0)})
+
+
+def test_levels_still_moving_in_the_last_round_raise():
+    setup = gate({"Y": "A"})
+    setup.levels["A"] = None
+    edge = characterise.LEVEL_SETTLED
+    assert characterise.window_levels(setup, {"A": (2.3, 2.6, edge * 0.9, 0)})
+    for moved in ((edge * 1.1, edge * 0.5), (edge * 0.5, edge * 1.1)):
+        with pytest.raises(CharacteriseError, match="still moved"):
+            characterise.window_levels(setup, {"A": (2.3, 2.6, *moved)})
+    with pytest.raises(CharacteriseError, match="does not switch"):
+        characterise.window_levels(setup, {"A": (2.6, 2.3, 0, 0)})
+
+
+def test_an_input_takes_the_levels_of_the_output_that_follows_it():
+    outputs = {pin: liberty.parse_function(text) for pin, text in {"Y": "A", "Y_N": "!A"}.items()}
+    assert characterise.follower(outputs, "A") == "Y"
+    for functions in ({"Y": "!A"}, {"Y": "A*B"}, {"Y": "A", "Z": "A"}):
+        with pytest.raises(CharacteriseError, match="follow A"):
+            characterise.follower({pin: liberty.parse_function(text) for pin, text in functions.items()}, "A")
 
 
 def test_bounds_centre_the_configured_gap_between_the_dc_levels():
@@ -256,6 +276,64 @@ def test_edge_that_misses_a_level_raises():
         characterise.edge(TIMES, ramp(2.34, 2.61, 1e-9, 100e-12), 1e-9, 3e-9, False, (2.5, 2.55))
 
 
+def test_straight_shape_is_a_ramp_crossing_its_threshold_halfway():
+    for rising in (1, 0):
+        times, shares = characterise.STRAIGHT.points(60e-12, 0.5, rising)
+        assert times.tolist() == pytest.approx([-50e-12, 50e-12]) and shares.tolist() == [0, 1]
+    window = characterise.window(characterise.STRAIGHT, 60e-12, 0.5, 1, 0)
+    assert (window.cross - window.begin, window.ramp) == pytest.approx((50e-12, 100e-12))
+
+
+def test_shape_is_timed_at_its_own_thresholds():
+    # a rising edge that makes 20 % at 1, 50 % at 2 and 80 % at 5: the threshold moves it, the slew stretches it
+    shape = characterise.Shape((0.0, 1.0, 2.0, 5.0, 9.0), (0.0, 0.2, 0.5, 0.8, 1.0))
+    times, _ = shape.points(40e-12, 0.5, 1)
+    assert times.tolist() == pytest.approx([-20e-12, -10e-12, 0, 30e-12, 70e-12])
+    # a fall makes 20 % of its drop at 1 and crosses 80 % of the levels there
+    times, _ = shape.points(40e-12, 0.2, 0)
+    assert times.tolist() == pytest.approx([-50e-12, -40e-12, -30e-12, 0, 40e-12])
+
+
+def exponential(tau, rising):
+    volts = 2.6 - 0.26 * numpy.exp(-numpy.clip(TIMES - 1e-9, 0, None) / tau)
+    return volts if rising else 4.94 - volts
+
+
+def test_shape_of_an_exponential_edge():
+    expected = [(math.log(0.99) - math.log(1 - share)) / math.log(4) for share in characterise.SHAPE_SHARES]
+    for rising in (1, 0):
+        found = characterise.shape_of(TIMES, exponential(100e-12, rising), 4e-9, rising)
+        assert found.tolist() == pytest.approx(expected, abs=0.005)
+    with pytest.raises(CharacteriseError, match="never makes"):
+        characterise.shape_of(TIMES, numpy.full(len(TIMES), 2.6), 4e-9, 1)
+
+
+def test_own_shapes_come_from_the_load_whose_slew_equals_the_row():
+    # a straight ramp at the light load and an exponential edge at the heavy one
+    setup = gate({"Y": "A", "Y_N": "!A"})
+    window = characterise.Window(0.5e-9, 0.6e-9, 0.2e-9, 4e-9)
+    waves = [{"time": TIMES, "window": window, "outputs": {"Y": volts}} for volts in (ramp(2.34, 2.6, 1e-9, 100e-12), exponential(100e-12, 1))]
+    straight = [(share - 0.01) / 0.6 for share in characterise.SHAPE_SHARES]
+    curved = characterise.shape_of(TIMES, exponential(100e-12, 1), 4e-9, 1)
+    for slew, weight in ((60e-12, 0), (80e-12, 0.25), (140e-12, 1), (30e-12, 0), (400e-12, 1)):
+        found, = characterise.own_shapes(setup, Group("A", 1, ()), waves, (slew,), (2e-15, 20e-15), [[60e-12, 140e-12]], [2.9e-9, 2.9e-9])
+        assert numpy.array(found.times) == pytest.approx(slew * ((1 - weight) * numpy.array(straight) + weight * curved), abs=1e-15)
+        assert found.shares == characterise.SHAPE_SHARES
+    # a slew that falls with the load takes the same shapes from the other end
+    found, = characterise.own_shapes(setup, Group("A", 1, ()), waves, (80e-12,), (2e-15, 20e-15), [[140e-12, 60e-12]], [2.9e-9, 2.9e-9])
+    assert numpy.array(found.times) == pytest.approx(80e-12 * (0.25 * numpy.array(straight) + 0.75 * curved), abs=1e-15)
+
+
+def test_matching_load_takes_the_first_bracket_or_the_nearest_slew():
+    assert characterise.matching_load([40e-12, 40e-12, 60e-12, 100e-12], 80e-12) == (2, pytest.approx(0.5))
+    assert characterise.matching_load([50e-12, 45e-12, 50e-12, 70e-12], 47e-12) == (0, pytest.approx(0.6))
+    assert characterise.matching_load([50e-12, 45e-12, 50e-12, 70e-12], 10e-12) == (1, 0.0)
+    assert characterise.matching_load([50e-12, 45e-12, 50e-12, 70e-12], 90e-12) == (2, 1.0)
+    # two loads equally near: the lighter one, in either order of the slews
+    assert characterise.matching_load([30e-12, 40e-12, 35e-12, 40e-12], 50e-12) == (1, 0.0)
+    assert characterise.matching_load([40e-12, 30e-12, 35e-12, 40e-12], 50e-12) == (0, 0.0)
+
+
 def test_charge_leaves_out_the_standing_current():
     current = 1e-6 + numpy.where((TIMES > 1e-9) & (TIMES < 1.1e-9), 20e-6, 0.0)
     assert characterise.charge(TIMES, current, 0.5e-9) == pytest.approx(20e-6 * 0.1e-9, rel=0.02)
@@ -277,6 +355,31 @@ def test_capacitance_is_taken_at_the_slew_nearest_50_ps():
         assert found == pytest.approx(wanted, rel=0.02)
     with pytest.raises(CharacteriseError, match="no edge of B"):
         characterise.capacitance(setup, "B", waves, slews, (2e-15, 20e-15))
+
+
+def test_charge_until_leaves_out_the_current_before_the_edge():
+    current = 1e-6 + numpy.where((TIMES > 1e-9) & (TIMES < 1.1e-9), 20e-6, 0.0)
+    assert characterise.charge_until(TIMES, current, 0.5e-9, 1.05e-9) == pytest.approx(20e-6 * 0.05e-9, rel=0.02)
+    for begin, end in ((0.5e-9, 5e-9), (1.1e-9, 1e-9)):
+        with pytest.raises(CharacteriseError, match="outside"):
+            characterise.charge_until(TIMES, current, begin, end)
+
+
+def test_edge_capacitance_counts_the_charge_before_the_crossing():
+    # the rising edge takes 12 fF of charge over the first half of its swing, the falling edge 4 fF over its first half
+    setup = gate({"Y": "A"})
+    window = characterise.Window(0.5e-9, 1.05e-9, 0.1e-9, 4e-9)
+    swing = 0.4
+
+    def point(farads):
+        current = numpy.where((TIMES > 1e-9) & (TIMES < 1.05e-9), farads * swing / 2 / 0.05e-9, 0.0)
+        return {"time": TIMES, "current": current, "window": window}
+
+    waves = {Group("A", 1, (("B", 1),)): [point(12e-15)] * 4, Group("A", 0, (("B", 1),)): [point(4e-15)] * 4}
+    found = characterise.edge_capacitance(setup, "A", waves, (40e-12, 70e-12), (2e-15, 20e-15))
+    assert found[1] == pytest.approx(12e-15, rel=0.02) and found[0] == pytest.approx(4e-15, rel=0.02)
+    with pytest.raises(CharacteriseError, match="no falling edge"):
+        characterise.edge_capacitance(setup, "A", {Group("A", 1, (("B", 1),)): [point(12e-15)] * 4}, (40e-12, 70e-12), (2e-15, 20e-15))
 
 
 def test_settle_is_the_longest_of_the_arcs():
@@ -321,42 +424,67 @@ SLEWS = (20e-12, 200e-12)
 LOADS = (4e-15, 20e-15)
 
 
-def crossing(share, slew, tau):
-    """when a ramp of this 20-80 % slew into a resistor and capacitor reaches a share of its swing, by the formula"""
-    length = slew / 0.6
-    times = numpy.linspace(0, length + 20 * tau, 400001)
-    before = (times - tau * (1 - numpy.exp(-times / tau))) / length
-    after = 1 - tau / length * (math.exp(length / tau) - 1) * numpy.exp(-times / tau)
-    return float(numpy.interp(share, numpy.where(times <= length, before, after), times))
+def response(points, tau, share):
+    """when a resistor and capacitor driven by a piecewise-linear share of the swing reach a share of theirs, solved
+    segment by segment"""
+    points = list(points) + [(points[-1][0] + 40 * tau, points[-1][1])]
+    made = points[0][1]
+    for (begin, start), (end, stop) in zip(points, points[1:]):
+        slope = (stop - start) / (end - begin)
+        times = numpy.linspace(0, end - begin, 20001)
+        volts = start + slope * (times - tau) + (made - start + slope * tau) * numpy.exp(-times / tau)
+        if volts[-1] >= share:
+            return begin + float(numpy.interp(share, volts, times))
+        made = volts[-1]
+    raise AssertionError("the response never reaches the share")
 
 
-def test_rc_buffer_against_the_formula(monkeypatch):
+def test_rc_buffer_against_its_exact_response(monkeypatch):
     # a linear network lets ngspice take long steps, so the step is held to a tenth of the usual one here
     monkeypatch.setattr(characterise, "STEPS", 10 * characterise.STEPS)
     libraries = characterise.characterise(["typ_27C"], ["ecl_buf_rc"], CONFIG, NETLIST, lef=LEF, workers=1, slews=SLEWS, loads=LOADS)
     library = libraries["typ_27C"]
-    assert library.input_threshold == 37.5
+    assert library.input_threshold == 50
     cell = library.cells[0]
     assert cell.area == pytest.approx(12.48 * 22.68)
     assert cell.leakage == pytest.approx(3.4 ** 2 / 11.56e3, rel=1e-3)
     pins = {pin.name: pin for pin in cell.pins}
     assert pins["A"].capacitance == pytest.approx(5e-15, rel=0.02)
+    assert (pins["A"].rise_capacitance, pins["A"].fall_capacitance) == pytest.approx((5e-15, 5e-15), rel=0.02)
     for name, sense in (("Y", "positive_unate"), ("Y_N", "negative_unate")):
         arc, = pins[name].arcs
         assert (arc.related, arc.sense) == ("A", sense)
-        for row, slew in enumerate(SLEWS):
-            for column, load in enumerate(LOADS):
-                tau = 5e3 * load
-                # the input crosses 37.5 % of its levels, which a fall reaches at 62.5 % of its ramp
-                moved = crossing(0.5, slew, tau)
-                delays = {"rise": moved - 0.375 * slew / 0.6, "fall": moved - 0.625 * slew / 0.6}
-                if sense == "negative_unate":
-                    delays = {"rise": delays["fall"], "fall": delays["rise"]}
-                transition = crossing(0.8, slew, tau) - crossing(0.2, slew, tau)
-                for edge in ("rise", "fall"):
-                    assert arc.tables[f"cell_{edge}"].values[row][column] == pytest.approx(delays[edge], rel=0.005, abs=0.3e-12)
-                for kind in ("rise_transition", "fall_transition"):
-                    assert arc.tables[kind].values[row][column] == pytest.approx(transition, rel=0.005, abs=0.3e-12)
+        for edge, kind in ((1, "rise"), (0, "fall")):
+            # the input edge is the one that the library states for A, which crosses its threshold at time 0
+            rows = pins["A"].waveforms[edge if sense == "positive_unate" else 1 - edge][1]
+            for row, slew in enumerate(SLEWS):
+                times, shares = characterise.Shape(rows[row], library.shares).points(slew, 0.5, 1)
+                for column, load in enumerate(LOADS):
+                    points = [(times[0] - 1e-12, 0.0), *zip(times, shares)]
+                    reached = {share: response(points, 5e3 * load, share) for share in (0.2, 0.5, 0.8)}
+                    assert arc.tables[f"cell_{kind}"].values[row][column] == pytest.approx(reached[0.5], rel=0.005, abs=0.3e-12)
+                    assert arc.tables[f"{kind}_transition"].values[row][column] == pytest.approx(reached[0.8] - reached[0.2], rel=0.005, abs=0.3e-12)
+
+
+def test_levels_are_stated_at_a_corner_and_found_elsewhere():
+    assert characterise.corner(characterise.read_config(CONFIG), "typ_27C").stated
+    assert not characterise.corner(characterise.read_config(CONFIG), "typ_m40C").stated
+    for point, levels in (("typ_27C", (2.312, 2.712)), ("typ_m40C", (2.262, 2.662))):
+        library = characterise.characterise([point], ["ecl_buf_rc"], CONFIG, NETLIST, lef=LEF, workers=1, slews=SLEWS[:1], loads=LOADS[:1])[point]
+        pin = next(pin for pin in library.cells[0].pins if pin.name == "A")
+        # the stand-in's Y follows A exactly, so the search stays where it starts, at VREF (2.462 V) +-0.2 V
+        assert pin.levels == pytest.approx(levels, abs=1e-5)
+
+
+def test_stated_levels_off_the_cells_own_fail_the_run(tmp_path):
+    # the stuck stand-in switches between 2.312 and 2.712 V, so stated levels 1.1 mV off must fail
+    text = (CASES / "char_config.toml").read_text()
+    cell = text.index('name = "ecl_buf_stuck"')
+    stated = '["vdd - 1.088", "vdd - 0.688"]'
+    text = text[:cell] + text[cell:].replace(stated, '["vdd - 1.0869", "vdd - 0.688"]', 1)
+    (tmp_path / "config.toml").write_text(text)
+    with pytest.raises(CharacteriseError, match="ecl_buf_stuck: levels.A states 2.3131 and 2.7120 V, but the cell's own levels are 2.3120"):
+        characterise.characterise(["typ_27C"], ["ecl_buf_stuck"], tmp_path / "config.toml", NETLIST, lef=LEF, workers=1, slews=SLEWS[:1], loads=LOADS[:1])
 
 
 def test_run_too_short_for_the_settling_window_raises(monkeypatch):
@@ -371,7 +499,7 @@ def test_bad_device_line_fails_the_run():
 
 
 def test_point_that_fails_to_converge_fails_the_run():
-    with pytest.raises(spice.SpiceError, match="char_typ_27C_ecl_buf_stuck_A_rise: ngspice: tran simulation\\(s\\) aborted"):
+    with pytest.raises(spice.SpiceError, match="char_typ_27C_ecl_buf_stuck_A_rise_ramp: ngspice: tran simulation\\(s\\) aborted"):
         characterise.characterise(["typ_27C"], ["ecl_buf_stuck"], CONFIG, NETLIST, lef=LEF, workers=1, slews=SLEWS[:1], loads=LOADS[:1])
 
 

@@ -6,10 +6,11 @@ import numpy
 import pytest
 
 from benches import datasheet
-from ecl import spice
+from ecl import characterise, liberty, spice
 
 CASES = Path(__file__).parent / "cases"
 CDL = Path(__file__).parent.parent / "cdl"
+LIB = Path(__file__).parent.parent / "lib"
 
 # rppd at res_typ and 27 C: the kit passes w + 0.006 um to a model card whose xw widens it by
 # 0.006 um again
@@ -220,10 +221,10 @@ def test_measure_lines(case, says):
         spice.parse((CASES / case).read_text(), datasheet.DC_FIGURES)
 
 
-def row(point, scale=1.0):
+def row(point, scale=1.0, supply=None):
     figures = {key: scale * (index + 1.5) for index, (key, _, _) in enumerate(datasheet.FIGURES)}
     runs = {key: f"sheet_cell_{point}_{key}" for key in figures}
-    return dict(figures, cell="cell", point=point, runs=runs)
+    return dict(figures, cell="cell", point=point, supply_v=supply or datasheet.supply(point), runs=runs)
 
 
 def test_table_reads_back(tmp_path):
@@ -233,6 +234,7 @@ def test_table_reads_back(tmp_path):
     found = datasheet.read_table(path)
     assert found["slow_125C"]["toggle_ghz"] == (pytest.approx(2 * 7.5, abs=1e-3), "build/spice/sheet_cell_slow_125C_toggle_ghz")
     assert found["typ_27C"]["swing_y_mv"][0] == 1.5
+    assert datasheet.read_supplies(path) == {"typ_27C": datasheet.supply("typ_27C"), "slow_125C": datasheet.supply("slow_125C")}
 
 
 def test_garbled_tables_fail(tmp_path):
@@ -244,6 +246,8 @@ def test_garbled_tables_fail(tmp_path):
     (tmp_path / "short.rst").write_text("\n".join(line for line in text.splitlines() if "toggle" not in line))
     with pytest.raises(datasheet.DatasheetError, match="lacks toggle_ghz"):
         datasheet.read_table(tmp_path / "short.rst")
+    with pytest.raises(datasheet.DatasheetError, match="typ_27C states no supply"):
+        datasheet.read_supplies(CASES / "sheet_table_garbled.rst")
 
 
 def test_missing_netlist_or_point_fails():
@@ -264,3 +268,77 @@ def test_delays_start_from_settled_levels(offset, passes, level):
     else:
         with pytest.raises(datasheet.DatasheetError, match="off its DC level"):
             datasheet.settled(edge_waves(50, 400), levels["low"], levels["high"])
+
+
+# supply of the tables against the Liberty
+
+
+def liberty_supply(path):
+    """nom_voltage and the VCC of voltage_map"""
+    library = liberty.read(path)
+    assert "nom_voltage" in library.attributes, f"{path.name} has no nom_voltage"
+    supplies = {entry[0]: entry[1:] for entry in library.attributes.get("voltage_map", [])}
+    assert len(supplies.get("VCC", ())) == 1, f"{path.name} maps no voltage to VCC"
+    return float(library.attributes["nom_voltage"]), float(supplies["VCC"][0])
+
+
+def check_liberty_supply(path, volts):
+    nominal, mapped = liberty_supply(path)
+    assert nominal == pytest.approx(volts, abs=1e-6), f"{path.name}: nom_voltage {nominal} V, tables at {volts} V"
+    assert mapped == pytest.approx(volts, abs=1e-6), f"{path.name}: VCC {mapped} V, tables at {volts} V"
+
+
+def check_table_supply(path, point, volts):
+    stated = datasheet.read_supplies(path).get(point)
+    assert stated == pytest.approx(volts, abs=1e-6), f"{path.name}: {point} at {stated} V, Liberty at {volts} V"
+
+
+@pytest.mark.parametrize("point", datasheet.CI_POINTS)
+def test_tables_at_the_supply_of_the_liberty(point):
+    volts = datasheet.supply(point)
+    for cell in datasheet.CELLS:
+        assert f"\nvvcc vcc 0 {volts}\n" in datasheet.dc_deck(cell, point, schematic=True)
+        check_table_supply(datasheet.TABLES / f"{cell}.rst", point, volts)
+    check_liberty_supply(LIB / f"ecl_{point}.lib", volts)
+
+
+def test_each_point_at_the_supply_of_its_family():
+    config = characterise.read_config(datasheet.CONFIG)
+    for point in datasheet.POINTS:
+        family = "typ_27C" if point.startswith("typ_") else "slow_125C"
+        assert datasheet.supply(point) == characterise.corner(config, family).vdd
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (r"nom_voltage : [\d.]+;", "nom_voltage : {};"),
+    (r"voltage_map \(VCC, [\d.]+\);", "voltage_map (VCC, {});"),
+    (r"\n *nom_voltage : [\d.]+;", ""),
+    (r"\n *voltage_map \(VCC, [\d.]+\);", ""),
+])
+def test_liberty_at_another_supply_fails(tmp_path, pattern, replacement):
+    volts = datasheet.supply("typ_27C")
+    text, count = re.subn(pattern, replacement.format(round(volts - 0.17, 3)), (LIB / "ecl_typ_27C.lib").read_text())
+    assert count == 1
+    (tmp_path / "other.lib").write_text(text)
+    check_liberty_supply(LIB / "ecl_typ_27C.lib", volts)
+    with pytest.raises(AssertionError, match="nom_voltage|VCC"):
+        check_liberty_supply(tmp_path / "other.lib", volts)
+
+
+def test_table_at_another_supply_fails(tmp_path):
+    path = tmp_path / "cell.rst"
+    path.write_text(datasheet.table("cell", [row("slow_125C", supply=datasheet.supply("typ_27C"))], "command"))
+    with pytest.raises(AssertionError, match="slow_125C at"):
+        check_table_supply(path, "slow_125C", datasheet.supply("slow_125C"))
+
+
+def test_configuration_off_the_tables_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no configuration"):
+        datasheet.supply("slow_125C", tmp_path / "none.toml")
+    (tmp_path / "typical.toml").write_text(
+        '[[corner]]\nname = "typ_27C"\nprocess = "tt"\nvdd = 3.4\ntemp = 27\n\n'
+        '[[corner]]\nname = "slow_125C"\nprocess = "ss"\nvdd = 3.23\ntemp = 125\n'
+    )
+    assert datasheet.supply("typ_m40C", tmp_path / "typical.toml") == 3.4
+    with pytest.raises(datasheet.DatasheetError, match="not the slow models"):
+        datasheet.supply("slow_m40C", tmp_path / "typical.toml")

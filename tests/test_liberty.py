@@ -9,6 +9,9 @@ from ecl.liberty import LibertyError
 CASES = Path(__file__).parent / "cases"
 SLEWS = (10e-12, 50e-12, 200e-12)
 LOADS = (2e-15, 40e-15)
+SHARES = (0.01, 0.5, 0.99)
+WAVES = {1: ("ecl_buf_test_A_rise", [(0.0, 5e-12, 30e-12), (0.0, 20e-12, 90e-12), (0.0, 80e-12, 350e-12)]),
+         0: ("ecl_buf_test_A_fall", [(0.0, 8e-12, 16e-12), (0.0, 40e-12, 80e-12), (0.0, 160e-12, 320e-12)])}
 
 
 def grid(base):
@@ -21,12 +24,13 @@ def arc(related="A", sense="positive_unate"):
 
 def library(**changes):
     cell = liberty.Cell("ecl_buf_test", 283.0464, 1.0e-3, [
-        liberty.Pin("A", "input", capacitance=3.6e-15),
+        liberty.Pin("A", "input", capacitance=3.6e-15, levels=(2.3444, 2.6054), waveforms=copy.deepcopy(WAVES),
+                    rise_capacitance=4.4e-15, fall_capacitance=2.9e-15),
         liberty.Pin("Y", "output", function="A", arcs=[arc()]),
         liberty.Pin("Y_N", "output", function="!A", arcs=[arc(sense="negative_unate")]),
     ])
     found = liberty.Library("ecl_typ_27C", "python -m ecl.characterise --corner typ_27C ecl_buf_test", 3.4, 27, 37.4567,
-                            SLEWS, LOADS, [cell])
+                            SLEWS, LOADS, [cell], shares=SHARES)
     for key, value in changes.items():
         setattr(found, key, value)
     return found
@@ -50,19 +54,42 @@ def test_header_and_thresholds():
 
 def test_units_of_tables_capacitance_and_power():
     read = liberty.parse(liberty.text(library()))
-    template = read.one("lu_table_template")
+    template = read.one("lu_table_template", "delay_3x2")
     assert liberty.index_of(template, 1) == [0.01, 0.05, 0.2]
     assert liberty.index_of(template, 2) == [0.002, 0.04]
     cell = read.one("cell")
     assert float(cell.attributes["cell_leakage_power"]) == 1000.0
     assert float(cell.attributes["area"]) == pytest.approx(283.0464)
     assert float(cell.one("pin", "A").attributes["capacitance"]) == pytest.approx(0.0036)
+    assert float(cell.one("pin", "A").attributes["rise_capacitance"]) == pytest.approx(0.0044)
+    assert float(cell.one("pin", "A").attributes["fall_capacitance"]) == pytest.approx(0.0029)
     output = cell.one("pin", "Y")
     assert output.attributes["max_capacitance"] == "0.04"
     timing = output.one("timing")
     assert (timing.attributes["related_pin"], timing.attributes["timing_sense"]) == ("A", "positive_unate")
     assert liberty.values_of(timing.one("cell_rise")) == [[0.02, 0.021], [0.03, 0.031], [0.04, 0.041]]
     assert liberty.values_of(timing.one("fall_transition")) == [[0.08, 0.081], [0.09, 0.091], [0.1, 0.101]]
+
+
+def test_driver_waveforms_of_each_edge():
+    read = liberty.parse(liberty.text(library()))
+    template = read.one("lu_table_template", "wave_3x3")
+    assert (template.attributes["variable_1"], template.attributes["variable_2"]) == ("input_net_transition", "normalized_voltage")
+    rise, fall = read.all("normalized_driver_waveform")
+    assert rise.attributes["driver_waveform_name"] == "ecl_buf_test_A_rise"
+    assert liberty.values_of(rise)[1] == [0.0, 0.02, 0.09]
+    assert liberty.values_of(fall)[2] == [0.0, 0.16, 0.32]
+    pin = read.one("cell").one("pin", "A")
+    assert pin.attributes["driver_waveform_rise"] == "ecl_buf_test_A_rise"
+    assert pin.attributes["driver_waveform_fall"] == "ecl_buf_test_A_fall"
+    assert "/* thresholds in percent of 2.3444 to 2.6054 V */" in liberty.text(library())
+    assert "normalized_driver_waveform" not in liberty.text(plain())
+
+
+def plain():
+    found = library(shares=())
+    found.cells[0].pins[0].waveforms = {}
+    return found
 
 
 def ragged(found, kind="cell_fall"):
@@ -78,12 +105,19 @@ def ragged(found, kind="cell_fall"):
     (lambda found: found.cells[0].pins[2].arcs[0].tables["cell_fall"].values[0].__setitem__(1, float("nan")), "non-finite"),
     (lambda found: setattr(found.cells[0].pins[0], "capacitance", None), "positive capacitance"),
     (lambda found: setattr(found.cells[0].pins[1], "function", ""), "needs a function"),
+    (lambda found: setattr(found.cells[0].pins[0], "fall_capacitance", 0.0), "rise or fall capacitance"),
+    (lambda found: setattr(found.cells[0].pins[0], "rise_capacitance", float("nan")), "rise or fall capacitance"),
     (lambda found: setattr(found.cells[0].pins[1].arcs[0], "sense", "non_unate"), "timing sense"),
     (lambda found: setattr(found, "slews", (10e-12, 10e-12, 200e-12)), "does not rise"),
     (lambda found: setattr(found, "loads", (2e-15,)), "two or more"),
     (lambda found: setattr(found, "input_threshold", 100.0), "not a percentage"),
     (lambda found: setattr(found, "slew_lower", 80.0), "not below"),
     (lambda found: setattr(found, "cells", []), "needs a cell"),
+    (lambda found: found.cells[0].pins[0].waveforms[1][1].pop(), "not 3 rows of 3 times"),
+    (lambda found: found.cells[0].pins[0].waveforms[0][1].__setitem__(1, (0.0, 40e-12)), "not 3 rows of 3 times"),
+    (lambda found: found.cells[0].pins[0].waveforms[0][1].__setitem__(1, (0.0, 80e-12, 40e-12)), "do not rise"),
+    (lambda found: setattr(found, "shares", (0.01, 0.99, 0.5)), "normalized voltages"),
+    (lambda found: setattr(found, "shares", ()), "no normalized voltages"),
 ])
 def test_bad_library_is_refused(change, says):
     found = copy.deepcopy(library())
