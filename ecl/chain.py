@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from ecl import characterise
+from ecl import characterise, stress
 from ecl.paths import ROOT
 
 CONFIG = "signoff/ecl.toml"
@@ -120,35 +120,16 @@ def nets(kind):
 
 
 def read_waves(path, until):
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"no wave file {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-    if len(names) < 2 or names[0].lower() != "time":
-        raise ChainError(f"garbled wave file {path}: no header")
-    columns = []
-    for name in names[1:]:
-        match = re.fullmatch(r"v\((.+)\)", name, re.I)
-        if not match:
-            raise ChainError(f"garbled wave file {path}: column {name!r} is not a node voltage")
-        columns.append(match[1].lower())
-    if len(set(columns)) != len(columns):
-        raise ChainError(f"garbled wave file {path}: a node recorded twice")
-    missing = [net for kind in KINDS for net in nets(kind) if net not in columns]
+    try:
+        time, waves = stress.read_waves(path)
+    except stress.StressError as error:
+        raise ChainError(str(error)) from None
+    missing = [net for kind in KINDS for net in nets(kind) if net not in waves]
     if missing:
         raise ChainError(f"wave file {path} lacks {', '.join(missing)}")
-    try:
-        data = numpy.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise ChainError(f"garbled wave file {path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise ChainError(f"garbled wave file {path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not numpy.isfinite(data).all() or (numpy.diff(data[:, 0]) <= 0).any():
-        raise ChainError(f"garbled wave file {path}: non-finite samples or a time that does not rise")
-    if data[-1, 0] < until * (1 - 1e-9):
-        raise ChainError(f"wave file {path} ends at {data[-1, 0] * 1e9:.4g} ns, short of {until * 1e9:.4g} ns")
-    return data[:, 0], {net: data[:, at + 1] for at, net in enumerate(columns)}
+    if time[-1] < until * (1 - 1e-9):
+        raise ChainError(f"wave file {path} ends at {time[-1] * 1e9:.4g} ns, short of {until * 1e9:.4g} ns")
+    return time, waves
 
 
 def value_at(time, volts, moment):

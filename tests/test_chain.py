@@ -97,7 +97,7 @@ def test_worst_whichever_comes_first(reverse):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("chain_no_such_waves.txt", "no wave file"),
+    ("chain_no_such_waves.txt", "no waveform file"),
     ("chain_waves_garbled.txt", "garbled"),
     ("chain_waves_truncated.txt", "garbled"),
 ])
