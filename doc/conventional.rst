@@ -150,7 +150,7 @@ A falling output is pulled down by its follower resistor alone, at about V(Y)/R_
 Loaded chain
 ------------
 
-The chain bench (``benches/chain.sp``, post-processed by ``python3 -m ecl.chain``) holds the Liberty to a chain of the extracted cells. Each kind has six cells fed by its own extracted ``ecl_bias`` and ``ecl_vtt`` with 2 pF on VTT. The first cell is driven 0.2 V either side of VREF through 100 Ω and drives only the second. Each later cell drives three A inputs of its own kind and 0.3 pF on Y, and three A inputs and 0.3 pF on Y_N. Every stage is timed as the Liberty defines it, and OpenSTA walks the committed Liberty along the same netlist from the simulated input slew of the second cell. The rows ``chain_stage`` and ``chain_path`` of ``signoff/ecl.toml`` hold each of stages 2 to 6 and the five-stage path to 5 % of the simulated delay or 2 ps. The deck starts from its operating point and runs with the characteriser's gear method and tolerances, which keep every stage within 0.2 ps of a run with 1 ps steps.
+The chain bench (``benches/chain.sp``, post-processed by ``python3 -m ecl.chain``) holds the Liberty to a chain of the extracted cells. Each kind has six cells fed by its own extracted ``ecl_bias`` and ``ecl_vtt`` with 2 pF on VTT. The first cell is driven 0.2 V either side of VREF through 100 Ω and drives only the second. Each later cell drives three A inputs of its own kind and 0.3 pF on Y, and three A inputs and 0.3 pF on Y_N. Every stage is timed as the Liberty defines it, and OpenSTA walks the committed Liberty along the same netlist from the simulated input slew of the second cell. The rows ``chain_stage`` and ``chain_path`` of ``signoff/ecl.toml`` hold each of stages 2 to 6 and the five-stage path to 5 % of the simulated delay or 2 ps. The deck starts from its operating point and runs with the characteriser's gear method and tolerances, which kept every stage within 0.2 ps of a trial run with 1 ps steps at typ_27C (not kept). The figures below come from ``signoff run signoff/ecl.toml`` (``build/signoff/ecl/spec/chain/POINT/chain_stages.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ The chain bench (``benches/chain.sp``, post-processed by ``python3 -m ecl.chain`
      - 63.5 to 64.9 / 60.3 to 61.7 ps
      - 155 to 162 / 162.5 to 162.7 ps
 
-The worst stage is 0.79 of the allowance at typ_27C and 1.19 at slow_125C, and the paths are 0.50 and 0.86 of it. The miss is the rising ``_p3`` stage at slow_125C, 4.9 to 5.9 % fast. That stage driven alone by the chain's own input wave, with three real loads on each output, is 2.8 ps faster than in the chain, so most of the gap comes from the 32 cells that share one ``ecl_bias`` in the chain, which a Liberty characterised with one cell on the bias cannot show. The row stays on the pending list.
+The worst stage is 0.79 of the allowance at typ_27C and 1.19 at slow_125C, and the paths are 0.50 and 0.86 of it. The miss is the rising ``_p3`` stage at slow_125C, 4.9 to 5.9 % fast. Stage 4, replayed alone with the chain's own input wave and three real loads on each output (a trial run, not kept), is 2.8 ps faster than in the chain, so most of the gap comes from the 32 cells that share one ``ecl_bias`` in the chain, which a Liberty characterised with one cell on the bias cannot show. The row stays on the pending list.
 
 Liberty
 -------
