@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from ecl import characterise, stress
+from ecl import characterise, liberty, stress
 from ecl.paths import ROOT
 
 CONFIG = "signoff/ecl.toml"
@@ -157,21 +157,21 @@ def crossing(time, volts, level, rising, begin, end, name):
 
 def read_thresholds(path):
     path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"no Liberty {path}")
-    text = path.read_text()
-    head = re.split(r"\n\s*cell\s*\(", text, maxsplit=1)[0]
+    try:
+        top = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise ChainError(f"{path.name}: {error}") from None
 
     def attribute(name):
-        match = re.search(rf"(?m)^\s*{name}\s*:\s*([^;\s]+)\s*;", head)
-        if not match:
+        text = top.attributes.get(name)
+        if not isinstance(text, str):
             raise ChainError(f"{path.name} has no {name}")
         try:
-            value = float(match[1])
+            value = float(text)
         except ValueError:
-            raise ChainError(f"{path.name}: {name} is {match[1]!r}") from None
+            raise ChainError(f"{path.name}: {name} is {text!r}") from None
         if not math.isfinite(value):
-            raise ChainError(f"{path.name}: {name} is {match[1]!r}")
+            raise ChainError(f"{path.name}: {name} is {text!r}")
         return value
 
     found = {name: {edge: attribute(f"{name}_{edge}") for edge in EDGES} for name in THRESHOLDS}
