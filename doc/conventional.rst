@@ -181,7 +181,7 @@ Liberty
 The tables describe a chain of the cell. A swings between the cell's own output levels, every threshold is a share of a net's own swing, and an input edge has the shape of the edge that Y drives, so the transition that a table reports is the slew with which the next cell is looked up.
 
 * Around the cell sit the extracted ``ecl_bias`` and ``ecl_vtt``, fed by a voltage-controlled copy of VCC, so that their current stays out of the cell's VCC source. VTT, VREF and VCS are therefore not signal pins of the Liberty.
-* The levels of A are the fixed point of a chain of the cell: the DC levels of Y with A driven at them. The characteriser finds them from VREF ± 0.2 V in 14 rounds, the last of which must move neither level by more than 0.1 mV. At typ_27C and slow_125C ``signoff/ecl.toml`` states the same levels for the sign-off, and the characteriser stops if they lie more than 1 mV from the fixed point. Each input pin of the Liberty names its levels in a comment.
+* The levels of A are the fixed point of a chain of the cell: the DC levels of Y with A driven at them. At typ_27C and slow_125C ``signoff/ecl.toml`` states them for the sign-off. The characteriser searches 14 rounds from the stated levels there and from VREF ± 0.2 V at the other points, the last round must move neither level by more than 0.1 mV, and it stops if stated levels lie more than 1 mV from the fixed point. Each input pin of the Liberty names its levels in a comment.
 * Inputs and outputs are timed at 50 % of their levels and slews run from 20 to 80 %, so a path is the sum of its stages. VREF lies below the middle of the levels, at the places in the table below.
 * The input edge of each table row is a normalized driver waveform (``driver_waveform_rise`` and ``driver_waveform_fall`` of A), taken from a first pass of straight ramps: the edge of Y at the load where its own slew equals the row's input slew. The sign-off's arcs check drives A with the same waveforms.
 * The tables have 11 input slews from 10 to 800 ps and 9 loads from 2 to 350 fF, enough for 0.3 pF and three inputs of ``_p3``. Both outputs carry the same load.
