@@ -67,7 +67,7 @@ Pins
    * - A
      - input
      - Metal2
-     - data, compared with VREF
+     - data, compared with VREF; driven by a cell of its kind, between the levels in the Liberty section. A higher level, such as VREF + 0.2 V, puts the source transistor above 1.6 V at 125 °C and 3.57 V.
    * - Y
      - output
      - Metal2

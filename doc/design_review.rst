@@ -329,6 +329,11 @@ These came from the sign-off of the two conventional buffers, their characterisa
      - serious
      - A spans the cell's own levels, with shaped edges and per-edge capacitance.
      - chain bench
+   * - 46
+     - The Pins table gave A no range; at 125 °C and 3.57 V an input at VREF + 0.2 V puts the source transistor above 1.6 V.
+     - serious
+     - The A row bounds A to the levels in the Liberty section.
+     - stress bench, ``vce`` row
 
 Findings of the third review
 ----------------------------
