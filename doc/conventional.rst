@@ -171,7 +171,60 @@ The chain bench (``benches/chain.sp``, post-processed by ``python3 -m ecl.chain`
      - 63.5 to 64.9 / 60.3 to 61.7 ps
      - 155 to 162 / 162.5 to 162.7 ps
 
-The worst stage is 0.79 of the allowance at typ_27C and 1.19 at slow_125C, and the paths are 0.50 and 0.86 of it. The miss is the rising ``_p3`` stage at slow_125C, 4.9 to 5.9 % fast. Stage 4, replayed alone with the chain's own input wave and three real loads on each output (a trial run, not kept), is 2.8 ps faster than in the chain, so most of the gap comes from the 32 cells that share one ``ecl_bias`` in the chain, which a Liberty characterised with one cell on the bias cannot show. The row stays on the pending list.
+The worst stage is 0.79 of the allowance at typ_27C and 1.19 at slow_125C, and the paths are 0.50 and 0.86 of it. The miss is the rising ``_p3`` stage at slow_125C, 4.9 to 5.9 % fast. All 32 cells of a chain share one ``ecl_bias``, twice its rating of 16 gates at 3.0 mW (``doc/bias.rst``). Stage 4, replayed alone with the chain's own input wave and three real loads on each output (a trial run, not kept), is 2.8 ps faster than in the chain, so most of the gap comes from the kick-back of the shared bias, which a Liberty characterised with one cell on the bias cannot show. The row stays on the pending list.
+
+Half of the loads of that chain switch each way, so most of their kick-back on VREF and VCS cancels. The one-way bench (``benches/chain_one_way.sp``, the same post-processing) loads each Y of stages 2 to 6 with three A inputs and either 0.3 pF or no wire capacitance, and each Y_N with a capacitor only, as much as Y (the wire and 15 fF for ``_p1``, 39 fF for ``_p3``), so that every load switches the same way, as in a buffer chain or a clock tree whose Y_N outputs are unused. Cells 2 to 6 and their loads, 16 gates, share one ``ecl_bias`` and ``ecl_vtt`` with 2 pF on VTT. The first cell, which only shapes the edge, has a bias of its own. The rows ``chain_one_way_stage`` and ``chain_one_way_path`` hold the four chains to the same allowance. The figures below come from ``signoff sim signoff/ecl.toml chain_one_way`` at each point (``build/signoff/*/spec/chain_one_way/POINT/chain_stages.txt``), worst stage and five-stage path, ngspice / Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain, edge
+     - typ_27C, worst stage
+     - typ_27C, path
+     - slow_125C, worst stage
+     - slow_125C, path
+   * - ``_p1``, 0.3 pF, rise
+     - 69.2 / 68.0 ps
+     - 343.7 / 339.8 ps
+     - 108.4 / 104.9 ps
+     - 542.4 / 526.6 ps
+   * - ``_p1``, 0.3 pF, fall
+     - 323.1 / 330.7 ps
+     - 1703.6 / 1732.0 ps
+     - 415.3 / 402.2 ps
+     - 1801.2 / 1816.0 ps
+   * - ``_p1``, no wire, rise
+     - 33.5 / 32.2 ps
+     - 166.9 / 161.2 ps
+     - 45.5 / 43.0 ps
+     - 231.3 / 219.6 ps
+   * - ``_p1``, no wire, fall
+     - 54.2 / 53.0 ps
+     - 270.2 / 265.1 ps
+     - 78.6 / 75.4 ps
+     - 383.5 / 376.8 ps
+   * - ``_p3``, 0.3 pF, rise
+     - 45.2 / 41.6 ps
+     - 218.9 / 208.2 ps
+     - 69.0 / 60.3 ps
+     - 334.2 / 306.7 ps
+   * - ``_p3``, 0.3 pF, fall
+     - 142.7 / 145.2 ps
+     - 734.6 / 739.9 ps
+     - 169.4 / 162.6 ps
+     - 826.4 / 816.5 ps
+   * - ``_p3``, no wire, rise
+     - 31.2 / 26.4 ps
+     - 146.4 / 132.3 ps
+     - 44.8 / 35.0 ps
+     - 207.6 / 179.4 ps
+   * - ``_p3``, no wire, fall
+     - 48.6 / 44.1 ps
+     - 236.3 / 220.3 ps
+     - 78.5 / 64.3 ps
+     - 356.9 / 321.2 ps
+
+The worst stage is 2.41 allowances at typ_27C and 4.39 at slow_125C, and the worst paths 1.92 and 2.71. The Liberty is the faster in every miss, so a path that is too slow passes timing. The error grows from stage to stage: as the edge runs down the chain, every gate that switches returns the base charge of its reference transistor to VREF (in the ``_p3`` chain without wire at slow_125C, up to 0.16 mA over about 200 ps), and VREF moves about 10 mV up on the rising edge and 7 mV down on the falling one, with 7 and 6 mV on VCS. In that chain with VREF and VCS held at their DC values, stage 6 takes 35.5 ps rising and 64.6 ps falling, timed at each net's own mid-swing, against 35.0 and 64.3 ps in the Liberty (trial runs on the extracted cells, not kept). Both rows stay on the pending list until ``ecl_bias`` drives VREF and VCS stiffly enough.
 
 Liberty
 -------

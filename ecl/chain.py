@@ -18,13 +18,33 @@ LIBERTY = "lib/ecl_{corner}.lib"
 WAVES = "chain_waves.txt"
 TABLE = "chain_stages.txt"
 
-KINDS = {"p1": "ecl_buf_conv_p1", "p3": "ecl_buf_conv_p3"}
 EDGES = ("rise", "fall")
 CELLS = 6
 STAGES = range(2, CELLS + 1)
-LOAD_PF = 0.3
+# besides the next cell of the chain, so that every Y of stages 2 to 6 drives three A inputs
 DUMMIES_Y = {**{stage: 2 for stage in range(2, CELLS)}, CELLS: 3}
-DUMMIES_Y_N = 3
+
+
+@dataclass(frozen=True)
+class Chain:
+    cell: str
+    wire_pf: float  # capacitor on each Y of stages 2 to 6
+    y_n_inputs: int  # A inputs on each Y_N
+    y_n_pf: float  # capacitor on each Y_N
+
+
+# the chains of each deck, by the deck's name; net NAME of chain C is NAME_C in the deck
+SETUPS = {
+    # loads on both outputs, so that half of them switch each way
+    "chain": {"p1": Chain("ecl_buf_conv_p1", 0.3, 3, 0.3), "p3": Chain("ecl_buf_conv_p3", 0.3, 3, 0.3)},
+    # every load switches one way: Y_N carries a capacitor only, the wire and three input capacitances
+    "chain_one_way": {
+        "p1_wire": Chain("ecl_buf_conv_p1", 0.3, 0, 0.315),
+        "p1_bare": Chain("ecl_buf_conv_p1", 0.0, 0, 0.015),
+        "p3_wire": Chain("ecl_buf_conv_p3", 0.3, 0, 0.339),
+        "p3_bare": Chain("ecl_buf_conv_p3", 0.0, 0, 0.039),
+    },
+}
 
 ALLOWANCE_SHARE = 0.05
 ALLOWANCE_LEAST = 2e-12
@@ -53,7 +73,7 @@ class Thresholds:
 
 @dataclass(frozen=True)
 class Stage:
-    kind: str
+    chain: str  # the chain's name in its deck
     edge: str
     stage: int
     simulated: float
@@ -97,6 +117,14 @@ def number(word):
     return float(match[1]) * SUFFIXES.get(match[2], 1)
 
 
+def chains_of(deck):
+    """the chains of a deck, by its name"""
+    name = Path(deck).stem
+    if name not in SETUPS:
+        raise ChainError(f"no chains are known for the deck {name}; known: {', '.join(SETUPS)}")
+    return SETUPS[name]
+
+
 def read_deck(path):
     """(first edge of A1, half period) from the deck's .param line"""
     path = Path(path)
@@ -119,12 +147,12 @@ def nets(kind):
     return [f"a1_{kind}"] + [f"y{cell}_{kind}" for cell in range(1, CELLS + 1)] + [f"vref_{kind}"]
 
 
-def read_waves(path, until):
+def read_waves(path, until, chains):
     try:
         time, waves = stress.read_waves(path)
     except stress.StressError as error:
         raise ChainError(str(error)) from None
-    missing = [net for kind in KINDS for net in nets(kind) if net not in waves]
+    missing = [net for kind in chains for net in nets(kind) if net not in waves]
     if missing:
         raise ChainError(f"wave file {path} lacks {', '.join(missing)}")
     if time[-1] < until * (1 - 1e-9):
@@ -287,8 +315,8 @@ def simulate(time, waves, kind, edge, edge_at, half, window, thresholds):
 # OpenSTA
 
 
-def verilog(kind):
-    cell = KINDS[kind]
+def verilog(kind, chain):
+    cell = chain.cell
     lines = [f"module chain_{kind} (a, y);", "  input a;", "  output y;"]
     wires = [f"y{stage}" for stage in STAGES[:-1]] + [f"yn{stage}" for stage in STAGES]
     lines.append(f"  wire {', '.join(wires)};")
@@ -298,21 +326,22 @@ def verilog(kind):
         lines.append(f"  {cell} u{stage} (.A({given}), .Y({output}), .Y_N(yn{stage}));")
         for count in range(DUMMIES_Y[stage]):
             lines.append(f"  {cell} dummy{stage}_{count + 1} (.A({output}));")
-        for count in range(DUMMIES_Y_N):
+        for count in range(chain.y_n_inputs):
             lines.append(f"  {cell} dummyn{stage}_{count + 1} (.A(yn{stage}));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
 
-def script(kind, liberty, slews, reports):
-    loaded = [f"y{stage}" for stage in STAGES[:-1]] + ["y"] + [f"yn{stage}" for stage in STAGES]
+def script(kind, chain, liberty, slews, reports):
+    loaded = [f"y{stage}" for stage in STAGES[:-1]] + ["y"]
     lines = [
         f"read_liberty {{{liberty}}}",
         f"read_verilog chain_{kind}.v",
         f"link_design chain_{kind}",
         f"set_input_transition -rise {slews['rise'] * 1e9:.6g} [get_ports a]",
         f"set_input_transition -fall {slews['fall'] * 1e9:.6g} [get_ports a]",
-        f"set_load {LOAD_PF:g} [get_nets {{{' '.join(loaded)}}}]",
+        f"set_load {chain.wire_pf:g} [get_nets {{{' '.join(loaded)}}}]",
+        f"set_load {chain.y_n_pf:g} [get_nets {{{' '.join(f'yn{stage}' for stage in STAGES)}}}]",
     ]
     for edge in EDGES:
         lines.append(f"report_checks -unconstrained -{edge}_from [get_ports a] -to [get_ports y] -format json > {reports[edge]}")
@@ -347,7 +376,7 @@ def read_report(path, kind, edge):
     return found
 
 
-def walk(kind, liberty, slews, folder):
+def walk(kind, chain, liberty, slews, folder):
     """{edge: ({stage: (delay, slew out)}, path)} of the Liberty along the chain"""
     program = shutil.which("sta")
     if not program:
@@ -356,8 +385,8 @@ def walk(kind, liberty, slews, folder):
     reports = {edge: f"chain_{kind}_{edge}.json" for edge in EDGES}
     for name in reports.values():
         (folder / name).unlink(missing_ok=True)
-    (folder / f"chain_{kind}.v").write_text(verilog(kind))
-    (folder / f"chain_{kind}.tcl").write_text(script(kind, Path(liberty).resolve(), slews, reports))
+    (folder / f"chain_{kind}.v").write_text(verilog(kind, chain))
+    (folder / f"chain_{kind}.tcl").write_text(script(kind, chain, Path(liberty).resolve(), slews, reports))
     done = subprocess.run([program, "-no_init", "-no_splash", "-exit", f"chain_{kind}.tcl"], cwd=folder,
                           capture_output=True, text=True)
     (folder / f"chain_{kind}.sta.log").write_text(done.stdout + done.stderr)
@@ -378,21 +407,22 @@ def walk(kind, liberty, slews, folder):
 # figures
 
 
-def evaluate(deck, folder, corner, vdd, parameters, config=CONFIG, liberty=None):
+def evaluate(deck, folder, corner, vdd, parameters, config=CONFIG, liberty=None, chains=None):
     folder = Path(folder)
     liberty = Path(liberty) if liberty else ROOT / LIBERTY.format(corner=corner)
+    chains = chains if chains is not None else chains_of(deck)
     edge_at, half = read_deck(deck)
     thresholds = read_thresholds(liberty)
-    time, waves = read_waves(folder / WAVES, edge_at + 2 * half)
+    time, waves = read_waves(folder / WAVES, edge_at + 2 * half, chains)
 
     stages, paths = [], {}
-    for kind, cell in KINDS.items():
-        window = input_window(cell, corner, vdd, parameters, config)
+    for kind, chain in chains.items():
+        window = input_window(chain.cell, corner, vdd, parameters, config)
         simulated, input_slews = {}, {}
         for edge in EDGES:
             simulated[edge] = simulate(time, waves, kind, edge, edge_at, half, window, thresholds)
             input_slews[edge] = simulated[edge][2]
-        walked = walk(kind, liberty, input_slews, folder)
+        walked = walk(kind, chain, liberty, input_slews, folder)
         for edge in EDGES:
             timed, path, _ = simulated[edge]
             lib_stages, lib_path = walked[edge]
@@ -407,17 +437,17 @@ def figures(stages, paths):
     lines = [f"stage_error_ratio = {worst((one.liberty, one.simulated) for one in stages)[0]:.4f}",
              f"path_error_ratio = {worst((lib, sim) for sim, lib in paths.values())[0]:.4f}"]
     for (kind, edge), (path, lib_path) in paths.items():
-        _, error, simulated = worst((one.liberty, one.simulated) for one in stages if (one.kind, one.edge) == (kind, edge))
+        _, error, simulated = worst((one.liberty, one.simulated) for one in stages if (one.chain, one.edge) == (kind, edge))
         lines += [f"{kind}_{edge}_path_ps = {path * 1e12:.2f}", f"{kind}_{edge}_path_lib_ps = {lib_path * 1e12:.2f}",
                   f"{kind}_{edge}_stage_error_pct = {100 * error / simulated:.2f}"]
     return lines
 
 
 def table(stages):
-    lines = [f"{'kind':<5}{'edge':<6}{'stage':>6}{'ngspice ps':>12}{'Liberty ps':>12}{'error %':>9}{'ratio':>7}"
+    lines = [f"{'chain':<9}{'edge':<6}{'stage':>6}{'ngspice ps':>12}{'Liberty ps':>12}{'error %':>9}{'ratio':>7}"
              f"{'slew in ps':>12}{'slew out ps':>13}{'Liberty slew out ps':>21}"]
     for one in stages:
-        lines.append(f"{one.kind:<5}{one.edge:<6}{one.stage:>6}{one.simulated * 1e12:>12.2f}{one.liberty * 1e12:>12.2f}"
+        lines.append(f"{one.chain:<9}{one.edge:<6}{one.stage:>6}{one.simulated * 1e12:>12.2f}{one.liberty * 1e12:>12.2f}"
                      f"{100 * one.error / one.simulated:>+9.2f}{one.ratio:>7.2f}{one.slew_in * 1e12:>12.2f}"
                      f"{one.slew_out * 1e12:>13.2f}{one.liberty_slew_out * 1e12:>21.2f}")
     return "\n".join(lines) + "\n"

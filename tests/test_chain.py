@@ -12,6 +12,7 @@ CONFIG = CASES / "chain_config.toml"
 WAVES = CASES / "chain_waves.txt"
 THRESHOLDS = CASES / "chain_thresholds.lib"
 LIBERTY = CASES / "chain_p1.lib"
+BOTH_WAYS = chain.SETUPS["chain"]
 
 # the synthetic nets of tests/cases/chain_waves.txt go from 2.45 to 2.75 V in straight ramps; cell k rises
 # from 1000 + 150 (k - 1) ps over 80 + 20 k ps and falls from 5000 + 300 (k - 1) ps over 200 + 40 k ps
@@ -35,12 +36,12 @@ def hand_stages(edge):
 
 def synthetic(kind, edge, waves=WAVES):
     edge_at, half = chain.read_deck(DECK)
-    time, found = chain.read_waves(waves, edge_at + 2 * half)
-    window = chain.input_window(chain.KINDS[kind], "typ_27C", 3.4, {"window_low": 1.0}, CONFIG)
+    time, found = chain.read_waves(waves, edge_at + 2 * half, BOTH_WAYS)
+    window = chain.input_window(BOTH_WAYS[kind].cell, "typ_27C", 3.4, {"window_low": 1.0}, CONFIG)
     return chain.simulate(time, found, kind, edge, edge_at, half, window, chain.read_thresholds(THRESHOLDS))
 
 
-@pytest.mark.parametrize("kind", chain.KINDS)
+@pytest.mark.parametrize("kind", BOTH_WAYS)
 @pytest.mark.parametrize("edge", chain.EDGES)
 def test_synthetic_stages(kind, edge):
     stages, path, slew = synthetic(kind, edge)
@@ -103,12 +104,12 @@ def test_worst_whichever_comes_first(reverse):
 ])
 def test_bad_wave_files_fail(name, message):
     with pytest.raises(chain.ChainError, match=message):
-        chain.read_waves(CASES / name, 9e-9)
+        chain.read_waves(CASES / name, 9e-9, BOTH_WAYS)
 
 
 def test_waves_that_end_early_fail():
     with pytest.raises(chain.ChainError, match="short of"):
-        chain.read_waves(WAVES, 10e-9)
+        chain.read_waves(WAVES, 10e-9, BOTH_WAYS)
 
 
 def test_a_net_that_never_crosses_fails():
@@ -166,9 +167,9 @@ def bilinear(liberty, table, slew, load):
 
 def test_walk_against_the_tables(tmp_path):
     slews = {"rise": 47e-12, "fall": 133e-12}
-    walked = chain.walk("p1", LIBERTY, slews, tmp_path)
+    walked = chain.walk("p1", BOTH_WAYS["p1"], LIBERTY, slews, tmp_path)
     pin = float(re.search(r"pin \(A\) \{[^}]*capacitance : ([\d.]+);", LIBERTY.read_text())[1])
-    load = chain.LOAD_PF + 3 * pin
+    load = BOTH_WAYS["p1"].wire_pf + 3 * pin
     for edge, delay_table, slew_table in (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition")):
         stages, path = walked[edge]
         delay, slew = stages[2]
@@ -183,10 +184,40 @@ def test_sta_failing_fails(tmp_path):
     broken = tmp_path / "broken.lib"
     broken.write_text(LIBERTY.read_text()[:5000])
     with pytest.raises(chain.ChainError, match="sta"):
-        chain.walk("p1", broken, {"rise": 50e-12, "fall": 50e-12}, tmp_path)
+        chain.walk("p1", BOTH_WAYS["p1"], broken, {"rise": 50e-12, "fall": 50e-12}, tmp_path)
 
 
 def test_sta_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(chain.ChainError, match="sta is not on the PATH"):
-        chain.walk("p1", LIBERTY, {"rise": 50e-12, "fall": 50e-12}, tmp_path)
+        chain.walk("p1", BOTH_WAYS["p1"], LIBERTY, {"rise": 50e-12, "fall": 50e-12}, tmp_path)
+
+
+def test_chains_by_deck():
+    assert chain.chains_of(ROOT / "benches" / "chain.sp") is BOTH_WAYS
+    assert set(chain.chains_of(ROOT / "benches" / "chain_one_way.sp")) == {"p1_wire", "p1_bare", "p3_wire", "p3_bare"}
+    with pytest.raises(chain.ChainError, match="no chains are known for the deck nokit_chain"):
+        chain.chains_of("benches/nokit_chain.sp")
+
+
+def test_one_way_deck_writes_every_net():
+    deck = (ROOT / "benches" / "chain_one_way.sp").read_text()
+    written = re.search(r"^wrdata \S+ (.*)$", deck, re.M)[1].split()
+    for name in chain.SETUPS["chain_one_way"]:
+        for net in chain.nets(name):
+            assert f"v({net})" in written
+    with pytest.raises(chain.ChainError, match="lacks a1_p1_wire"):
+        chain.read_waves(WAVES, 9e-9, chain.SETUPS["chain_one_way"])
+
+
+@pytest.mark.parametrize("name", ["p1_wire", "p1_bare"])
+def test_one_way_walk_against_the_tables(tmp_path, name):
+    one_way = chain.SETUPS["chain_one_way"][name]
+    slews = {"rise": 47e-12, "fall": 133e-12}
+    walked = chain.walk(name, one_way, LIBERTY, slews, tmp_path)
+    assert "dummyn" not in (tmp_path / f"chain_{name}.v").read_text()
+    pin = float(re.search(r"pin \(A\) \{[^}]*capacitance : ([\d.]+);", LIBERTY.read_text())[1])
+    load = one_way.wire_pf + 3 * pin
+    for edge, delay_table in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        stages, _ = walked[edge]
+        assert stages[2][0] * 1e9 == pytest.approx(bilinear(LIBERTY, delay_table, slews[edge] * 1e9, load), rel=2e-3)
