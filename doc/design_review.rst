@@ -334,6 +334,11 @@ These came from the sign-off of the two conventional buffers, their characterisa
      - serious
      - The A row bounds A to the levels in the Liberty section.
      - stress bench, ``vce`` row
+   * - 47
+     - With 16 gates on one ``ecl_bias`` switching one way, VREF moves 10 mV and VCS 7 mV, and the Liberty is up to 22 % fast.
+     - serious
+     - Open. ``ecl_bias`` must drive VREF and VCS more stiffly.
+     - one-way chain bench; pending ``chain_one_way_*``
 
 Findings of the third review
 ----------------------------
