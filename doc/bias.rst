@@ -646,7 +646,7 @@ The DC load is small. Each source draws only its base current from VCS, and each
 Misses and open items
 ---------------------
 
-- The kick-back of 16 gates switching together (26 to 33 mV on VREF with 50 ps edges after extraction) is well above a few millivolts.
+- The kick-back of 16 gates switching together (26 to 33 mV on VREF with 50 ps edges after extraction) is well above a few millivolts. On chains whose loads all switch one way it makes the Liberty of the conventional buffers up to 22 % fast (``doc/conventional.rst``).
 - The figures above the comparison twin were made with the ideal VTT source that stood in before ``ecl_vtt``. The sign-off runs on ``ecl_vtt`` are in ``doc/vtt.rst``.
 - Centring on the settled levels of a loaded chain at every corner. VREF is set on the design point's settled mid-swing at 27 °C and 3.4 V, and its slope is 0.06 to 0.09 mV/°C above the design point's.
 - The replica runs at the switch current of the plain cross-coupled point (65 µA). A source at another current per emitter on the same VCS (the speed-up capacitor variant's 100 µA) sees a VBE about 11 mV higher, so its emitter resistor must drop 0.089 V rather than 0.1 V.

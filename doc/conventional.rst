@@ -173,7 +173,7 @@ The chain bench (``benches/chain.sp``, post-processed by ``python3 -m ecl.chain`
 
 The worst stage is 0.79 of the allowance at typ_27C and 1.19 at slow_125C, and the paths are 0.50 and 0.86 of it. The miss is the rising ``_p3`` stage at slow_125C, 4.9 to 5.9 % fast. All 32 cells of a chain share one ``ecl_bias``, twice its rating of 16 gates at 3.0 mW (``doc/bias.rst``). Stage 4, replayed alone with the chain's own input wave and three real loads on each output (a trial run, not kept), is 2.8 ps faster than in the chain, so most of the gap comes from the kick-back of the shared bias, which a Liberty characterised with one cell on the bias cannot show. The row stays on the pending list.
 
-Half of the loads of that chain switch each way, so most of their kick-back on VREF and VCS cancels. The one-way bench (``benches/chain_one_way.sp``, the same post-processing) loads each Y of stages 2 to 6 with three A inputs and either 0.3 pF or no wire capacitance, and each Y_N with a capacitor only, as much as Y (the wire and 15 fF for ``_p1``, 39 fF for ``_p3``), so that every load switches the same way, as in a buffer chain or a clock tree whose Y_N outputs are unused. Cells 2 to 6 and their loads, 16 gates, share one ``ecl_bias`` and ``ecl_vtt`` with 2 pF on VTT. The first cell, which only shapes the edge, has a bias of its own. The rows ``chain_one_way_stage`` and ``chain_one_way_path`` hold the four chains to the same allowance. The figures below come from ``signoff sim signoff/ecl.toml chain_one_way`` at each point (``build/signoff/*/spec/chain_one_way/POINT/chain_stages.txt``), worst stage and five-stage path, ngspice / Liberty.
+Half of the loads of that chain switch each way, so most of their kick-back on VREF and VCS cancels. The one-way bench (``benches/chain_one_way.sp``, the same post-processing) loads each Y of stages 2 to 6 with three A inputs and either 0.3 pF or no wire capacitance, and each Y_N with a capacitor only, as much as Y (the wire and 15 fF for ``_p1``, 39 fF for ``_p3``), so that every load switches the same way, as in a buffer chain or a clock tree whose Y_N outputs are unused. Cells 2 to 6 and their loads, 16 gates, share one ``ecl_bias`` and ``ecl_vtt`` with 2 pF on VTT. The first cell, which only shapes the edge, has a bias of its own. The rows ``chain_one_way_stage`` and ``chain_one_way_path`` hold the four chains to the same allowance. The figures below come from ``signoff run signoff/ecl.toml`` (``build/signoff/ecl/spec/chain_one_way/POINT/chain_stages.txt``), worst stage and five-stage path, ngspice / Liberty.
 
 .. list-table::
    :header-rows: 1
