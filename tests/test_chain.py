@@ -221,3 +221,15 @@ def test_one_way_walk_against_the_tables(tmp_path, name):
     for edge, delay_table in (("rise", "cell_rise"), ("fall", "cell_fall")):
         stages, _ = walked[edge]
         assert stages[2][0] * 1e9 == pytest.approx(bilinear(LIBERTY, delay_table, slews[edge] * 1e9, load), rel=2e-3)
+
+
+def test_one_way_loads_match_the_deck():
+    deck = (ROOT / "benches" / "chain_one_way.sp").read_text()
+    extra = {kind: chain.number(added) for kind, added in
+             re.findall(r"^\.subckt oneway_(p\d) .*?^cyn yn vee \{wire \+ (\w+)\}", deck, re.M | re.S)}
+    assert set(extra) == {"p1", "p3"}
+    for name, one_way in chain.SETUPS["chain_one_way"].items():
+        wires = [chain.number(word) for word in re.findall(rf"^x[2-6]_{name} .* oneway_\w+ wire=(\S+)$", deck, re.M)]
+        assert len(wires) == 5 and wires == pytest.approx([one_way.wire_pf * 1e-12] * 5, abs=1e-18)
+        assert one_way.y_n_pf * 1e-12 == pytest.approx(one_way.wire_pf * 1e-12 + extra[name[:2]], abs=1e-18)
+        assert one_way.cell == f"ecl_buf_conv_{name[:2]}"
