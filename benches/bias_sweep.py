@@ -86,7 +86,9 @@ def bench_deck(corner, temperature, vcc, extra=(), nodes=(), gates=GATES):
 
 def gate_deck(corner, temperature, vcc):
     lines = ["ecl_bias and ecl_vtt feeding one cross-coupled stage"] + spice.corner_lines(corner)
-    lines += [f".temp {temperature}", CDL.read_text(), VTT_CDL.read_text()]
+    # gmin a hundred times the default: the operating point from zero failed at 125 C and 3.57 V on the
+    # typical corner with the sink loop of ecl_bias
+    lines += [f".temp {temperature}", ".option gmin=1e-10", CDL.read_text(), VTT_CDL.read_text()]
     lines += POINT.read_text().splitlines()
     lines += [f"vvcc vcc 0 {vcc}", "vvee vee 0 0", "xbias vcc vee vtt vref vcs ecl_bias", "xvtt vcc vee vtt vref vcs ecl_vtt"]
     lines += ["bin in 0 v='v(vref) + 0.15'", f"vcascode vcas 0 {vcc - 0.85:.4f}"]

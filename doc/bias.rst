@@ -1,7 +1,7 @@
 Bias cell ecl_bias
 ==================
 
-``ecl_bias`` makes VREF and VCS for the row tracks. VREF comes from a replica of the cross-coupled output stage at the design point (``tech/design.toml``, table ``apd.p1``) and sits on the mid-swing of the levels settled within a cycle, following them with temperature. VCS is one replica VBE above VEE plus a nearly flat drop of 0.1 V, so every current source of the library carries the design point's tail current with its emitter resistor dropping that flat voltage. While VCC rises from 0 V, a clamp holds VCS down to what the room of a series-gated stack allows, so no current source saturates during power-up and none is left without VCS once its stack can conduct. The schematic is ``cdl/ecl_bias.cdl``, written by hand.
+``ecl_bias`` makes VREF and VCS for the row tracks. VREF comes from a replica of the cross-coupled output stage at the design point (``tech/design.toml``, table ``apd.p1``) and sits on the mid-swing of the levels settled within a cycle, following them with temperature. VCS is one replica VBE above VEE plus a nearly flat drop of 0.1 V, so every current source of the library carries the design point's tail current with its emitter resistor dropping that flat voltage. While VCC rises from 0 V, a clamp holds VCS down to what the room of a series-gated stack allows, so no current source saturates during power-up and none is left without VCS once its stack can conduct. Both outputs have local feedback around their followers, so that they hold against the kick-back of 16 gates switching together from a few tens of MHz up. The schematic is ``cdl/ecl_bias.cdl``, written by hand.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ Bias cell ecl_bias
      - termination rail made by ``ecl_vtt``, into which the replica followers sink
    * - VREF
      - output
-     - reference of single-ended inputs, VCC - 0.938 V at 27 °C
+     - reference of single-ended inputs, VCC - 0.937 V at 27 °C
    * - VCS
      - output
      - base voltage of every current source, VEE + 0.877 V at 27 °C
@@ -30,7 +30,7 @@ The figures in the port table are those of the typical corner at 3.4 V (run ``bu
 Layout
 ------
 
-The cell is 106.08 µm wide (221 sites) and 22.68 µm high, 2405.9 µm² (``ecl_bias.area_um2``). It is drawn in two groups, each with its HBTs in the three tiers of the row template and its resistors side by side beside them, so that the wiring of each group stays within it, and the two cap_cmim lie over the resistors. Every wire, via and resistor contact carries its worst current (both corners, -40 to 125 °C, 3.23 to 3.57 V, 16 gates at 3 mW on the tracks, with a 25 % margin) within the current-density table of the row template, and a test holds the drawn wiring to that table. The 0.93 mA of the followers and XRTERM run on a 1.2 µm bus of their own, so the 0.6 µm VREF track carries only the gates' base current. ``layout/ecl_bias.py`` draws it, and ``make gds lef`` builds ``build/gds/ecl_bias.gds`` and the LEF.
+The cell is 216.00 µm wide (450 sites) and 22.68 µm high, 4898.9 µm² (``ecl_bias.area_um2``). It is drawn in four groups, each with its HBTs in the three tiers of the row template and its resistors side by side beside them, so that the wiring of each group stays within it: the VCS followers with their load, the rail with the replica source and the clamp, the VREF replica, and the VREF followers with their sense resistors, termination and sink. The seven cap_cmim lie over the devices, each near the nets it joins. Every wire, via and resistor contact carries its worst current (both corners, -40 to 125 °C, 3.23 to 3.57 V, 16 gates at 3 mW on the tracks, with a 25 % margin) within the current-density table of the row template, and a test holds the drawn wiring to that table. The 1.90 mA of the followers runs on a 2.4 µm bus of their own to XRTERM, XRMIR and XQSINK, so the 0.6 µm VREF track carries only the gates' base current. The same 1.90 mA enters the 2.4 µm VTT track, within its 2.4 mA. ``layout/ecl_bias.py`` draws it, and ``make gds lef`` builds ``build/gds/ecl_bias.gds`` and the LEF.
 
 .. figure:: images/ecl_bias.png
 
@@ -41,11 +41,15 @@ Circuit
 
 VCS is built in three steps. A three-diode rail (``rail``) is fed from VCC through XRFEED. From that rail XRTOP1 and XRTOP2 feed a diode pair and a flat-drop resistor, XQTOP, XQREP and XRFLAT. XQREP and XRFLAT are a replica of a 1.0 mW current source (one emitter at 65 µA, 1538 Ω), so its base node ``vcsi`` is the VCS that the library needs. Because the current in XRTOP1 and XRTOP2 is set by one VBE of the rail against the diode path below it, the flat drop depends only weakly on VCC. The output followers XQOUT and XQOUT2 (five emitters) have their base one diode above ``vcsi``. Their load is XQLOAD with XRLOAD, a four-emitter copy of the replica source, and XRBLEED, about five replica currents in all, so the followers run at the density of XQTOP and VCS equals ``vcsi``.
 
+XQLOAD is a diode at DC through XRLB. Above a few tens of MHz, XCLB drives its base from the follower collector ``vcsc``, where XROUT turns any change of the follower current into a voltage, so XQLOAD sinks more current while VCS rises and less while it falls. XCLOAD bypasses XRLOAD at those frequencies, and XCVCSB holds the base of the followers to VEE, so that VCS does not follow its own kick-back through them.
+
 The follower collector is fed through the diode XQODIO and XROUT. While the clamp holds VCS low the follower carries little current, and the diode keeps it below 1.6 V collector to emitter. XRBYP1 and XRBYP2 bypass the diode at very low current, because at VCC near 1 V the diode drop alone would saturate the follower. XRBLEED keeps enough current in the follower during the ramp for the diode to conduct.
 
-VREF is built like the reference side of a gate. XQSRC with XRSRC is a current source of a 1.0 mW gate, biased from VCS, so it carries the design point's tail current at every corner and temperature. That current flows through XRLEVEL (the gate's level resistor), the switch XQSW with its base on VREF, the cascode XQCAS with its base at VCC, and XRHALF, half of the gate's collector resistor, so the node ``half`` sits half a collector swing below VCC. The followers XQFOL1 and XQFOL2 (eight emitters) drive VREF and are terminated to VTT through XRTERM. XRTERM sets about 108 µA an emitter at 27 °C, which puts VCC - VREF on the design point's settled mid-swing, 0.9382 V. That current is close to the geometric mean of the design point's on and off follower currents (110.7 µA).
+VREF is built like the reference side of a gate. XQSRC with XRSRC is the current source of four 1.0 mW gates, biased from VCS, so it carries four times the design point's tail current at every corner and temperature. That current flows through XRLEVEL (a quarter of the gate's level resistor), the switch XQSW with its base on VREF, the cascode XQCAS with its base at VCC, and XRHALF, an eighth of the gate's collector resistor, so the node ``half`` sits half a collector swing below VCC at a quarter of the impedance of a single replica. XCHALF holds ``half`` to VCC at high frequency. The followers XQFOL1 to XQFOL4 (16 emitters) drive VREF and give their current to XRTERM, the termination to VTT, to XRMIR with the diode XQMD, and to the sink XQSINK, which mirrors XQMD four times. XRMIR and XRTERM both carry a current set by VREF - VTT, so the follower current tracks the termination of a gate. The followers carry about 119 µA an emitter at 27 °C, which puts VCC - VREF on the design point's settled mid-swing, 0.9382 V.
 
-The ramp clamp compares ``vcsb``, the base node of the VCS followers, with ``cref``. XQCM with XRCM1 and XRCM2 multiplies its VBE by about 1.5 and hangs ``cref`` that far below VCC, with XRCB drawing its current. XQCA (diode-connected, from ``vcsb``) and XQCB (base on ``cref``, collector through the diode XQCD) share the tail XRCT. At the full supply ``cref`` lies well above ``vcsb`` and XQCB carries the tail. While VCC rises, ``cref`` is the lower of the two, XQCA takes the tail current from ``vcsb`` and holds it at ``cref``, so VCS follows VCC about 1.5 VBE plus one follower VBE below it, which is the room of a latch stack (data level, level-2 follower, clock switch). At VCC below about 2 V, XQCA and XRCT alone hold ``vcsb`` near one VBE above VEE, so VCS stays at a few hundred millivolts while the stacks have no room at all (0.36 V at VCC = 2.0 V on the slow corner at -40 °C, run ``build/spice/bias_ramp_slow_m40_3p23_100ns`` below). XCREF holds VREF to VCC and XCCS holds VCS to VEE against switching kick-back.
+Each follower has its own collector resistor, XRSENSE1 to XRSENSE4. When a gate returns charge to VREF, the follower current falls and the collector of XQFOL1 rises, and XCSINK carries that step to the base of XQSINK, whose DC bias comes through XRBIAS. XQSINK then sinks the charge. The loop lowers the output impedance of VREF from about 65 Ω to about 10 Ω at 125 °C on the slow corner between 0.1 and 3 GHz (AC runs of the schematic, not kept), and XCREF takes over above that. The sense resistors drop at most 0.50 V, which leaves the followers at most 0.35 V of forward base-collector bias at -40 °C and 3.57 V.
+
+The ramp clamp compares ``vcsb``, the base node of the VCS followers, with ``cref``. XQCM with XRCM1 and XRCM2 multiplies its VBE by about 1.5 and hangs ``cref`` that far below VCC, with XRCB drawing its current. XQCA (diode-connected, from ``vcsb``) and XQCB (base on ``cref``, collector through the diode XQCD) share the tail XRCT. At the full supply ``cref`` lies well above ``vcsb`` and XQCB carries the tail. While VCC rises, ``cref`` is the lower of the two, XQCA takes the tail current from ``vcsb`` and holds it at ``cref``, so VCS follows VCC about 1.5 VBE plus one follower VBE below it, which is the room of a latch stack (data level, level-2 follower, clock switch). At VCC below about 2 V, XQCA and XRCT alone hold ``vcsb`` near one VBE above VEE, so VCS stays at a few hundred millivolts while the stacks have no room at all (0.36 V at VCC = 2.0 V on the slow corner at -40 °C, run ``build/spice/bias_ramp_slow_m40_3p23_100ns`` below). XCREF holds VREF to VCC and XCCS holds VCS to VEE at the highest frequencies.
 
 .. list-table::
    :header-rows: 1
@@ -95,13 +99,25 @@ The ramp clamp compares ``vcsb``, the base node of the VCS followers, with ``cre
      - rppd 1.35 × 10.165 µm
      - 2.00 kΩ
    * - XQLOAD
-     - load of the followers, copy of the replica source
+     - load of the followers, copy of the replica source, driven from ``vcsc``
      - npn13G2, Nx = 4
      -
+   * - XRLB
+     - DC bias of the XQLOAD base from VCS
+     - rppd 0.5 × 3.62 µm
+     - 2.00 kΩ
+   * - XCLB
+     - drive of the XQLOAD base from ``vcsc``
+     - cap_cmim 18.5 × 18 µm
+     - about 0.5 pF
    * - XRLOAD
      - emitter resistor of XQLOAD
      - rppd 2 × 2.70 µm
      - 385 Ω
+   * - XCLOAD
+     - bypass of XRLOAD
+     - cap_cmim 37 × 18 µm
+     - about 1.0 pF
    * - XRBLEED
      - bleed of the followers
      - rppd 0.5 × 18.80 µm
@@ -110,6 +126,10 @@ The ramp clamp compares ``vcsb``, the base node of the VCS followers, with ``cre
      - VCS decoupling to VEE
      - cap_cmim 10 × 10 µm
      - about 150 fF
+   * - XCVCSB
+     - holds the base of the VCS followers to VEE
+     - cap_cmim 18.5 × 18 µm
+     - about 0.5 pF
    * - XQCM
      - VBE multiplier of the clamp reference
      - npn13G2, Nx = 1
@@ -135,43 +155,71 @@ The ramp clamp compares ``vcsb``, the base node of the VCS followers, with ``cre
      - rppd 1 × 22.935 µm
      - 6.00 kΩ
    * - XQSRC
-     - replica switch current, a 1.0 mW source
-     - npn13G2, Nx = 1
+     - replica switch current, four 1.0 mW sources
+     - npn13G2, Nx = 4
      -
    * - XRSRC
      - its emitter resistor
-     - rppd 1 × 5.68 µm
-     - 1538 Ω
+     - rppd 4 × 5.655 µm
+     - 385 Ω
    * - XRLEVEL
-     - level resistor of a 1.0 mW gate
-     - rppd 0.5 × 17.68 µm
-     - 9.23 kΩ
+     - level resistor of four 1.0 mW gates
+     - rppd 2 × 17.525 µm
+     - 2.31 kΩ
    * - XQSW
      - reference switch, base on VREF
-     - npn13G2, Nx = 1
+     - npn13G2, Nx = 4
      -
    * - XQCAS
      - cascode, base at VCC
-     - npn13G2, Nx = 1
+     - npn13G2, Nx = 4
      -
    * - XRHALF
-     - half of the gate's collector resistor
-     - rppd 1 × 8.36 µm
-     - 2.23 kΩ
-   * - XQFOL1, XQFOL2
+     - half of the collector resistor of four gates
+     - rppd 4 × 8.325 µm
+     - 558 Ω
+   * - XCHALF
+     - holds ``half`` to VCC
+     - cap_cmim 37 × 18 µm
+     - about 1.0 pF
+   * - XQFOL1 to XQFOL4
      - replica followers, VREF
      - npn13G2, Nx = 4 each
      -
+   * - XRSENSE1 to XRSENSE4
+     - collector resistors of the followers, sense of their current
+     - rppd 2 × 7.88 µm each
+     - 1.06 kΩ each
    * - XRTERM
      - termination of the replica followers to VTT
-     - rppd 2.8 × 16.885 µm
-     - 1.59 kΩ
+     - rppd 1.4 × 16.92 µm
+     - 3.18 kΩ
+   * - XRMIR
+     - feed of the sink mirror from VREF
+     - rppd 2 × 16.00 µm
+     - 2.11 kΩ
+   * - XQMD
+     - diode of the sink mirror, emitter on VTT
+     - npn13G2, Nx = 1
+     -
+   * - XRBIAS
+     - DC bias of the sink base from XQMD
+     - rppd 0.5 × 3.62 µm
+     - 2.00 kΩ
+   * - XQSINK
+     - sink on VREF, emitter on VTT
+     - npn13G2, Nx = 4
+     -
+   * - XCSINK
+     - drive of the sink base from the collector of XQFOL1
+     - cap_cmim 37 × 18 µm
+     - about 1.0 pF
    * - XCREF
      - VREF decoupling to VCC
      - cap_cmim 10 × 10 µm
      - about 150 fF
 
-The cell has 18 npn13G2 (30 emitters), 17 rppd and 2 cap_cmim. Every npn13G2 and rppd has its bulk on VEE. Resistor values follow the kit's rppd model (260 Ω/sq at res_typ, 35 Ω·µm at each end). ``tests/test_bias.py`` holds XRHALF, XRSRC, XRFLAT, XRLOAD and XRLEVEL to the design point in ``tech/design.toml``. The cell draws 1.96 mA from VCC at 3.4 V and 27 °C on the typical corner, of which 0.86 mA ends in VTT, and 1.70 to 2.05 mA over all corners, temperatures and supplies (runs of the sweep below).
+The cell has 22 npn13G2 (52 emitters), 24 rppd and 7 cap_cmim. Every npn13G2 and rppd has its bulk on VEE. Resistor values follow the kit's rppd model (260 Ω/sq at res_typ, 35 Ω·µm at each end). ``tests/test_bias.py`` holds XRHALF, XRSRC, XRFLAT, XRLOAD and XRLEVEL to the design point in ``tech/design.toml``, the replica ones at four gates. The cell draws 2.99 mA from VCC at 3.4 V and 27 °C on the typical corner, of which 1.71 mA ends in VTT, and 2.42 to 3.24 mA over all corners, temperatures and supplies (runs of the sweep below).
 
 VTT in the benches
 ------------------
@@ -230,183 +278,183 @@ The table below comes from ``benches/bias_sweep.py``, which runs ``benches/bias.
    * - typical
      - -40
      - 3.23
-     - 1.0025
+     - 1.0023
      - 0.9443
      - 101.8
-     - 301.0
+     - 301.2
      - -0.3
      - +0.6
-     - 1.88
+     - 2.97
    * - typical
      - -40
      - 3.40
-     - 1.0067
+     - 1.0073
      - 0.9478
      - 104.5
-     - 309.9
+     - 309.7
      - -0.3
-     - -0.8
-     - 1.96
+     - -1.0
+     - 3.11
    * - typical
      - -40
      - 3.57
-     - 1.0100
+     - 1.0112
      - 0.9505
      - 106.5
-     - 317.0
-     - -0.4
-     - -1.8
-     - 2.05
+     - 316.5
+     - -0.3
+     - -2.2
+     - 3.24
    * - typical
      - 27
      - 3.23
-     - 0.9345
+     - 0.9328
      - 0.8737
      - 98.3
-     - 292.7
-     - -0.2
-     - +1.3
-     - 1.87
+     - 293.3
+     - +0.1
+     - +1.8
+     - 2.86
    * - typical
      - 27
      - 3.40
-     - 0.9382
+     - 0.9374
      - 0.8770
      - 100.6
-     - 300.8
-     - -0.2
-     - +0.0
-     - 1.96
+     - 300.9
+     - +0.1
+     - +0.2
+     - 2.99
    * - typical
      - 27
      - 3.57
-     - 0.9414
-     - 0.8798
+     - 0.9415
+     - 0.8799
      - 102.6
-     - 307.9
-     - -0.2
+     - 307.6
+     - +0.1
      - -1.1
-     - 2.04
+     - 3.12
    * - typical
      - 125
      - 3.23
-     - 0.8259
-     - 0.7615
+     - 0.8222
+     - 0.7616
      - 93.3
-     - 277.4
+     - 279.1
      - +0.8
-     - +5.7
-     - 1.87
+     - +7.0
+     - 2.73
    * - typical
      - 125
      - 3.40
-     - 0.8294
-     - 0.7649
+     - 0.8270
+     - 0.7650
      - 95.5
-     - 285.2
-     - +0.7
-     - +4.3
-     - 1.95
+     - 286.3
+     - +0.8
+     - +5.1
+     - 2.86
    * - typical
      - 125
      - 3.57
-     - 0.8330
-     - 0.7682
+     - 0.8318
+     - 0.7684
      - 97.7
-     - 292.9
-     - +0.7
-     - +3.0
-     - 2.03
+     - 293.5
+     - +0.9
+     - +3.4
+     - 2.99
    * - slow
      - -40
      - 3.23
-     - 1.0077
-     - 0.9483
+     - 1.0062
+     - 0.9484
      - 101.5
-     - 300.8
-     - -0.6
-     - -1.2
-     - 1.71
+     - 300.9
+     - -0.1
+     - -0.7
+     - 2.65
    * - slow
      - -40
      - 3.40
-     - 1.0122
+     - 1.0115
      - 0.9521
      - 104.4
-     - 310.4
-     - -0.6
-     - -2.6
-     - 1.79
+     - 310.1
+     - -0.1
+     - -2.4
+     - 2.78
    * - slow
      - -40
      - 3.57
-     - 1.0156
+     - 1.0155
      - 0.9549
      - 106.5
-     - 317.7
-     - -0.6
+     - 317.1
+     - -0.1
      - -3.6
-     - 1.86
+     - 2.90
    * - slow
      - 27
      - 3.23
-     - 0.9414
-     - 0.8789
+     - 0.9376
+     - 0.8790
      - 98.1
-     - 292.4
-     - -0.7
-     - -1.1
-     - 1.70
+     - 292.9
+     - +0.4
+     - +0.2
+     - 2.54
    * - slow
      - 27
      - 3.40
-     - 0.9452
-     - 0.8823
+     - 0.9423
+     - 0.8824
      - 100.5
      - 300.6
-     - -0.7
-     - -2.3
-     - 1.78
+     - +0.4
+     - -1.4
+     - 2.66
    * - slow
      - 27
      - 3.57
-     - 0.9485
-     - 0.8852
+     - 0.9464
+     - 0.8853
      - 102.6
-     - 307.9
-     - -0.8
-     - -3.3
-     - 1.85
+     - 307.5
+     - +0.4
+     - -2.7
+     - 2.78
    * - slow
      - 125
      - 3.23
-     - 0.8350
-     - 0.7681
+     - 0.8279
+     - 0.7683
      - 93.0
-     - 276.1
-     - -0.2
-     - +2.4
-     - 1.70
+     - 277.8
+     - +1.3
+     - +5.0
+     - 2.42
    * - slow
      - 125
      - 3.40
-     - 0.8385
-     - 0.7716
+     - 0.8327
+     - 0.7718
      - 95.3
-     - 284.0
-     - -0.2
-     - +1.1
-     - 1.77
+     - 285.1
+     - +1.3
+     - +3.2
+     - 2.54
    * - slow
      - 125
      - 3.57
-     - 0.8421
-     - 0.7749
+     - 0.8374
+     - 0.7752
      - 97.5
-     - 291.7
-     - -0.2
-     - -0.1
-     - 1.84
+     - 292.3
+     - +1.3
+     - +1.5
+     - 2.65
 
 Slopes from -40 °C to 125 °C. The first VREF column is the deck's ``vref_tempco_uv_per_c`` in the 27 °C run, the second the slope between the separate -40 °C and 125 °C runs of the sweep.
 
@@ -422,55 +470,55 @@ Slopes from -40 °C to 125 °C. The first VREF column is the deck's ``vref_tempc
      - flat drop (µV/°C)
    * - typical
      - 3.23
-     - 1.071
-     - 1.071
-     - 1.051
-     - -1.108
+     - 1.092
+     - 1.092
+     - 1.069
+     - -1.107
      - -52
    * - typical
      - 3.40
-     - 1.074
-     - 1.074
-     - 1.055
+     - 1.093
+     - 1.093
+     - 1.069
      - -1.108
      - -54
    * - typical
      - 3.57
-     - 1.073
-     - 1.073
-     - 1.054
+     - 1.088
+     - 1.088
+     - 1.064
      - -1.104
      - -54
    * - slow
      - 3.23
-     - 1.047
-     - 1.047
-     - 1.037
-     - -1.092
+     - 1.081
+     - 1.081
+     - 1.053
+     - -1.091
      - -51
    * - slow
      - 3.40
-     - 1.052
-     - 1.052
-     - 1.042
-     - -1.094
+     - 1.084
+     - 1.084
+     - 1.055
+     - -1.093
      - -55
    * - slow
      - 3.57
-     - 1.052
-     - 1.052
-     - 1.042
-     - -1.091
+     - 1.080
+     - 1.080
+     - 1.051
+     - -1.090
      - -55
 
-VREF stays within 0.8 % of the swing of the stage's DC mid-swing at every corner, temperature and supply, and within -3.6 % to +5.7 % of the design point's settled mid-swing. The largest settled offset (typical corner, 125 °C, 3.23 V) comes from the VREF slope, 1.05 to 1.07 mV/°C against the design point's 0.985 mV/°C, and from the supply, because the design point gives the settled mid-swing at 3.4 V only. The DC swing of the stage stays between 276.1 and 317.7 mV, and the flat drop between 93.0 and 106.5 mV, highest at -40 °C and 3.57 V.
+VREF stays within 1.3 % of the swing of the stage's DC mid-swing at every corner, temperature and supply, and within -3.6 % to +7.0 % of the design point's settled mid-swing. The largest settled offset (typical corner, 125 °C, 3.23 V) comes from the VREF slope, 1.07 to 1.09 mV/°C against the design point's 0.985 mV/°C, and from the supply, because the design point gives the settled mid-swing at 3.4 V only. The DC swing of the stage stays between 277.8 and 317.1 mV, and the flat drop between 93.0 and 106.5 mV, highest at -40 °C and 3.57 V.
 
-As a hand check, ``tests/test_bias.py`` computes the VBE of the replica follower at its measured current (107.7 µA an emitter) at -40 °C and 125 °C from the model card's saturation current, emission coefficient and its slope, activation energy and saturation-current exponent. The resulting VREF slope, 996 µV/°C, is within 15 % of the 1074 µV/°C of the deck on the typical corner at 27 °C and 3.4 V (run ``build/spice/test_bias_typical``). Most of the remaining 8 % comes from the flat drop, which falls about 54 µV/°C and lowers the drop across XRHALF at 125 °C.
+As a hand check, ``tests/test_bias.py`` computes the VBE of the replica follower at its measured current (106.6 µA an emitter, the current into VTT over the 16 emitters) at -40 °C and 125 °C from the model card's saturation current, emission coefficient and its slope, activation energy and saturation-current exponent. The resulting VREF slope, 997 µV/°C, is within 15 % of the 1093 µV/°C of the deck on the typical corner at 27 °C and 3.4 V (run ``build/spice/bias_typical_27_3p4``). Before the sink loop the gap was 8 %, most of it from the flat drop, which falls about 54 µV/°C and lowers the drop across XRHALF at 125 °C. The rest of the present 10 % was not separated by a run.
 
 Sign-off
 --------
 
-``signoff run signoff/ecl.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,spec`` passes drc, abutment, lvs (37 devices and 5 ports), pex, lef, original and rebuilt for ``ecl_bias``. On the extracted netlist, ``bias_start`` is 1 at both corners, -40, 27 and 125 °C and 3.23, 3.4 and 3.57 V (18 runs, ``build/signoff/ecl/spec/bias``), and ``vref_tempco`` is 1052.5 and 1074.4 µV/°C on the slow and typical corners. The extracted DC values of VREF and VCS equal the schematic ones within 0.11 mV. VREF, VCS and VTT enter their 1 % band between 83 and 99 ns after the start of the ramp, that is before its end, and stay there. A variant with 20 nF added on VCS (run ``build/spice/test_bias_late``, made by ``tests/test_bias.py``) is still outside the band at the end of the window and gives ``starts = 0``.
+``signoff run signoff/ecl.toml`` passes drc, lvs (53 devices and 5 ports), pex, lef, original and rebuilt for ``ecl_bias``. Abutment passes every rule but the kit's recommended count of 4000 emitters per chip, which the sign-off judges on its test array of 4516 emitters, listed as a ``tool:`` row. On the extracted netlist, ``bias_start`` is 1 at both corners, -40, 27 and 125 °C and 3.23, 3.4 and 3.57 V (18 runs, ``build/signoff/ecl/spec/bias``), and ``vref_tempco`` is 1081.2 and 1093.1 µV/°C on the slow and typical corners. The extracted DC values of VREF and VCS equal the schematic ones within 0.21 mV. VCS enters its 1 % band between 88 and 97 ns after the start of the ramp, VREF between 98 and 163 ns and VTT between 82 and 353 ns, and each stays there. VTT settles last. ``ecl_bias`` now gives it 1.3 to 1.9 mA (schematic sweep), against 0.86 mA on the typical corner at 27 °C before the sink loop, and no run has separated how much of the later settling that causes. A variant with 20 nF added on VCS (run ``build/spice/test_bias_late``, made by ``tests/test_bias.py``) is still outside the band at the end of the window and gives ``starts = 0``.
 
 Start-up and the VCC ramp
 -------------------------
@@ -491,106 +539,106 @@ Start-up and the VCC ramp
    * - typical
      - -40
      - 3.23
-     - 0.400 at 2.90 V
+     - 0.391 at 2.93 V
      - 0.059
-     - 1.226
-     - 0.203 (XQOUT)
-     - 1.283 (XQCM)
+     - 1.271
+     - 0.209 (XQFOL1)
+     - 1.431 (XQSINK)
    * - typical
      - -40
      - 3.57
-     - 0.401 at 2.92 V
-     - 0.058
-     - 1.224
-     - 0.202 (XQOUT)
-     - 1.292 (XQCM)
+     - 0.393 at 2.92 V
+     - 0.063
+     - 1.272
+     - 0.226 (XQFOL1)
+     - 1.463 (XQSINK)
    * - typical
      - 27
      - 3.23
-     - 0.357 at 2.68 V
-     - 0.029
-     - 1.105
-     - 0.162 (XQOUT)
-     - 1.195 (XQCM)
+     - 0.347 at 2.71 V
+     - 0.057
+     - 1.165
+     - 0.183 (XQFOL1)
+     - 1.348 (XQSINK)
    * - typical
      - 27
      - 3.57
-     - 0.358 at 2.64 V
-     - 0.029
-     - 1.286
-     - 0.162 (XQOUT)
-     - 1.205 (XQCM)
+     - 0.346 at 2.71 V
+     - 0.060
+     - 1.302
+     - 0.305 (XQFOL1)
+     - 1.379 (XQSINK)
    * - typical
      - 125
      - 3.23
-     - 0.306 at 2.22 V
-     - 0.041
-     - 1.216
-     - 0.138 (XQCAS)
-     - 1.099 (XQOUT)
+     - 0.288 at 2.26 V
+     - 0.053
+     - 1.234
+     - 0.280 (XQFOL1)
+     - 1.230 (XQSINK)
    * - typical
      - 125
      - 3.57
-     - 0.305 at 2.24 V
-     - 0.040
-     - 1.518
-     - 0.146 (XQCAS)
-     - 1.404 (XQOUT)
+     - 0.285 at 2.24 V
+     - 0.055
+     - 1.539
+     - 0.420 (XQFOL1)
+     - 1.476 (XQSINK)
    * - slow
      - -40
      - 3.23
-     - 0.399 at 2.93 V
-     - 0.052
-     - 1.233
-     - 0.202 (XQOUT)
-     - 1.289 (XQCM)
-   * - slow
-     - -40
-     - 3.57
-     - 0.395 at 2.96 V
-     - 0.051
-     - 1.235
-     - 0.204 (XQOUT)
-     - 1.299 (XQCM)
-   * - slow
-     - 27
-     - 3.23
-     - 0.353 at 2.71 V
-     - 0.026
-     - 1.118
-     - 0.161 (XQOUT)
-     - 1.203 (XQCM)
-   * - slow
-     - 27
-     - 3.57
-     - 0.355 at 2.67 V
-     - 0.025
+     - 0.387 at 2.93 V
+     - 0.061
      - 1.280
-     - 0.162 (XQOUT)
-     - 1.214 (XQCM)
+     - 0.172 (XQOUT)
+     - 1.309 (XQSINK)
+   * - slow
+     - -40
+     - 3.57
+     - 0.388 at 2.96 V
+     - 0.063
+     - 1.280
+     - 0.212 (XQFOL1)
+     - 1.468 (XQSINK)
+   * - slow
+     - 27
+     - 3.23
+     - 0.341 at 2.68 V
+     - 0.058
+     - 1.178
+     - 0.169 (XQFOL1)
+     - 1.352 (XQSINK)
+   * - slow
+     - 27
+     - 3.57
+     - 0.339 at 2.74 V
+     - 0.060
+     - 1.299
+     - 0.273 (XQFOL1)
+     - 1.384 (XQSINK)
    * - slow
      - 125
      - 3.23
-     - 0.301 at 2.26 V
-     - 0.037
-     - 1.210
-     - 0.140 (XQCAS)
-     - 1.084 (XQOUT)
+     - 0.279 at 2.29 V
+     - 0.053
+     - 1.232
+     - 0.256 (XQFOL1)
+     - 1.225 (XQSINK)
    * - slow
      - 125
      - 3.57
-     - 0.300 at 2.28 V
-     - 0.036
-     - 1.512
-     - 0.148 (XQCAS)
-     - 1.388 (XQOUT)
+     - 0.276 at 2.31 V
+     - 0.054
+     - 1.537
+     - 0.396 (XQFOL1)
+     - 1.444 (XQSINK)
 
-The latch source stays below 0.401 V of forward base-collector bias during the ramp, at VCC between 2.2 and 3.0 V, against 0.45 V. With a 2 µs ramp the worst is 0.400 V (runs ``build/spice/bias_ramp_CORNER_TEMPERATURE_VCC_2000ns``). With the clamp opened (XQCA taken off ``vcsb``), the same bench gives 0.893 V at VCC = 2.48 V on the slow corner at -40 °C and 3.23 V (run ``build/spice/test_bias_ramp_open_slow_m40_3p23_100ns``, made by ``tests/test_bias.py``), like the 0.911 V of the supply study. At the full supply the clamp lowers VCS by 0.4 mV on the slow corner at -40 °C and 3.23 V (0.9485 V against 0.9489 V in the same two runs). No HBT of the cell passes 0.204 V of forward base-collector bias or 1.404 V collector to emitter during the ramp. The buffer source reaches 1.518 V collector to emitter at 3.57 V and 125 °C on the typical corner, once the supply is up. That figure belongs to the design point's level resistor, not to the ramp.
+The latch source stays below 0.393 V of forward base-collector bias during the ramp, at VCC between 2.2 and 3.0 V, against 0.45 V. With a 2 µs ramp the worst is 0.400 V (runs ``build/spice/bias_ramp_CORNER_TEMPERATURE_VCC_2000ns``). With the clamp opened (XQCA taken off ``vcsb``), the same bench gives 0.893 V at VCC = 2.48 V on the slow corner at -40 °C and 3.23 V (run ``build/spice/test_bias_ramp_open_slow_m40_3p23_100ns``, made by ``tests/test_bias.py``), like the 0.911 V of the supply study. At the full supply the clamp lowers VCS by 0.4 mV on the slow corner at -40 °C and 3.23 V (0.9485 V against 0.9489 V in the same two runs). No HBT of the cell passes 0.420 V of forward base-collector bias (XQFOL1, whose sense resistor drops more while VTT lags the ramp) or 1.476 V collector to emitter (XQSINK) during the ramp. The buffer source reaches 1.539 V collector to emitter at 3.57 V and 125 °C on the typical corner, once the supply is up. That figure belongs to the design point's level resistor, not to the ramp.
 
 Device voltages
 ---------------
 
-``benches/bias_sweep.py`` also records the collector, base and emitter of every npn13G2 in the cell through the whole transient of the bias bench (the VCC ramp from 0 V, the DC state and the switching of the 16 load gates). Over the 18 runs the largest collector-to-emitter voltage is 1.450 V (XQOUT at the 50 ps input edge, typical corner, 125 °C, 3.57 V), below the 1.6 V limit and just above the 1.4 V stretch. The largest forward base-to-collector voltage is 0.246 V (XQOUT at the 200 ps input edge, slow corner, -40 °C, 3.23 V), and the largest reverse emitter-to-base voltage is 0.336 V (XQCA, typical corner, 125 °C, 3.57 V). These figures cover only the devices of ``ecl_bias``. The stress bench of the library covers every cell.
+``benches/bias_sweep.py`` also records the collector, base and emitter of every npn13G2 in the cell through the whole transient of the bias bench (the VCC ramp from 0 V, the DC state and the switching of the 16 load gates). Over the 18 runs the largest collector-to-emitter voltage is 1.484 V (the sink XQSINK at the end of the VCC ramp, typical corner, 125 °C, 3.57 V), below the 1.6 V limit and above the 1.4 V stretch. The largest forward base-to-collector voltage is 0.427 V (XQFOL1 at the same point, while VTT still lags and the followers carry more than their DC current), and the largest reverse emitter-to-base voltage is 0.329 V (XQCA, typical corner, 125 °C, 3.57 V). These figures cover only the devices of ``ecl_bias``. The stress bench of the library covers every cell.
 
 Load and fan-out
 ----------------
@@ -611,42 +659,42 @@ Load and fan-out
    * - 16
      - 3.1
      - 1.0
-     - 0.4
-     - 0.49
-     - 30 to 35
-     - 12 to 15
-     - 13 to 14
+     - 1.0
+     - 0.12
+     - 4.9 to 12
+     - 1.1 to 3.2
+     - 3.2 to 6.0
    * - 32
      - 6.2
      - 2.0
-     - 0.9
-     - 0.92
-     - 44 to 52
-     - 19 to 23
-     - 17 to 18
+     - 2.1
+     - 0.30
+     - 9.7 to 21
+     - 2.0 to 6.9
+     - 5.4 to 9.0
    * - 64
      - 12.5
      - 4.0
-     - 1.7
-     - 1.81
-     - 57 to 69
-     - 28 to 40
-     - 19 to 21
+     - 4.0
+     - 0.61
+     - 18 to 33
+     - 4.7 to 13
+     - 8.3 to 12
    * - 128
      - 25.0
      - 7.5
-     - 3.0
-     - 3.49
-     - 67 to 81
-     - 37 to 57
-     - 21 to 22
+     - 7.5
+     - 1.16
+     - 32 to 47
+     - 9.7 to 22
+     - 12 to 15
 
-The DC load is small. Each source draws only its base current from VCS, and each reference device its base current from VREF, so 16 gates lower VCS by 1.0 mV (1 % of the flat drop, so about 1 % of every tail current) and move VREF by 0.4 mV. The DC limit of about 2 mV on VCS, 2 % of the tail currents, is reached at 32 gates. The kick-back when the inputs of every gate switch together is larger: 30 to 35 mV on VREF with 50 ps edges for 16 gates, 10 to 12 % of the swing, and 44 to 52 mV for 32 gates. One ``ecl_bias`` is therefore rated for 16 gates at 3.0 mW (3.1 mA of switch current, or 48 gates at 1.0 mW), the load of its bench, although the DC load alone would allow 32. The sign-off runs on the extracted netlist give 26 to 33 mV of VREF kick and 12 to 14 mV of VCS kick for 16 gates.
+The DC load is small. Each source draws only its base current from VCS, and each reference device its base current from VREF, so 16 gates lower VCS by 1.0 mV (1 % of the flat drop, so about 1 % of every tail current) and move VREF by 1.0 mV. The DC limit of about 2 mV on VCS, 2 % of the tail currents, is reached at 32 gates. The kick-back when the inputs of every gate switch together is 4.9 to 12 mV on VREF with 50 ps edges for 16 gates, 2 to 4 % of the swing, and 3.2 to 6.0 mV on VCS. The sink loop on VREF and the driven load on VCS hold both nets from a few tens of MHz up, and the sense resistors, which set the gain of the VREF loop, are as large as the forward base-collector bias of the followers allows during the VCC ramp (0.420 V at most against 0.45 V, runs ``build/spice/bias_ramp_*_100ns``). One ``ecl_bias`` is rated for 16 gates at 3.0 mW (3.1 mA of switch current, or 48 gates at 1.0 mW), the load of its bench and of the one-way chain bench of ``doc/conventional.rst``. The sign-off runs on the extracted netlist give 6.2 to 13.1 mV of VREF kick and 4.2 to 6.8 mV of VCS kick for 16 gates.
 
 Misses and open items
 ---------------------
 
-- The kick-back of 16 gates switching together (26 to 33 mV on VREF with 50 ps edges after extraction) is well above a few millivolts. On chains whose loads all switch one way it makes the Liberty of the conventional buffers up to 22 % fast (``doc/conventional.rst``).
+- On chains whose loads all switch one way the Liberty of ``ecl_buf_conv_p3`` is up to 8 % fast at slow_125C (``doc/conventional.rst``). About 2 ps of that is the kick-back that the sink loop leaves. Its gain is bounded by the forward VBC of the followers during the VCC ramp, which sets the sense resistors, and by the 2.4 µm VTT track, which carries the sink current.
 - The figures above the comparison twin were made with the ideal VTT source that stood in before ``ecl_vtt``. The sign-off runs on ``ecl_vtt`` are in ``doc/vtt.rst``.
 - Centring on the settled levels of a loaded chain at every corner. VREF is set on the design point's settled mid-swing at 27 °C and 3.4 V, and its slope is 0.06 to 0.09 mV/°C above the design point's.
 - The replica runs at the switch current of the plain cross-coupled point (65 µA). A source at another current per emitter on the same VCS (the speed-up capacitor variant's 100 µA) sees a VBE about 11 mV higher, so its emitter resistor must drop 0.089 V rather than 0.1 V.

@@ -124,26 +124,26 @@ Both cells are fed by the extracted ``ecl_bias`` and ``ecl_vtt``. The full table
      - run
    * - power, VCC current times 3.4 V (limit 1.0 or 3.0 mW ± 5 %)
      - 0.990 mW
-     - 2.980 mW
+     - 2.981 mW
      - ``signoff run signoff/ecl.toml``, power bench, typ_27C
    * - DC swing of Y, typ_27C (3.4 V) / slow_125C (3.23 V)
-     - 261 / 220 mV
-     - 260 / 216 mV
+     - 262 / 221 mV
+     - 260 / 218 mV
      - ``build/spice/sheet_CELL_POINT_delay``
    * - delay into FI/FO = 3 and 0.3 pF, rise / fall, typ_27C
-     - 66 / 444 ps
-     - 42 / 173 ps
+     - 67 / 443 ps
+     - 41 / 172 ps
      - ``build/spice/sheet_CELL_typ_27C_delay``
    * - maximum toggle rate, typ_27C / slow_125C
      - 0.72 / 0.68 GHz
-     - 1.80 / 1.60 GHz
+     - 1.83 / 1.66 GHz
      - ``build/spice/sheet_CELL_POINT_toggle09``
    * - stage of the loaded chain, rise / fall, typ_27C
-     - 68 / 323 ps
-     - 43 / 141 ps
+     - 69 / 321 ps
+     - 42 / 140 ps
      - ``signoff run signoff/ecl.toml``, chain bench, typ_27C
 
-VREF from ``ecl_bias`` lies about 13 mV (5 % of the swing) below the conventional mid-swing, so the low noise margin of a conventional chain is the smaller one. The delays of the tables are timed at VREF. The swing falls to about 220 mV at 125 °C on the slow corner at 3.23 V, because the source current falls with the VCS that ``ecl_bias`` makes for the cross-coupled replica. The swing rows of the specification hold the cross-coupled family, and the baseline is reported.
+VREF from ``ecl_bias`` lies about 12 mV (5 % of the swing) below the conventional mid-swing at typ_27C, so the low noise margin of a conventional chain is the smaller one. The delays of the tables are timed at VREF. The swing falls to about 220 mV at 125 °C on the slow corner at 3.23 V, because the source current falls with the VCS that ``ecl_bias`` makes for the cross-coupled replica. The swing rows of the specification hold the cross-coupled family, and the baseline is reported.
 
 A falling output is pulled down by its follower resistor alone, at about V(Y)/R_PY (0.105 mA in ``_p1``), so into 0.3 pF its falling delay is six to seven times its rising delay. The rising output is driven by the follower. This is the weakness that the cross-coupled pull-down removes. The tables drive the cell from an unloaded cell of its own kind, so the input edge is fast. In a chain in which every stage drives three inputs and 0.3 pF, the slow input edge lets the switch turn over before the input reaches VREF, so a stage takes 323 ps falling in ``_p1`` against 444 ps in the tables.
 
@@ -161,17 +161,17 @@ The chain bench (``benches/chain.sp``, post-processed by ``python3 -m ecl.chain`
      - ``_p3`` rise
      - ``_p3`` fall
    * - typ_27C
-     - 68.6 to 68.8 / 68.0 ps
-     - 322.7 to 323.6 / 330 to 331 ps
-     - 42.5 to 43.4 / 41.6 to 41.7 ps
-     - 140.5 to 141.3 / 145.1 to 145.2 ps
+     - 69.0 to 69.1 / 68.2 to 68.4 ps
+     - 320.9 to 321.7 / 328.0 to 329.2 ps
+     - 42.2 to 42.5 / 41.6 to 41.7 ps
+     - 140.1 to 140.5 / 143.6 to 143.7 ps
    * - slow_125C
-     - 107.3 to 107.7 / 104.9 to 105.4 ps
-     - 345 to 359 / 353 to 355 ps
-     - 63.5 to 64.9 / 60.3 to 61.7 ps
-     - 155 to 162 / 162.5 to 162.7 ps
+     - 113.2 to 115.7 / 110.4 to 112.2 ps
+     - 321.8 to 335.9 / 330.0 to 335.3 ps
+     - 67.4 to 67.6 / 64.1 to 64.4 ps
+     - 145.2 to 151.1 / 152.5 to 153.4 ps
 
-The worst stage is 0.79 of the allowance at typ_27C and 1.19 at slow_125C, and the paths are 0.50 and 0.86 of it. The miss is the rising ``_p3`` stage at slow_125C, 4.9 to 5.9 % fast. All 32 cells of a chain share one ``ecl_bias``, twice its rating of 16 gates at 3.0 mW (``doc/bias.rst``). Stage 4, replayed alone with the chain's own input wave and three real loads on each output (a trial run, not kept), is 2.8 ps faster than in the chain, so most of the gap comes from the kick-back of the shared bias, which a Liberty characterised with one cell on the bias cannot show. The row stays on the pending list.
+The worst stage is 0.52 of the allowance at typ_27C and 1.01 at slow_125C, and the paths are 0.35 and 0.68 of it. The misses lie at slow_125C, where the rising ``_p3`` stages 4 to 6 are 5.0 % slower than the Liberty and the falling stage 6 is 5.05 % faster. All 32 cells of a chain share one ``ecl_bias``, twice its rating of 16 gates at 3.0 mW (``doc/bias.rst``). The row stays on the pending list.
 
 Half of the loads of that chain switch each way, so most of their kick-back on VREF and VCS cancels. The one-way bench (``benches/chain_one_way.sp``, the same post-processing) loads each Y of stages 2 to 6 with three A inputs and either 0.3 pF or no wire capacitance, and each Y_N with a capacitor only, as much as Y (the wire and 15 fF for ``_p1``, 39 fF for ``_p3``), so that every load switches the same way, as in a buffer chain or a clock tree whose Y_N outputs are unused. Cells 2 to 6 and their loads, 16 gates, share one ``ecl_bias`` and ``ecl_vtt`` with 2 pF on VTT. The first cell, which only shapes the edge, has a bias of its own. The rows ``chain_one_way_stage`` and ``chain_one_way_path`` hold the four chains to the same allowance. The figures below come from ``signoff run signoff/ecl.toml`` (``build/signoff/ecl/spec/chain_one_way/POINT/chain_stages.txt``), worst stage and five-stage path, ngspice / Liberty.
 
@@ -184,47 +184,47 @@ Half of the loads of that chain switch each way, so most of their kick-back on V
      - slow_125C, worst stage
      - slow_125C, path
    * - ``_p1``, 0.3 pF, rise
-     - 69.2 / 68.0 ps
-     - 343.7 / 339.8 ps
-     - 108.4 / 104.9 ps
-     - 542.4 / 526.6 ps
+     - 69.1 / 68.3 ps
+     - 344.2 / 341.1 ps
+     - 115.1 / 112.2 ps
+     - 567.2 / 553.8 ps
    * - ``_p1``, 0.3 pF, fall
-     - 323.1 / 330.7 ps
-     - 1703.6 / 1732.0 ps
-     - 415.3 / 402.2 ps
-     - 1801.2 / 1816.0 ps
+     - 321.7 / 328.8 ps
+     - 1696.7 / 1724.0 ps
+     - 414.0 / 404.8 ps
+     - 1719.5 / 1732.0 ps
    * - ``_p1``, no wire, rise
-     - 33.5 / 32.2 ps
-     - 166.9 / 161.2 ps
-     - 45.5 / 43.0 ps
-     - 231.3 / 219.6 ps
+     - 33.7 / 32.4 ps
+     - 167.0 / 161.9 ps
+     - 48.3 / 46.8 ps
+     - 244.9 / 235.6 ps
    * - ``_p1``, no wire, fall
-     - 54.2 / 53.0 ps
-     - 270.2 / 265.1 ps
-     - 78.6 / 75.4 ps
-     - 383.5 / 376.8 ps
+     - 53.5 / 52.5 ps
+     - 264.6 / 262.8 ps
+     - 71.8 / 70.7 ps
+     - 354.8 / 352.4 ps
    * - ``_p3``, 0.3 pF, rise
-     - 45.2 / 41.6 ps
-     - 218.9 / 208.2 ps
-     - 69.0 / 60.3 ps
-     - 334.2 / 306.7 ps
+     - 42.6 / 41.6 ps
+     - 211.4 / 208.2 ps
+     - 67.7 / 64.1 ps
+     - 334.1 / 321.6 ps
    * - ``_p3``, 0.3 pF, fall
-     - 142.7 / 145.2 ps
-     - 734.6 / 739.9 ps
-     - 169.4 / 162.6 ps
-     - 826.4 / 816.5 ps
+     - 141.4 / 143.7 ps
+     - 725.8 / 733.4 ps
+     - 168.4 / 165.0 ps
+     - 774.3 / 776.5 ps
    * - ``_p3``, no wire, rise
-     - 31.2 / 26.4 ps
-     - 146.4 / 132.3 ps
-     - 44.8 / 35.0 ps
-     - 207.6 / 179.4 ps
+     - 27.9 / 26.4 ps
+     - 138.3 / 132.4 ps
+     - 41.4 / 38.0 ps
+     - 204.8 / 192.2 ps
    * - ``_p3``, no wire, fall
-     - 48.6 / 44.1 ps
-     - 236.3 / 220.3 ps
-     - 78.5 / 64.3 ps
-     - 356.9 / 321.2 ps
+     - 44.5 / 43.1 ps
+     - 221.9 / 215.5 ps
+     - 62.3 / 59.2 ps
+     - 306.6 / 296.4 ps
 
-The worst stage is 2.41 allowances at typ_27C and 4.39 at slow_125C, and the worst paths 1.92 and 2.71. The Liberty is the faster in every miss, so a path that is too slow passes timing. The error grows from stage to stage: as the edge runs down the chain, every gate that switches returns the base charge of its reference transistor to VREF (in the ``_p3`` chain without wire at slow_125C, up to 0.16 mA over about 200 ps), and VREF moves about 10 mV up on the rising edge and 7 mV down on the falling one, with 7 and 6 mV on VCS. In that chain with VREF and VCS held at their DC values, stage 6 takes 35.5 ps rising and 64.6 ps falling, timed at each net's own mid-swing, against 35.0 and 64.3 ps in the Liberty (trial runs on the extracted cells, not kept). Both rows stay on the pending list until ``ecl_bias`` drives VREF and VCS stiffly enough.
+The worst stage is 0.76 allowances at typ_27C and 1.65 at slow_125C, and the worst paths 0.85 and 1.23, so both rows hold at typ_27C and miss at slow_125C. The miss is the rising ``_p3`` chain without wire, whose stages 4 to 6 are 6 to 8 % slower than the Liberty, and the Liberty is the faster, so a path that is too slow passes timing. As the edge runs down the chain, every gate that switches returns the base charge of its reference transistor to VREF. The sink loop of ``ecl_bias`` (``doc/bias.rst``) now holds VREF within 1.9 mV on the rising edge and 1.7 mV on the falling one in that chain (``chain_waves.txt`` of the slow_125C run), against 10.6 and 7 mV before it. With VREF and VCS held at their DC values, stage 6 takes 39.4 ps rising and 59.9 ps falling, timed at each net's own mid-swing (trial runs on the extracted cells, not kept), so about 2.0 ps of the rising stage's 3.4 ps error is the kick-back that is left and 1.4 ps lies between the held chain and the Liberty. Both rows stay on the pending list for slow_125C.
 
 Liberty
 -------
@@ -238,7 +238,7 @@ The tables describe a chain of the cell. A swings between the cell's own output 
 * Inputs and outputs are timed at 50 % of their levels and slews run from 20 to 80 %, so a path is the sum of its stages. VREF lies below the middle of the levels, at the places in the table below.
 * The input edge of each table row is a normalized driver waveform (``driver_waveform_rise`` and ``driver_waveform_fall`` of A), taken from a first pass of straight ramps: the edge of Y at the load where its own slew equals the row's input slew. The sign-off's arcs check drives A with the same waveforms.
 * The tables have 11 input slews from 10 to 800 ps and 9 loads from 2 to 350 fF, enough for 0.3 pF and three inputs of ``_p3``. Both outputs carry the same load.
-* ``cell_leakage_power`` states the DC power from VCC (990 and 803 µW for ``_p1``, 2979 and 2412 µW for ``_p3``, at typ_27C and slow_125C), because an ECL cell's static power is its whole power. There are no internal-power tables.
+* ``cell_leakage_power`` states the DC power from VCC (990 and 803 µW for ``_p1``, 2979 and 2413 µW for ``_p3``, at typ_27C and slow_125C), because an ECL cell's static power is its whole power. There are no internal-power tables.
 * ``capacitance`` of A is the charge that its source delivers over a whole edge, over the swing. ``rise_capacitance`` and ``fall_capacitance`` are the charge up to the 50 % crossing over half the swing, the load that a net sees before its own crossing. The switch takes most of its base charge when A passes VREF, which comes before the crossing of a rising edge and after that of a falling one.
 
 .. list-table::

@@ -337,7 +337,7 @@ These came from the sign-off of the two conventional buffers, their characterisa
    * - 47
      - With 16 gates on one ``ecl_bias`` switching one way, VREF moves 10 mV and VCS 7 mV, and the Liberty is up to 22 % fast.
      - serious
-     - Open. ``ecl_bias`` must drive VREF and VCS more stiffly.
+     - Sensed follower collectors drive a sink on VREF, and the VCS follower collector drives its load. 16 gates now move VREF 4.9 to 12 mV. typ_27C holds. slow_125C misses by 1.65 allowances, listed.
      - one-way chain bench; pending ``chain_one_way_*``
 
 Findings of the third review

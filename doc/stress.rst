@@ -62,7 +62,7 @@ The bench runs ``python3 -m ecl.stress post benches/stress.sp`` after each run, 
 Results
 -------
 
-The runs below hold ``ecl_bias``, ``ecl_vtt``, ``ecl_bias_fixed`` and both conventional buffers in the generated deck. The extracted runs are those of ``signoff run signoff/ecl.toml`` (``build/signoff/ecl/spec/stress/CORNER_temp_T_vdd_V``), and the schematic runs come from ``signoff sim signoff/ecl.toml stress --schematic`` on the same deck (``build/signoff/ecl.sim.stress/spec/stress/CORNER_temp_T_vdd_V``).
+The runs below hold ``ecl_bias``, ``ecl_vtt``, ``ecl_bias_fixed`` and both conventional buffers in the generated deck. They are those of ``signoff run signoff/ecl.toml`` on the extracted netlists (``build/signoff/ecl/spec/stress/CORNER_temp_T_vdd_V``). The deck no longer runs with ``--schematic``: the collectors of XQFOL2 to XQFOL4 of ``ecl_bias`` are interchangeable in the schematic, so the extraction names them by position (``xbias.net_130_675_8_76`` and two more), and the schematic has no such nodes (``signoff sim signoff/ecl.toml stress --schematic``, run ``build/signoff/stress_sch``). This is listed.
 
 .. list-table::
    :header-rows: 1
@@ -70,88 +70,86 @@ The runs below hold ``ecl_bias``, ``ecl_vtt``, ``ecl_bias_fixed`` and both conve
    * - corner
      - °C
      - VCC - VEE (V)
-     - VCE (V), extracted / schematic
-     - reverse VEB (V), extracted / schematic
-     - forward VBC (V), extracted / schematic
+     - VCE (V)
+     - reverse VEB (V)
+     - forward VBC (V)
    * - typ_27C
      - -40
      - 3.23
-     - 1.4604 / 1.4571
-     - 0.1358 / 0.1356
-     - 0.4290 / 0.4323
+     - 1.4831
+     - 0.1425
+     - 0.4112
    * - typ_27C
      - -40
      - 3.57
-     - 1.4703 / 1.4670
-     - 0.1349 / 0.1347
-     - 0.4145 / 0.4227
+     - 1.5155
+     - 0.1423
+     - 0.4039
    * - typ_27C
      - 27
      - 3.23
-     - 1.3336 / 1.3316
-     - 0.1573 / 0.1572
-     - 0.4052 / 0.4108
+     - 1.4135
+     - 0.1708
+     - 0.3758
    * - typ_27C
      - 27
      - 3.57
-     - 1.3496 / 1.3459
-     - 0.1508 / 0.1507
-     - 0.4106 / 0.4131
+     - 1.4466
+     - 0.1631
+     - 0.3822
    * - typ_27C
      - 125
      - 3.23
-     - 1.3314 / 1.3265
-     - 0.1944 / 0.1947
-     - 0.3508 / 0.3420
+     - 1.3105
+     - 0.2256
+     - 0.3292
    * - typ_27C
      - 125
      - 3.57
-     - 1.6336 / 1.6286
-     - 0.3318 / 0.3295
-     - 0.4213 / 0.4029
+     - 1.6047
+     - 0.3331
+     - 0.4276
    * - slow_125C
      - -40
      - 3.23
-     - 1.4859 / 1.4830
-     - 0.1344 / 0.1342
-     - 0.4248 / 0.4260
+     - 1.4941
+     - 0.1473
+     - 0.4204
    * - slow_125C
      - -40
      - 3.57
-     - 1.4949 / 1.4919
-     - 0.1334 / 0.1332
-     - 0.4127 / 0.4204
+     - 1.5286
+     - 0.1474
+     - 0.4055
    * - slow_125C
      - 27
      - 3.23
-     - 1.3640 / 1.3622
-     - 0.1519 / 0.1518
-     - 0.4040 / 0.4092
+     - 1.4263
+     - 0.1645
+     - 0.3821
    * - slow_125C
      - 27
      - 3.57
-     - 1.3743 / 1.3727
-     - 0.1462 / 0.1461
-     - 0.4063 / 0.4114
+     - 1.4605
+     - 0.1575
+     - 0.3856
    * - slow_125C
      - 125
      - 3.23
-     - 1.3388 / 1.3343
-     - 0.1822 / 0.1824
-     - 0.3418 / 0.3454
+     - 1.3243
+     - 0.2134
+     - 0.3394
    * - slow_125C
      - 125
      - 3.57
-     - 1.6413 / 1.6382
-     - 0.2986 / 0.2942
-     - 0.4384 / 0.4012
+     - 1.6139
+     - 0.2995
+     - 0.4089
 
-Reverse VEB and forward VBC meet their rows in every run. The largest forward VBC is 0.4384 V on XQ3A of the third pair of ``ecl_vtt`` at the load step (slow, 125 °C, 3.57 V), 12 mV inside the limit. Without the buffers in the deck the same run gave 0.4107 V there, and with the schematic buffers 0.4258 V, so the buffers on VREF and VCS change the pairs' answer to the step. The largest reverse VEB is 0.3318 V on XQCA of ``ecl_bias`` (typical, 125 °C, 3.57 V, at the load step).
+Reverse VEB and forward VBC meet their rows in every run. The largest forward VBC is 0.4276 V on the follower XQFOL1 of ``ecl_bias`` at the end of the VCC ramp (typical, 125 °C, 3.57 V), where VTT still lags and the sense resistor drops more, and next 0.4204 V on XQPL of ``ecl_vtt`` (slow, -40 °C, 3.23 V). The largest reverse VEB is 0.3331 V on XQCA of ``ecl_bias`` (typical, 125 °C, 3.57 V).
 
-The conventional buffers stay inside every limit. Their largest VCE is 1.5861 V on the source XQS of ``ecl_buf_conv_p3`` with its input high (typical, 125 °C, 3.57 V; 1.5811 V on the slow corner), their largest reverse VEB 0.2013 V on the switch XQA of the same cell, and their largest forward VBC 0.3217 V on its cascode XKA (typical, -40 °C, 3.57 V). These figures were read from the runs of the whole sign-off by the stress module's own functions, with the table restricted to the buffers' rows.
+The conventional buffers stay inside every limit. Their largest VCE is 1.5861 V on the source XQS of ``ecl_buf_conv_p3`` with its input high (typical, 125 °C, 3.57 V; 1.5811 V on the slow corner), their largest reverse VEB 0.2013 V on the switch XQA of the same cell, and their largest forward VBC 0.3217 V on its cascode XKA (typical, -40 °C, 3.57 V). These figures were read from the runs of the whole sign-off by the stress module's own functions, with the table restricted to the buffers' rows, before the sink loop of ``ecl_bias`` was added, and were not read again.
 
-VCE misses its row at 3.57 V and 125 °C on both corners: 1.6413 V (slow) and 1.6336 V (typical), both on the shunt of ``ecl_vtt`` 1 ns after the VTT load steps from 0 to 12 mA. Before the step VTT sits at 1.474 V on the slow corner. The shunt answers the 1 ns edge like a diode until the loop takes over, so VTT rises by about 160 mV and returns within about 50 ns (``stress_tran.txt`` of the slow run). More decoupling does not change this much: 2 and 4 pF added from VTT to VEE gave 1.6335 and 1.6332 V on the schematic of that time, before the mirror's emitter resistors (``signoff sim`` on copies of the deck with the capacitor added, runs ``build/signoff/lead2.sim.stress`` and ``build/signoff/lead4.sim.stress``), and the design review found 1.624 V with 100 pF (finding 29). Without the step, in the DC sweeps up to 12 mA and during the VCC ramp, the largest VCE is 1.495 V (slow, -40 °C, 3.57 V, the shunt at 84 ns into the ramp). The load of a row changes with VCC and temperature, far more slowly than 1 ns, but the step stays in the bench and the miss is listed. Every run above 1.4 V also misses the stretch row.
+VCE misses its row at 3.57 V and 125 °C on both corners: 1.6139 V (slow) and 1.6047 V (typical), both on the shunt of ``ecl_vtt`` 1 ns after the VTT load steps from 0 to 12 mA. The shunt answers the 1 ns edge like a diode until the loop takes over, so VTT rises by about 160 mV and returns within about 50 ns. More decoupling does not change this much: 2 and 4 pF added from VTT to VEE gave 1.6335 and 1.6332 V on the schematic of an earlier design (``signoff sim`` on copies of the deck with the capacitor added, runs ``build/signoff/lead2.sim.stress`` and ``build/signoff/lead4.sim.stress``), and the design review found 1.624 V with 100 pF (finding 29). At the other points the largest VCE is on the sink XQSINK of ``ecl_bias`` at the load steps, up to 1.5286 V (slow, -40 °C, 3.57 V), VREF - VTT with the dip of VTT. The load of a row changes with VCC and temperature, far more slowly than 1 ns, but the step stays in the bench and the miss is listed. Every run above 1.4 V also misses the stretch row.
 
-The extracted and schematic runs agree within 5.0 mV in VCE, 37.2 mV in forward VBC and 4.4 mV in reverse VEB. The VCE and VBC peaks lie in the ramp or at the load step, where the extracted wiring capacitance of ``ecl_vtt`` (591 fF in all) changes the transient of the pairs. The largest difference is on XQ3A of the third pair at the load step (slow, 125 °C, 3.57 V: 0.4384 V extracted, 0.4012 V on the schematic), 18.8 mV before the buffers joined the deck. The reverse VEB peaks at -40 and 27 °C lie on XQD of ``ecl_vtt`` early in the ramp (VCC below 1 V), where its base and emitter are held only by capacitance.
-
-``ecl_bias`` alone, with the ideal VTT source that the bias bench used before ``ecl_vtt`` existed, gave 1.4052 V, 0.3279 V and 0.2034 V for the three figures, within 0.6 mV (VCE) and 1.9 mV (VBC) of its schematic. Its extracted reverse VEB of 0.07 to 0.12 V on XQSW early in the ramp, against at most 0.016 V on the schematic, came from 2.85 fF of wiring from ``level`` to ``rail`` while both HBTs of that branch were off.
+Before the sink loop, ``ecl_bias`` alone, with the ideal VTT source that the bias bench used before ``ecl_vtt`` existed, gave 1.4052 V, 0.3279 V and 0.2034 V for the three figures, within 0.6 mV (VCE) and 1.9 mV (VBC) of its schematic. Its extracted reverse VEB of 0.07 to 0.12 V on XQSW early in the ramp, against at most 0.016 V on the schematic, came from 2.85 fF of wiring from ``level`` to ``rail`` while both HBTs of that branch were off.

@@ -45,7 +45,8 @@ class Plan:
     spots: capacitor name to (x from the left of the resistor row, y, island, offset); the island
         of the top plate sits "beside" the bottom plate or "over" the top plate, offset from the
         left edge of that plate; a top plate on a net of no track takes a fifth item, the height of
-        its island, and reaches the router there
+        its island, and reaches the router there; a bottom plate on a net of neither rail nor track
+        takes a sixth, the height of a pad on the plate's right edge (the fifth may then be None)
     tracks: nets joined to the row template's Metal3 tracks
     own_tracks: nets joined to full-width Metal3 pins of their own, as net: (center, width)
     reserved: row tracks kept free of other nets, all of them in a row cell
@@ -504,6 +505,20 @@ def bottom_plate_to_track(canvas, router, plate, net, track_y):
     router.claim("Metal4", net, stack)
 
 
+def bottom_plate_to_pin(canvas, router, plate, net, y):
+    """takes a capacitor's Metal5 plate down to a Metal2 pad on its right edge at height y, clear of
+    the MIM, and returns the pad for the router"""
+    if not plate.bottom + 0.25 <= y <= plate.top - 0.25:
+        raise CellError(f"bottom plate pin of {net} at {y:.2f} um lies off its plate, {plate.bottom:.2f} to {plate.top:.2f} um")
+    x = plate.right + 0.2
+    stack = db.DBox(x - 0.35, y - 0.25, x + 0.35, y + 0.25)
+    canvas.stack("Metal2", "Metal5", stack)
+    router.claim("Metal2", net, stack)
+    router.claim("Metal3", net + "/stack", stack)
+    router.claim("Metal4", net, stack)
+    return ("Metal2", stack)
+
+
 def spot(plan, name):
     try:
         dx, y, island, offset, *rest = plan.spots[name]
@@ -511,15 +526,18 @@ def spot(plan, name):
         raise CellError(f"{plan.name}: no spot for {name}") from None
     if island not in ("beside", "over"):
         raise CellError(f"{plan.name}: island of {name} is {island!r}, not beside or over")
-    if len(rest) > 1:
+    if len(rest) > 2:
         raise CellError(f"{plan.name}: spot of {name} has {4 + len(rest)} items")
-    return dx, y, island, offset, (rest or [None])[0]
+    rest = rest + [None] * (2 - len(rest))
+    return dx, y, island, offset, rest[0], rest[1]
 
 
 def capacitor_right(rules, plan, left):
     right = left
     for name, w, l, top, bottom in plan.capacitors:
-        right = max(right, left + spot(plan, name)[0] + w + rules["Mim_c"])
+        dx, *_, bottom_height = spot(plan, name)
+        # a pad on the bottom plate's right edge reaches 0.55 um past it
+        right = max(right, left + dx + w + rules["Mim_c"] + (0.55 if bottom_height is not None else 0))
     return right
 
 
@@ -529,7 +547,7 @@ def place_capacitors(canvas, router, template, plan, left, track_center):
     on_track = set(plan.tracks) | set(plan.own_tracks)
     pads = []
     for name, w, l, top, bottom in plan.capacitors:
-        dx, y, island, offset, height = spot(plan, name)
+        dx, y, island, offset, height, bottom_height = spot(plan, name)
         placed = canvas.place(devices.cmim(canvas.layout, w, l, rules=canvas.rules), left + dx, y)
         plate_top = placed.pin("plus")
         plate_bottom = placed.pin("minus")
@@ -546,8 +564,11 @@ def place_capacitors(canvas, router, template, plan, left, track_center):
             bottom_plate_to_rail(canvas, router, plate_bottom, bottom, template.rail_center(bottom), plate_bottom.left + 2.0)
         elif bottom in on_track:
             bottom_plate_to_track(canvas, router, plate_bottom, bottom, track_center(bottom))
+        elif bottom_height is None:
+            raise CellError(f"{plan.name}: bottom plate of {name} on {bottom}, neither a rail nor a track, and its "
+                            f"spot gives no pin height")
         else:
-            raise CellError(f"{plan.name}: bottom plate of {name} on {bottom}, neither a rail nor a track")
+            pads.append((bottom, bottom_plate_to_pin(canvas, router, plate_bottom, bottom, bottom_height)))
     return pads
 
 

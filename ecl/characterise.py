@@ -71,7 +71,10 @@ THERMAL = re.compile(r"\.nodeset v\(\S*\.d?t\)=")
 
 # At high temperature the first Newton attempt of every operating point fails and gmin stepping takes over, so
 # ngspice's own limit of 100 iterations replaces the runner's 400; that halves each operating point at typical 125 C.
-OPTIONS = ".option seed=1 itl1=100 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-10"
+# gmin a hundred times the default: with the sink loop of ecl_bias the first operating point of a cell
+# failed to converge by gmin stepping at typ_27C and slow_m40C, and 100 pA a junction moves no level or
+# current by 1e-6
+OPTIONS = ".option seed=1 itl1=100 gmin=1e-10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-10"
 
 
 class CharacteriseError(RuntimeError):

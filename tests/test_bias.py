@@ -98,11 +98,18 @@ def test_bench_takes_the_design_point():
 
 def test_replica_resistors_follow_design_point():
     stage = design.load().stage("apd", "p1")
-    assert resistor("XRHALF") == pytest.approx(stage["collector_ohm"] / 2, rel=0.01)
-    assert resistor("XRSRC") == pytest.approx(stage["source_emitter_ohm"], rel=0.01)
+    # the VREF replica runs at four times a gate's tail current
+    assert resistor("XRHALF") == pytest.approx(stage["collector_ohm"] / 2 / 4, rel=0.01)
+    assert resistor("XRSRC") == pytest.approx(stage["source_emitter_ohm"] / 4, rel=0.01)
+    assert resistor("XRLEVEL") == pytest.approx(stage["level_ohm"] / 4, rel=0.01)
     assert resistor("XRFLAT") == pytest.approx(stage["source_emitter_ohm"], rel=0.01)
     assert resistor("XRLOAD") == pytest.approx(stage["source_emitter_ohm"] / 4, rel=0.01)
-    assert resistor("XRLEVEL") == pytest.approx(stage["level_ohm"], rel=0.01)
+
+
+def test_replica_devices_run_at_four_gates():
+    sizes = {fields[0]: int(fields[6].split("=")[1]) for fields in instances("npn13G2")}
+    assert sizes["XQSRC"] == sizes["XQSW"] == sizes["XQCAS"] == 4
+    assert sizes["XQREP"] == 1
 
 
 def test_every_bulk_on_vee():

@@ -21,9 +21,11 @@ def test_layout_holds_the_schematic(name):
 
 
 EDITS = [
-    ("ecl_bias", "XRTERM VREF VTT VEE rppd w=2.8u", "XRTERM VREF VTT VEE rppd w=1u"),
+    ("ecl_bias", "XRTERM VREF VTT VEE rppd w=1.4u", "XRTERM VREF VTT VEE rppd w=1u"),
     ("ecl_bias", "XRCB cref VEE VEE rppd w=1u l=37.65u", "XRCB cref VEE VEE rppd w=1u l=37.6u"),
-    ("ecl_bias", "XQFOL1 VCC half VREF VEE npn13G2 Nx=4", "XQFOL1 VCC half VREF VEE npn13G2 Nx=3"),
+    ("ecl_bias", "XQFOL1 fcol1 half VREF VEE npn13G2 Nx=4", "XQFOL1 fcol1 half VREF VEE npn13G2 Nx=3"),
+    ("ecl_bias", "XCSINK sinkb fcol1 cap_cmim", "XCSINK sinkb fcol2 cap_cmim"),
+    ("ecl_bias", "XCLB loadb vcsc cap_cmim w=18.5u", "XCLB loadb vcsc cap_cmim w=18u"),
     ("ecl_bias", "XQTOP vcsb vcsb vcsi VEE", "XQTOP vcsb vcsi vcsb VEE"),
     ("ecl_bias_fixed", "XRSTR VCC VREF_FIXED VEE rppd w=3.25u l=11.505u", "XRSTR VCC VREF_FIXED VEE rppd w=1.18u l=4.03u"),
     ("ecl_bias_fixed", "XRSRC srce VEE VEE rppd w=25.55u", "XRSRC srce VEE VEE rppd w=9.24u"),
@@ -41,7 +43,6 @@ def test_a_changed_schematic_is_caught(name, old, new):
 
 # sizes before the resistors were widened for their contacts, and their values at res_typ
 FORMER = {
-    ("ecl_bias", "XRTERM"): (1.0, 5.88),
     ("ecl_bias", "XROUT"): (1.0, 7.47),
     ("ecl_bias", "XRCT"): (0.5, 11.40),
     ("ecl_bias", "XRCB"): (0.5, 18.80),
@@ -105,7 +106,7 @@ def test_a_current_just_past_a_way_is_caught(built, name, label):
     assert [line for line in past if line.startswith(label)]
 
 
-@pytest.mark.parametrize("name, device, count", [("ecl_bias", "RTERM", 8), ("ecl_bias", "RCB", 3),
+@pytest.mark.parametrize("name, device, count", [("ecl_bias", "RTERM", 4), ("ecl_bias", "RCB", 3),
                                                  ("ecl_bias_fixed", "RSTR", 9), ("ecl_bias_fixed", "RLEVEL", 9)])
 def test_contacts_just_past_are_caught(built, name, device, count):
     plan, _ = built[name]
@@ -127,14 +128,15 @@ def test_a_join_just_past_is_caught(built):
     assert [line for line in past if line.startswith("join of RCB")]
 
 
-def test_the_followers_and_their_termination_keep_off_the_vref_track(built):
+def test_the_followers_and_their_loads_keep_off_the_vref_track(built):
     plan, _ = built["ecl_bias"]
     track = sorted(entry["pin"] for entry in plan.wiring["pins"] if entry["net"] == "VREF" and entry.get("onto") == "Metal3")
     local = sorted(entry["pin"] for entry in plan.wiring["pins"] if entry["net"] == "VREF" and "Metal3" in entry["metal"])
     assert track == ["QSW.b", "VREF"]
-    assert local == ["QFOL1.e", "QFOL2.e", "RTERM.minus"]
+    assert local == ["QFOL1.e", "QFOL2.e", "QFOL3.e", "QFOL4.e", "QSINK.c", "RMIR.minus", "RTERM.minus"]
     assert plan.wiring["taps"] == {"VREF": "QFOL1.e"}
-    assert way(plan, "RTERM.minus")["metal"]["Metal3"] >= bias.MARGIN * 0.931 / DENSITY["Metal3_ma_per_um"]
+    # the whole follower current, 1.902 mA, may run along the bus
+    assert way(plan, "RTERM.minus")["metal"]["Metal3"] >= bias.MARGIN * 1.902 / DENSITY["Metal3_ma_per_um"]
 
 
 def test_the_cascode_and_its_resistor_keep_off_the_output_pin(built):
@@ -155,7 +157,7 @@ def test_a_port_current_just_past_the_tap_is_caught(built):
             if line.startswith("VREF on VREF")]
 
 
-@pytest.mark.parametrize("name, label, count", [("ecl_bias", "RTERM.minus", 6), ("ecl_bias", "QFOL1.c", 15),
+@pytest.mark.parametrize("name, label, count", [("ecl_bias", "RTERM.minus", 3), ("ecl_bias", "QFOL1.c", 15),
                                                 ("ecl_bias_fixed", "RSTR.plus", 7), ("ecl_bias_fixed", "QCAS.c", 8)])
 def test_lifted_pins_are_drawn_as_reported(built, name, label, count):
     """Via1 in the GDS under a lifted pin's strap, against the router's count"""
@@ -167,7 +169,7 @@ def test_lifted_pins_are_drawn_as_reported(built, name, label, count):
     assert cuts.interacting(db.Region(entry["box"].to_itype(layout.dbu))).count() == entry["cuts"][0] == count
 
 
-@pytest.mark.parametrize("name, device, count", [("ecl_bias", "RTERM", 8), ("ecl_bias_fixed", "RSTR", 9),
+@pytest.mark.parametrize("name, device, count", [("ecl_bias", "RTERM", 4), ("ecl_bias_fixed", "RSTR", 9),
                                                  ("ecl_bias_fixed", "RSRC", 75)])
 def test_resistor_contacts_are_drawn_as_counted(built, name, device, count):
     plan, path = built[name]
@@ -272,6 +274,31 @@ def test_plans_that_name_unknown_pins_or_nets_are_refused():
         cell.build(dataclasses.replace(bias.PLAN, buses={"load": 0.2}))
     with pytest.raises(cell.CellError, match="no inner net"):
         cell.build(dataclasses.replace(bias.PLAN, first=("VCC",)))
+
+
+def spots(name, spot):
+    return dataclasses.replace(bias.PLAN, spots={**bias.SPOTS, name: spot})
+
+
+def test_a_bottom_plate_on_an_inner_net_needs_its_pad():
+    dx, y, island, offset, top, bottom = bias.SPOTS["CSINK"]
+    with pytest.raises(cell.CellError, match="gives no pin height"):
+        cell.build(spots("CSINK", (dx, y, island, offset, top)))
+    with pytest.raises(cell.CellError, match="has 7 items"):
+        cell.build(spots("CSINK", (dx, y, island, offset, top, bottom, 1.0)))
+
+
+@pytest.mark.parametrize("height, fits", [(2.04, False), (2.06, True), (20.74, True), (20.76, False)])
+def test_a_bottom_plate_pad_lies_on_its_plate(height, fits):
+    # a plate from 1.8 to 21.0 um, and the pad needs 0.25 um of it either side of its centre
+    probe = router()
+    plate = db.DBox(2.0, 1.8, 20.0, 21.0)
+    if fits:
+        layer, pad = cell.bottom_plate_to_pin(probe.canvas, probe, plate, "n", height)
+        assert layer == "Metal2" and pad.center().y == pytest.approx(height) and pad.left < plate.right < pad.right
+        return
+    with pytest.raises(cell.CellError, match="lies off its plate"):
+        cell.bottom_plate_to_pin(probe.canvas, probe, plate, "n", height)
 
 
 # router pieces the wide ways need

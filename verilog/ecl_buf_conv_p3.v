@@ -12,7 +12,7 @@ module ecl_buf_conv_p3 (A, Y, Y_N);
   // rise and fall delays are the cell_rise and cell_fall entries of lib/ecl_typ_27C.lib
   // at 0.055 ns input slew and 0.04 pF load
   specify
-    (A => Y) = (0.026, 0.049);
-    (A => Y_N) = (0.034, 0.035);
+    (A => Y) = (0.026, 0.048);
+    (A => Y_N) = (0.033, 0.035);
   endspecify
 endmodule

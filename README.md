@@ -11,11 +11,11 @@ Every cell is drawn by a klayout.db script from one rule table (`tech/rules.toml
 | rule table, row template, site LEF | done, the rule table is compared with the kit's DRC values by a test |
 | drawn devices (npn13G2 Nx 1 to 4, rppd, cap_cmim) | eight test cells pass the kit's DRC, LVS and extraction |
 | design point of the output stage | schematic study at 3.4 V ± 5 % (`doc/supply.rst`), written to `tech/design.toml` |
-| ecl_bias | layout, CDL, LEF and bias bench, signed off for DRC, abutment, LVS, extraction, LEF and originality; starts at every corner, temperature and supply after extraction; its VREF and VCS are not stiff enough for 16 gates that switch one way (`doc/conventional.rst`), listed |
+| ecl_bias | layout, CDL, LEF and bias bench, signed off for DRC, LVS, extraction, LEF and originality, and for abutment but for the kit's recommended count of emitters per chip, which the sign-off judges on its own test array (a `tool:` row); starts at every corner, temperature and supply after extraction; sensed followers with a sink on VREF and a driven load on VCS hold 16 gates switching together to 4.9 to 12 mV of kick-back on VREF on the schematic; on chains whose loads all switch one way the Liberty of the `_p3` buffer is still 8 % fast at slow_125C, listed |
 | ecl_vtt | VTT shunt regulator referenced to a replica of the output stage (`doc/vtt.rst`): layout, CDL, LEF, schematic study, signed off for DRC, abutment, LVS, extraction, LEF and originality; VTT moves at most 11.2 mV from 0 to 12 mA of load after extraction and at most 12.9 mV in 180 mismatch seeds of the schematic; the extracted loop has 50.7° of phase margin |
 | ecl_bias_fixed | comparison twin of ecl_bias with VREF_FIXED flat over temperature, a block (`doc/bias.rst`), signed off for DRC, LVS, extraction, LEF and originality |
 | stress bench | every HBT of the three bias cells, DC, VCC ramp and VTT load (`doc/stress.rst`); the deck is generated from the extracted netlists; VCE misses 1.6 V by 42 mV at a 1 ns step of 12 mA of VTT load, listed |
-| ecl_buf_conv_p1, ecl_buf_conv_p3 | conventional dual-phase buffers, the baseline (`doc/conventional.rst`): layout, CDL, LEF, Liberty at typ_27C (3.4 V) and slow_125C (3.23 V), Verilog models with delays from the Liberty, tables of swing, supply current, loaded delay and toggle rate at each point's own supply (`doc/tables/`); signed off for DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs; 0.990 and 2.980 mW after extraction; the chain bench holds the Liberty, walked by OpenSTA, to a loaded chain of the extracted cells, and its stage row misses at slow_125C by 1.19 allowances, listed; on chains whose loads all switch one way, with 16 gates on one ecl_bias, the Liberty is up to 22 % fast at slow_125C because of the kick-back on VREF and VCS, listed |
+| ecl_buf_conv_p1, ecl_buf_conv_p3 | conventional dual-phase buffers, the baseline (`doc/conventional.rst`): layout, CDL, LEF, Liberty at typ_27C (3.4 V) and slow_125C (3.23 V), Verilog models with delays from the Liberty, tables of swing, supply current, loaded delay and toggle rate at each point's own supply (`doc/tables/`); signed off for DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs; 0.990 and 2.981 mW after extraction; the chain bench holds the Liberty, walked by OpenSTA, to a loaded chain of the extracted cells, and its stage row misses at slow_125C by 1.01 allowances, listed; on chains whose loads all switch one way, with 16 gates on one ecl_bias, the Liberty holds at typ_27C and is up to 8 % fast at slow_125C, listed |
 | characteriser | `ecl/characterise.py` and `ecl/liberty.py`: ngspice on the extracted netlists with the extracted bias cells around them, each input swinging between the cell's own output levels with driver waveforms shaped like its own edges, Liberty of every logic cell at the six points (two committed), re-simulated by the sign-off's arcs check within 0.5 %; the per-edge pin capacitance differs from the sign-off's definition at typ_27C, listed |
 | every other cell, routed block | not built, each listed in `signoff/pending` |
 
