@@ -253,9 +253,9 @@ The tables describe a chain of the cell. A swings between the cell's own output 
      - VCC - 1.1332 to VCC - 0.8550 V
      - 45.7 / 45.4 %
    * - typ_27C
-     - VCC - 1.0556 to VCC - 0.7946 V
-     - VCC - 1.0534 to VCC - 0.7937 V
-     - 45.0 / 44.4 %
+     - VCC - 1.0558 to VCC - 0.7946 V
+     - VCC - 1.0536 to VCC - 0.7938 V
+     - 45.3 / 44.6 %
    * - typ_125C
      - VCC - 0.9275 to VCC - 0.7021 V
      - VCC - 0.9223 to VCC - 0.7007 V
@@ -269,11 +269,11 @@ The tables describe a chain of the cell. A swings between the cell's own output 
      - VCC - 1.0478 to VCC - 0.7979 V
      - 43.3 / 42.7 %
    * - slow_125C
-     - VCC - 0.9173 to VCC - 0.7075 V
-     - VCC - 0.9101 to VCC - 0.7061 V
-     - 39.9 / 37.6 %
+     - VCC - 0.9227 to VCC - 0.7087 V
+     - VCC - 0.9172 to VCC - 0.7073 V
+     - 43.9 / 42.1 %
 
-The levels come from the operating-point runs ``build/spice/char_POINT_CELL_op``. At slow_125C the fixed point is 204 to 210 mV wide, and VREF sits 77 to 84 mV above its low end.
+The levels come from the operating-point runs ``build/spice/char_POINT_CELL_op``. At slow_125C the fixed point is 210 to 214 mV wide, and VREF sits 88 to 94 mV above its low end. The rows of typ_m40C, typ_125C, slow_m40C and slow_27C come from before the sink loop of ``ecl_bias``, because ``make libs`` no longer finds every operating point at those points, which is listed.
 
 .. list-table::
    :header-rows: 1

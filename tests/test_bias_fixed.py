@@ -22,8 +22,8 @@ FIGURES = (
     "vref_kick_fast_mv",
 )
 
-# merged shapes of every layer of ecl_bias, with its wiring sized for its currents
-ECL_BIAS_SHAPES = "7ecbf0d0ccb3c49625a5eb357d9589e6dae9d5bd2ddbc1822b53d5654c0ddb1d"
+# merged shapes of every layer of ecl_bias, with its wiring sized for its currents and the sink loop on VREF
+ECL_BIAS_SHAPES = "8e56145f9c58cfd765d17dd5fdcc155514588347454dff093ca49e4c98211864"
 
 
 def nominal():
