@@ -45,9 +45,9 @@ XQLOAD is a diode at DC through XRLB. Above a few tens of MHz, XCLB drives its b
 
 The follower collector is fed through the diode XQODIO and XROUT. While the clamp holds VCS low the follower carries little current, and the diode keeps it below 1.6 V collector to emitter. XRBYP1 and XRBYP2 bypass the diode at very low current, because at VCC near 1 V the diode drop alone would saturate the follower. XRBLEED keeps enough current in the follower during the ramp for the diode to conduct.
 
-VREF is built like the reference side of a gate. XQSRC with XRSRC is the current source of four 1.0 mW gates, biased from VCS, so it carries four times the design point's tail current at every corner and temperature. That current flows through XRLEVEL (a quarter of the gate's level resistor), the switch XQSW with its base on VREF, the cascode XQCAS with its base at VCC, and XRHALF, an eighth of the gate's collector resistor, so the node ``half`` sits half a collector swing below VCC at a quarter of the impedance of a single replica. XCHALF holds ``half`` to VCC at high frequency. The followers XQFOL1 to XQFOL4 (16 emitters) drive VREF and give their current to XRTERM, the termination to VTT, to XRMIR with the diode XQMD, and to the sink XQSINK, which mirrors XQMD four times. XRMIR and XRTERM both carry a current set by VREF - VTT, so the follower current tracks the termination of a gate. The followers carry about 119 µA an emitter at 27 °C, which puts VCC - VREF on the design point's settled mid-swing, 0.9382 V.
+VREF is built like the reference side of a gate. XQSRC with XRSRC is the current source of four 1.0 mW gates, biased from VCS, so it carries four times the design point's tail current at every corner and temperature. That current flows through XRLEVEL (a quarter of the gate's level resistor), the switch XQSW with its base on VREF, the cascode XQCAS with its base at VCC, and XRHALF, an eighth of the gate's collector resistor, so the node ``half`` sits half a collector swing below VCC at a quarter of the impedance of a single replica. XCHALF holds ``half`` to VCC at high frequency. The followers XQFOL1 to XQFOL4 (16 emitters) drive VREF and give their current to XRTERM, the termination to VTT, to XRMIR with the diode XQMD, and to the sink XQSINK, which mirrors XQMD four times. XRMIR and XRTERM both carry a current set by VREF - VTT, so the follower current tracks the termination of a gate. The followers carry about 107 µA an emitter at 27 °C, which puts VCC - VREF within 1 mV of the design point's settled mid-swing, 0.9382 V.
 
-Each follower has its own collector resistor, XRSENSE1 to XRSENSE4. When a gate returns charge to VREF, the follower current falls and the collector of XQFOL1 rises, and XCSINK carries that step to the base of XQSINK, whose DC bias comes through XRBIAS. XQSINK then sinks the charge. The loop lowers the output impedance of VREF from about 65 Ω to about 10 Ω at 125 °C on the slow corner between 0.1 and 3 GHz (AC runs of the schematic, not kept), and XCREF takes over above that. The sense resistors drop at most 0.50 V, which leaves the followers at most 0.35 V of forward base-collector bias at -40 °C and 3.57 V.
+Each follower has its own collector resistor, XRSENSE1 to XRSENSE4. When a gate returns charge to VREF, the follower current falls and the collector of XQFOL1 rises, and XCSINK carries that step to the base of XQSINK, whose DC bias comes through XRBIAS. XQSINK then sinks the charge. At 125 °C on the slow corner and 3.23 V the loop lowers the output impedance of VREF from about 65 Ω to 13 to 14 Ω between 0.1 and 6 GHz (19 Ω at 10 GHz), and the driven load that of VCS from 120 to 270 Ω to 26 to 70 Ω (AC runs of the schematic with the extracted ``ecl_vtt``, not kept). The sense resistors are as large as the forward base-collector bias of the followers allows at the end of the VCC ramp, where VTT still lags and the followers carry more than their DC current (0.420 V at most against 0.45 V, runs ``build/spice/bias_ramp_*_100ns``). At DC the followers see at most 0.20 V.
 
 The ramp clamp compares ``vcsb``, the base node of the VCS followers, with ``cref``. XQCM with XRCM1 and XRCM2 multiplies its VBE by about 1.5 and hangs ``cref`` that far below VCC, with XRCB drawing its current. XQCA (diode-connected, from ``vcsb``) and XQCB (base on ``cref``, collector through the diode XQCD) share the tail XRCT. At the full supply ``cref`` lies well above ``vcsb`` and XQCB carries the tail. While VCC rises, ``cref`` is the lower of the two, XQCA takes the tail current from ``vcsb`` and holds it at ``cref``, so VCS follows VCC about 1.5 VBE plus one follower VBE below it, which is the room of a latch stack (data level, level-2 follower, clock switch). At VCC below about 2 V, XQCA and XRCT alone hold ``vcsb`` near one VBE above VEE, so VCS stays at a few hundred millivolts while the stacks have no room at all (0.36 V at VCC = 2.0 V on the slow corner at -40 °C, run ``build/spice/bias_ramp_slow_m40_3p23_100ns`` below). XCREF holds VREF to VCC and XCCS holds VCS to VEE at the highest frequencies.
 
