@@ -169,9 +169,9 @@ The chain bench (``benches/chain.sp``, post-processed by ``python3 -m ecl.chain`
      - 113.2 to 115.7 / 110.4 to 112.2 ps
      - 321.8 to 335.9 / 330.0 to 335.3 ps
      - 67.4 to 67.6 / 64.1 to 64.4 ps
-     - 145.2 to 151.1 / 152.5 to 153.4 ps
+     - 145.2 to 151.1 / 152.6 to 153.4 ps
 
-The worst stage is 0.52 of the allowance at typ_27C and 1.01 at slow_125C, and the paths are 0.35 and 0.68 of it. The misses lie at slow_125C, where the rising ``_p3`` stages 4 to 6 are 5.0 % slower than the Liberty and the falling stage 6 is 5.05 % faster. All 32 cells of a chain share one ``ecl_bias``, twice its rating of 16 gates at 3.0 mW (``doc/bias.rst``). The row stays on the pending list.
+The worst stage is 0.52 of the allowance at typ_27C and 1.02 at slow_125C, and the paths are 0.35 and 0.68 of it. The misses lie at slow_125C, where the rising ``_p3`` stages 4 to 6 are 5.0 % slower than the Liberty and the falling stage 6 is 5.1 % faster. All 32 cells of a chain share one ``ecl_bias``, twice its rating of 16 gates at 3.0 mW (``doc/bias.rst``). The row stays on the pending list.
 
 Half of the loads of that chain switch each way, so most of their kick-back on VREF and VCS cancels. The one-way bench (``benches/chain_one_way.sp``, the same post-processing) loads each Y of stages 2 to 6 with three A inputs and either 0.3 pF or no wire capacitance, and each Y_N with a capacitor only, as much as Y (the wire and 15 fF for ``_p1``, 39 fF for ``_p3``), so that every load switches the same way, as in a buffer chain or a clock tree whose Y_N outputs are unused. Cells 2 to 6 and their loads, 16 gates, share one ``ecl_bias`` and ``ecl_vtt`` with 2 pF on VTT. The first cell, which only shapes the edge, has a bias of its own. The rows ``chain_one_way_stage`` and ``chain_one_way_path`` hold the four chains to the same allowance. The figures below come from ``signoff run signoff/ecl.toml`` (``build/signoff/ecl/spec/chain_one_way/POINT/chain_stages.txt``), worst stage and five-stage path, ngspice / Liberty.
 
@@ -189,7 +189,7 @@ Half of the loads of that chain switch each way, so most of their kick-back on V
      - 115.1 / 112.2 ps
      - 567.2 / 553.8 ps
    * - ``_p1``, 0.3 pF, fall
-     - 321.7 / 328.8 ps
+     - 321.8 / 329.0 ps
      - 1696.7 / 1724.0 ps
      - 414.0 / 404.8 ps
      - 1719.5 / 1732.0 ps
@@ -212,7 +212,7 @@ Half of the loads of that chain switch each way, so most of their kick-back on V
      - 141.4 / 143.7 ps
      - 725.8 / 733.4 ps
      - 168.4 / 165.0 ps
-     - 774.3 / 776.5 ps
+     - 774.3 / 776.4 ps
    * - ``_p3``, no wire, rise
      - 27.9 / 26.4 ps
      - 138.3 / 132.4 ps

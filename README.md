@@ -15,7 +15,7 @@ Every cell is drawn by a klayout.db script from one rule table (`tech/rules.toml
 | ecl_vtt | VTT shunt regulator referenced to a replica of the output stage (`doc/vtt.rst`): layout, CDL, LEF, schematic study, signed off for DRC, abutment, LVS, extraction, LEF and originality; VTT moves at most 11.2 mV from 0 to 12 mA of load after extraction and at most 12.9 mV in 180 mismatch seeds of the schematic; the extracted loop has 50.7° of phase margin |
 | ecl_bias_fixed | comparison twin of ecl_bias with VREF_FIXED flat over temperature, a block (`doc/bias.rst`), signed off for DRC, LVS, extraction, LEF and originality |
 | stress bench | every HBT of the three bias cells, DC, VCC ramp and VTT load (`doc/stress.rst`); the deck is generated from the extracted netlists; VCE misses 1.6 V by 42 mV at a 1 ns step of 12 mA of VTT load, listed |
-| ecl_buf_conv_p1, ecl_buf_conv_p3 | conventional dual-phase buffers, the baseline (`doc/conventional.rst`): layout, CDL, LEF, Liberty at typ_27C (3.4 V) and slow_125C (3.23 V), Verilog models with delays from the Liberty, tables of swing, supply current, loaded delay and toggle rate at each point's own supply (`doc/tables/`); signed off for DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs; 0.990 and 2.981 mW after extraction; the chain bench holds the Liberty, walked by OpenSTA, to a loaded chain of the extracted cells, and its stage row misses at slow_125C by 1.01 allowances, listed; on chains whose loads all switch one way, with 16 gates on one ecl_bias, the Liberty holds at typ_27C and is up to 8 % fast at slow_125C, listed |
+| ecl_buf_conv_p1, ecl_buf_conv_p3 | conventional dual-phase buffers, the baseline (`doc/conventional.rst`): layout, CDL, LEF, Liberty at typ_27C (3.4 V) and slow_125C (3.23 V), Verilog models with delays from the Liberty, tables of swing, supply current, loaded delay and toggle rate at each point's own supply (`doc/tables/`); signed off for DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs; 0.990 and 2.981 mW after extraction; the chain bench holds the Liberty, walked by OpenSTA, to a loaded chain of the extracted cells, and its stage row misses at slow_125C by 1.02 allowances, listed; on chains whose loads all switch one way, with 16 gates on one ecl_bias, the Liberty holds at typ_27C and is up to 8 % fast at slow_125C, listed |
 | characteriser | `ecl/characterise.py` and `ecl/liberty.py`: ngspice on the extracted netlists with the extracted bias cells around them, each input swinging between the cell's own output levels with driver waveforms shaped like its own edges, Liberty of every logic cell at the six points (two committed), re-simulated by the sign-off's arcs check within 0.5 %; the per-edge pin capacitance differs from the sign-off's definition at typ_27C, listed |
 | every other cell, routed block | not built, each listed in `signoff/pending` |
 
@@ -26,7 +26,7 @@ The figures of the design point (`doc/supply.rst`) are schematic figures. The ca
 | command | what it does | time on the 8-core machine |
 |---|---|---|
 | `make` | builds every view (GDS under `build/`, LEF into `lef/`), extracts the cells, characterises the logic cells at all six points (the two CI points into `lib/`, with the Verilog models, and the other four into `build/lib`, where it now stops on operating points that do not converge, listed as `make:libs`), writes the tables of all six points into `build/sheet/tables`, and reruns the conventional baseline and the schematic study when their inputs have changed, printing a line per finished run | not timed whole since the characteriser took a second sweep pass (characterisation 11.2 to 13.4 min at the CI points with 8 workers; the other four points not timed; tables 7.5 min), plus 12 to 15 min when the study reruns (12.4 and 13.9 min in two runs from a clean clone with `STUDY_WORKERS` at 6 and 7) |
-| `make test` | runs the project's tests, extracts the cells and compares the committed stress deck with a fresh generation, runs the device proof (`signoff run signoff/devices.toml --only drc,lvs,pex`), characterises the logic cells at the two CI points into `build/lib/ci` (the sign-off's rebuilt check compares them with `lib/`), and runs the whole sign-off, `signoff run signoff/ecl.toml` | 8 min from a clean clone in `.ci/run` on the 8-core machine at the landing of the one-way chain bench; 16 min held to two cores with taskset (two sweep passes of the characterisation, the slow_125C ones three to four times as long as the typical ones) |
+| `make test` | runs the project's tests, extracts the cells and compares the committed stress deck with a fresh generation, runs the device proof (`signoff run signoff/devices.toml --only drc,lvs,pex`), characterises the logic cells at the two CI points into `build/lib/ci` (the sign-off's rebuilt check compares them with `lib/`), and runs the whole sign-off, `signoff run signoff/ecl.toml` | 17 min from a clean clone in `.ci/run` on the 8-core machine at the landing of the sink loop of ecl_bias (68 min of CPU time); two sweep passes of the characterisation, the slow_125C ones three to four times as long as the typical ones |
 
 `.ci/run` installs what the tests use (after `apt-get update`) and calls `make test`. `CHAR_WORKERS` sets the characteriser's process count (default: the core count). `PDK_ROOT` and `PYTHON_EXE` (a Python with the klayout module) must be set. The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. Other commands: `$PYTHON_EXE -m benches.bias_sweep` runs the bias cells over corners, `$PYTHON_EXE -m benches.vtt.study` and `$PYTHON_EXE -m benches.vtt.cascode` run the schematic study of ecl_vtt (about 4.5 and 2 min), `make stress-deck` extracts the cells and generates the stress deck again (`make test` checks that the committed deck equals a fresh generation), `make lib` characterises the CI points and copies them into `lib/` with the Verilog models, `make tables` writes `doc/tables/` (about 4 min), and `make pictures` draws the layout pictures of the manual.
 
