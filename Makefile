@@ -34,7 +34,7 @@ PICTURES := doc/images/ecl_bias.png doc/images/ecl_vtt.png doc/images/ecl_buf_co
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 BUILT_LEF := build/lef/ecl_site.lef $(patsubst %,build/lef/%.lef,$(CELLS))
 
-.PHONY: all views gds lef devices study extract lib libs tables tables-all pictures test pytest signoff signoff-devices stress-deck stress-check clean
+.PHONY: all views gds lef devices study extract lib libs tables tables-all pictures test pytest signoff signoff-devices stress-deck stress-check repower-deck repower-check repower-fast clean
 
 all: views study lib libs tables-all
 
@@ -121,7 +121,7 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir --quiet pytest
 
-test: pytest stress-check signoff-devices $(CI_LIBS) signoff
+test: pytest stress-check repower-check signoff-devices $(CI_LIBS) signoff
 
 pytest: $(VENV)/bin/python
 	$(TEST_PYTHON) -m pytest -q tests
@@ -137,6 +137,19 @@ stress-deck: build/extracted/done
 
 stress-check: build/extracted/done
 	$(PYTHON) -m ecl.stress check benches/stress.sp
+
+# the second power-up deck, generated and checked like the stress deck; the sign-off runs it at its two
+# corners and repower-fast at the fast corner
+repower-deck: build/extracted/done
+	$(PYTHON) -m ecl.repower deck benches/repower.sp
+
+repower-check: build/extracted/done
+	$(PYTHON) -m ecl.repower check benches/repower.sp
+
+REPOWER_WORKERS ?= $(shell nproc)
+
+repower-fast: repower-check
+	$(PYTHON) -m ecl.repower fast $(REPOWER_WORKERS)
 
 signoff: $(GDS) $(BUILT_LEF)
 	signoff run signoff/ecl.toml

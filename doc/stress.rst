@@ -153,3 +153,40 @@ The conventional buffers stay inside every limit. Their largest VCE is 1.5861 V 
 VCE misses its row at 3.57 V and 125 °C on both corners: 1.6139 V (slow) and 1.6047 V (typical), both on the shunt of ``ecl_vtt`` 1 ns after the VTT load steps from 0 to 12 mA. The shunt answers the 1 ns edge like a diode until the loop takes over, so VTT rises by about 160 mV and returns within about 50 ns. More decoupling does not change this much: 2 and 4 pF added from VTT to VEE gave 1.6335 and 1.6332 V on the schematic of an earlier design (``signoff sim`` on copies of the deck with the capacitor added, runs ``build/signoff/lead2.sim.stress`` and ``build/signoff/lead4.sim.stress``), and the design review found 1.624 V with 100 pF (finding 29). At the other points the largest VCE is on the sink XQSINK of ``ecl_bias`` at the load steps, up to 1.5286 V (slow, -40 °C, 3.57 V), VREF - VTT with the dip of VTT. The load of a row changes with VCC and temperature, far more slowly than 1 ns, but the step stays in the bench and the miss is listed. Every run above 1.4 V also misses the stretch row.
 
 Before the sink loop, ``ecl_bias`` alone, with the ideal VTT source that the bias bench used before ``ecl_vtt`` existed, gave 1.4052 V, 0.3279 V and 0.2034 V for the three figures, within 0.6 mV (VCE) and 1.9 mV (VBC) of its schematic. Its extracted reverse VEB of 0.07 to 0.12 V on XQSW early in the ramp, against at most 0.016 V on the schematic, came from 2.85 fF of wiring from ``level`` to ``rail`` while both HBTs of that branch were off.
+
+Second power-up bench
+---------------------
+
+The repower bench holds every HBT of a small block to 1.6 V collector to emitter from the start of each rise of VCC that follows a power-down or a brown-out (``repower.vce_max_v``, row ``repower_vce``). The block is the extracted ``ecl_bias`` and ``ecl_vtt`` on shared VCC, VEE, VTT, VREF and VCS with 2 pF on VTT, and three extracted buffers. An ``ecl_buf_conv_p3`` has A held 0.85 V below VCC (never below 0 V). Its Y drives an ``ecl_buf_conv_p1`` with 0.3 pF on that cell's Y, and its Y_N drives a second ``ecl_buf_conv_p3``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - window
+     - VCC before the window
+     - rise
+   * - ``first``
+     - every node at 0 V (``uic``), VCC at 0.4 % of ``{vdd}``
+     - 100 ns
+   * - ``brownout``
+     - ``{vdd}`` to 2.0 V in 50 ns, 200 ns at 2.0 V
+     - 50 ns
+   * - ``off300ns_rise50ns``
+     - ``{vdd}`` to 0 V in 10 µs, 0.3 µs at 0 V
+     - 50 ns
+   * - ``off2us_rise50ns``
+     - the same, 2 µs at 0 V
+     - 50 ns
+   * - ``off20us_rise50ns``
+     - the same, 20 µs at 0 V
+     - 50 ns
+   * - ``off2us_rise200ns``
+     - the same, 2 µs at 0 V
+     - 200 ns
+   * - ``off20us_rise200ns``
+     - the same, 20 µs at 0 V
+     - 200 ns
+
+The cases follow one another in one transient, each 3 µs after the last rise, so each starts from the settled state at ``{vdd}``. A window runs from the start of its rise to the start of the next case. The row takes the largest VCE over every window but the first, and the post script (``python3 -m ecl.repower post benches/repower.sp``) also prints the first power-up's figure as ``vce_first_v`` and, for each window, the worst device with the time, VCC, VREF and VTT of its peak. The largest step is 20 ns, and a pacing source (``vpace``, loaded by 1 kΩ) puts a breakpoint every 1 ns from 5 ns before each rise to 500 ns after it. With a largest step of 2 to 5 ns and no pacing, ngspice stopped at a second rise with a time step too small at some corners (trouble in the output follower XFN of the second ``_p3``). A test runs the paced deck and one with a 1 ns largest step and no pacing through the brown-out and the 0.3 µs power-down at the fast corner, 125 °C and 3.57 V, and holds the two within 5 mV.
+
+The sign-off runs the bench at its two corners, at -40, 27 and 125 °C and at 3.23 and 3.57 V. ``make repower-fast`` runs the same deck at the fast corner (``ff`` with ``bcs`` HBT, resistor and capacitor models) at the same six points on the extracted netlists, writes ``build/repower/fast.json`` and fails when a point exceeds 1.6 V or a run fails. It is not part of ``make test`` while two of its points miss (listed). ``$PYTHON_EXE -m ecl.repower deck benches/repower.sp`` generates the deck from the extracted netlists, with the same HBT table as the stress deck, and ``make test`` compares the committed deck with a fresh generation.

@@ -1,0 +1,6 @@
+repower post script fixture: two hbts and three windows
+* hbt XA na nb ne XA
+* hbt XB vref sb vtt XSINK
+* window brownout 10 20
+* window off2us_rise50ns 20 30
+.end
