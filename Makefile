@@ -121,7 +121,7 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir --quiet pytest
 
-test: pytest stress-check repower-check signoff-devices $(CI_LIBS) signoff
+test: pytest stress-check repower-check repower-fast signoff-devices $(CI_LIBS) signoff
 
 pytest: $(VENV)/bin/python
 	$(TEST_PYTHON) -m pytest -q tests

@@ -52,7 +52,7 @@ XRL3B VCC c3b VEE rppd w=0.5u l=6.34u b=0
 * their drop, not the vbe of one emitter, sets the mirror ratio under mismatch
 XQBA VCC c3b ba VEE npn13G2 Nx=1
 XQBB VCC c3a bb VEE npn13G2 Nx=1
-XREA ba sb VEE rppd w=0.5u l=58.11u b=0
+XREA ba sb VEE rppd w=0.5u l=47u b=0
 XREB bb na VEE rppd w=0.5u l=46.43u b=0
 XQDA na na nm VEE npn13G2 Nx=1
 XQDM nm nm em VEE npn13G2 Nx=1
@@ -67,6 +67,10 @@ XRBB sbb VEE VEE rppd w=1u l=19.08u b=0
 XRPU VCC dc VEE rppd w=1u l=21.4u b=0
 XQDC dc dc VTT VEE npn13G2 Nx=4
 XRX dc sbb VEE rppd w=0.5u l=28.92u b=0
+
+* bleed across the driver's base junction, so that sb and the Miller capacitor discharge with VCC
+* and a power-up after a power-down starts from sb at VEE; XREA carries its current at balance
+XRBLEED sb sbb VEE rppd w=0.5u l=194.34u b=0
 
 * start-up reference, two diodes above VTT and apart from the driver collector
 XRSU VCC st VEE rppd w=0.5u l=38.65u b=0

@@ -518,7 +518,7 @@ As a hand check, ``tests/test_bias.py`` computes the VBE of the replica follower
 Sign-off
 --------
 
-``signoff run signoff/ecl.toml`` passes drc, lvs (53 devices and 5 ports), pex, lef, original and rebuilt for ``ecl_bias``. Abutment passes every rule but the kit's recommended count of 4000 emitters per chip, which the sign-off judges on its test array of 4516 emitters, listed as a ``tool:`` row. On the extracted netlist, ``bias_start`` is 1 at both corners, -40, 27 and 125 °C and 3.23, 3.4 and 3.57 V (18 runs, ``build/signoff/ecl/spec/bias``), and ``vref_tempco`` is 1081.2 and 1093.1 µV/°C on the slow and typical corners. The extracted DC values of VREF and VCS equal the schematic ones within 0.21 mV. VCS enters its 1 % band between 88 and 97 ns after the start of the ramp, VREF between 98 and 163 ns and VTT between 82 and 353 ns, and each stays there. VTT settles last. ``ecl_bias`` now gives it 1.3 to 1.9 mA (schematic sweep), against 0.86 mA on the typical corner at 27 °C before the sink loop, and no run has separated how much of the later settling that causes. A variant with 20 nF added on VCS (run ``build/spice/test_bias_late``, made by ``tests/test_bias.py``) is still outside the band at the end of the window and gives ``starts = 0``.
+``signoff run signoff/ecl.toml`` passes drc, lvs (53 devices and 5 ports), pex, lef, original and rebuilt for ``ecl_bias``. Abutment passes every rule on the sign-off's test array, the kit's recommended count of 4000 npn13G2 emitters per chip (npn13G2.bR) included since ``ecl_vtt`` grew to 249.12 µm. That count belongs to a whole chip, so a block with many ``ecl_bias`` and ``ecl_vtt`` must still be held to it. On the extracted netlist, ``bias_start`` is 1 at both corners, -40, 27 and 125 °C and 3.23, 3.4 and 3.57 V (18 runs, ``build/signoff/ecl/spec/bias``), and ``vref_tempco`` is 1081.2 and 1093.1 µV/°C on the slow and typical corners. The extracted DC values of VREF and VCS equal the schematic ones within 0.21 mV. VCS enters its 1 % band between 88 and 97 ns after the start of the ramp, VREF between 98 and 163 ns and VTT between 82 and 353 ns, and each stays there. VTT settles last. ``ecl_bias`` now gives it 1.3 to 1.9 mA (schematic sweep), against 0.86 mA on the typical corner at 27 °C before the sink loop, and no run has separated how much of the later settling that causes. A variant with 20 nF added on VCS (run ``build/spice/test_bias_late``, made by ``tests/test_bias.py``) is still outside the band at the end of the window and gives ``starts = 0``.
 
 Start-up and the VCC ramp
 -------------------------
@@ -638,7 +638,7 @@ The latch source stays below 0.393 V of forward base-collector bias during the r
 Device voltages
 ---------------
 
-``benches/bias_sweep.py`` also records the collector, base and emitter of every npn13G2 in the cell through the whole transient of the bias bench (the VCC ramp from 0 V, the DC state and the switching of the 16 load gates). Over the 18 runs the largest collector-to-emitter voltage is 1.484 V (the sink XQSINK at the end of the VCC ramp, typical corner, 125 °C, 3.57 V), below the 1.6 V limit and above the 1.4 V stretch. The largest forward base-to-collector voltage is 0.427 V (XQFOL1 at the same point, while VTT still lags and the followers carry more than their DC current), and the largest reverse emitter-to-base voltage is 0.329 V (XQCA, typical corner, 125 °C, 3.57 V). These figures cover only the devices of ``ecl_bias``. The stress bench of the library covers every cell.
+``benches/bias_sweep.py`` also records the collector, base and emitter of every npn13G2 in the cell through the whole transient of the bias bench (the VCC ramp from 0 V, the DC state and the switching of the 16 load gates). Over the 18 runs the largest collector-to-emitter voltage is 1.484 V (the sink XQSINK at the end of the VCC ramp, typical corner, 125 °C, 3.57 V), below the 1.6 V limit and above the 1.4 V stretch. The largest forward base-to-collector voltage is 0.427 V (XQFOL1 at the same point, while VTT still lags and the followers carry more than their DC current), and the largest reverse emitter-to-base voltage is 0.329 V (XQCA, typical corner, 125 °C, 3.57 V). These figures cover only the devices of ``ecl_bias``. The stress bench of the library covers every cell. After a power-down or a brown-out the second power-up bench of ``doc/stress.rst`` holds the extracted cell with ``ecl_vtt`` and three buffers, and XQSINK reaches at most 1.5734 V there, at the return from the brown-out (fast corner, 125 °C, 3.57 V), because ``ecl_vtt`` discharges its drive node with VCC.
 
 Load and fan-out
 ----------------

@@ -161,17 +161,17 @@ The chain bench (``benches/chain.sp``, post-processed by ``python3 -m ecl.chain`
      - ``_p3`` rise
      - ``_p3`` fall
    * - typ_27C
-     - 69.0 to 69.1 / 68.2 to 68.4 ps
-     - 320.9 to 321.7 / 328.0 to 329.2 ps
+     - 69.0 to 69.1 / 68.3 to 68.4 ps
+     - 320.9 to 321.7 / 328.0 to 329.1 ps
      - 42.2 to 42.5 / 41.6 to 41.7 ps
-     - 140.1 to 140.5 / 143.6 to 143.7 ps
+     - 140.0 to 140.4 / 143.6 to 143.6 ps
    * - slow_125C
-     - 113.2 to 115.7 / 110.4 to 112.2 ps
-     - 321.8 to 335.9 / 330.0 to 335.3 ps
-     - 67.4 to 67.6 / 64.1 to 64.4 ps
-     - 145.2 to 151.1 / 152.6 to 153.4 ps
+     - 113.1 to 115.5 / 110.3 to 112.1 ps
+     - 322.2 to 336.3 / 331.0 to 335.7 ps
+     - 67.3 to 67.5 / 64.0 to 64.3 ps
+     - 145.3 to 151.3 / 152.8 to 153.6 ps
 
-The worst stage is 0.52 of the allowance at typ_27C and 1.02 at slow_125C, and the paths are 0.35 and 0.68 of it. The misses lie at slow_125C, where the rising ``_p3`` stages 4 to 6 are 5.0 % slower than the Liberty and the falling stage 6 is 5.1 % faster. All 32 cells of a chain share one ``ecl_bias``, twice its rating of 16 gates at 3.0 mW (``doc/bias.rst``). The row stays on the pending list.
+The worst stage is 0.51 of the allowance at typ_27C and 1.03 at slow_125C, and the paths are 0.35 and 0.67 of it. The misses lie at slow_125C, where the rising ``_p3`` stages 4 to 6 are 4.9 to 5.1 % slower than the Liberty and the falling stage 6 is 5.1 % faster. All 32 cells of a chain share one ``ecl_bias``, twice its rating of 16 gates at 3.0 mW (``doc/bias.rst``). The row stays on the pending list.
 
 Half of the loads of that chain switch each way, so most of their kick-back on VREF and VCS cancels. The one-way bench (``benches/chain_one_way.sp``, the same post-processing) loads each Y of stages 2 to 6 with three A inputs and either 0.3 pF or no wire capacitance, and each Y_N with a capacitor only, as much as Y (the wire and 15 fF for ``_p1``, 39 fF for ``_p3``), so that every load switches the same way, as in a buffer chain or a clock tree whose Y_N outputs are unused. Cells 2 to 6 and their loads, 16 gates, share one ``ecl_bias`` and ``ecl_vtt`` with 2 pF on VTT. The first cell, which only shapes the edge, has a bias of its own. The rows ``chain_one_way_stage`` and ``chain_one_way_path`` hold the four chains to the same allowance. The figures below come from ``signoff run signoff/ecl.toml`` (``build/signoff/ecl/spec/chain_one_way/POINT/chain_stages.txt``), worst stage and five-stage path, ngspice / Liberty.
 
@@ -184,47 +184,47 @@ Half of the loads of that chain switch each way, so most of their kick-back on V
      - slow_125C, worst stage
      - slow_125C, path
    * - ``_p1``, 0.3 pF, rise
-     - 69.1 / 68.3 ps
-     - 344.2 / 341.1 ps
-     - 115.1 / 112.2 ps
-     - 567.2 / 553.8 ps
+     - 69.1 / 68.4 ps
+     - 344.2 / 341.2 ps
+     - 114.9 / 112.1 ps
+     - 566.3 / 553.2 ps
    * - ``_p1``, 0.3 pF, fall
-     - 321.8 / 329.0 ps
-     - 1696.7 / 1724.0 ps
+     - 321.7 / 328.9 ps
+     - 1696.4 / 1724.0 ps
      - 414.0 / 404.8 ps
-     - 1719.5 / 1732.0 ps
+     - 1722.2 / 1734.0 ps
    * - ``_p1``, no wire, rise
      - 33.7 / 32.4 ps
-     - 167.0 / 161.9 ps
-     - 48.3 / 46.8 ps
-     - 244.9 / 235.6 ps
+     - 167.0 / 162.0 ps
+     - 48.3 / 46.7 ps
+     - 244.4 / 235.2 ps
    * - ``_p1``, no wire, fall
      - 53.5 / 52.5 ps
-     - 264.6 / 262.8 ps
-     - 71.8 / 70.7 ps
-     - 354.8 / 352.4 ps
+     - 264.5 / 262.8 ps
+     - 71.8 / 70.8 ps
+     - 355.4 / 352.9 ps
    * - ``_p3``, 0.3 pF, rise
      - 42.6 / 41.6 ps
      - 211.4 / 208.2 ps
-     - 67.7 / 64.1 ps
-     - 334.1 / 321.6 ps
+     - 67.6 / 64.0 ps
+     - 333.6 / 321.3 ps
    * - ``_p3``, 0.3 pF, fall
-     - 141.4 / 143.7 ps
-     - 725.8 / 733.4 ps
+     - 141.3 / 143.6 ps
+     - 725.6 / 733.3 ps
      - 168.4 / 165.0 ps
-     - 774.3 / 776.4 ps
+     - 775.4 / 777.2 ps
    * - ``_p3``, no wire, rise
-     - 27.9 / 26.4 ps
-     - 138.3 / 132.4 ps
+     - 27.9 / 26.5 ps
+     - 138.3 / 132.5 ps
      - 41.4 / 38.0 ps
-     - 204.8 / 192.2 ps
+     - 204.4 / 192.0 ps
    * - ``_p3``, no wire, fall
      - 44.5 / 43.1 ps
      - 221.9 / 215.5 ps
-     - 62.3 / 59.2 ps
-     - 306.6 / 296.4 ps
+     - 62.4 / 59.3 ps
+     - 307.2 / 296.7 ps
 
-The worst stage is 0.76 allowances at typ_27C and 1.65 at slow_125C, and the worst paths 0.85 and 1.23, so both rows hold at typ_27C and miss at slow_125C. The miss is the rising ``_p3`` chain without wire, whose stages 4 to 6 are 6 to 8 % slower than the Liberty, and the Liberty is the faster, so a path that is too slow passes timing. As the edge runs down the chain, every gate that switches returns the base charge of its reference transistor to VREF. The sink loop of ``ecl_bias`` (``doc/bias.rst``) now holds VREF within 1.9 mV on the rising edge and 1.7 mV on the falling one in that chain (``chain_waves.txt`` of the slow_125C run), against 10.6 and 7 mV before it. With VREF and VCS held at their DC values, stage 6 takes 39.4 ps rising and 59.9 ps falling, timed at each net's own mid-swing (trial runs on the extracted cells, not kept), so about 2.0 ps of the rising stage's 3.4 ps error is the kick-back that is left and 1.4 ps lies between the held chain and the Liberty. Both rows stay on the pending list for slow_125C.
+The worst stage is 0.71 allowances at typ_27C and 1.63 at slow_125C, and the worst paths 0.84 and 1.21, so both rows hold at typ_27C and miss at slow_125C. The miss is the rising ``_p3`` chain without wire, whose stages 4 to 6 are 6 to 8 % slower than the Liberty, and the Liberty is the faster, so a path that is too slow passes timing. As the edge runs down the chain, every gate that switches returns the base charge of its reference transistor to VREF. The sink loop of ``ecl_bias`` (``doc/bias.rst``) now holds VREF within 1.9 mV on the rising edge and 1.7 mV on the falling one in that chain (``chain_waves.txt`` of the slow_125C run), against 10.6 and 7 mV before it. With VREF and VCS held at their DC values, stage 6 takes 39.4 ps rising and 59.9 ps falling, timed at each net's own mid-swing (trial runs on the extracted cells, not kept), so about 2.0 ps of the rising stage's 3.4 ps error is the kick-back that is left and 1.4 ps lies between the held chain and the Liberty. Both rows stay on the pending list for slow_125C.
 
 Liberty
 -------

@@ -339,6 +339,11 @@ These came from the sign-off of the two conventional buffers, their characterisa
      - serious
      - Sensed follower collectors drive a sink on VREF, and the VCS follower collector drives its load. 16 gates now move VREF 4.9 to 12 mV. typ_27C holds. slow_125C misses by 1.65 allowances, listed.
      - one-way chain bench; pending ``chain_one_way_*``
+   * - 48
+     - After a slow power-down, a second power-up put 1.69 V on XQSINK, because charge left on ``sb`` held VTT back.
+     - minor
+     - XRBLEED across the base of XQD discharges ``sb``, and a shorter XREA supplies it.
+     - second power-up bench
 
 Findings of the third review
 ----------------------------

@@ -1,7 +1,7 @@
 Termination regulator ecl_vtt
 =============================
 
-``ecl_vtt`` makes VTT, the rail that terminates the follower branches of the cross-coupled output stage. It is a shunt regulator from VTT to VEE. Its reference is a replica of the plain 1.0 mW output stage of the design point (``tech/design.toml``, table ``apd.p1``), whose pull-downs end on the real VTT. The loop holds the current of the replica's off follower at 60 % of its on follower (``off_on_share_pct``) at every corner, temperature and supply, whatever current the gates push into VTT (59.3 to 60.0 % in the runs below). The schematic is ``cdl/ecl_vtt.cdl``, written by hand. The sections from the circuit to the device voltages give schematic ngspice runs, made before the mirror got its emitter resistors; runs of the present schematic (``build/spice/mm_d6_*``) give VTT within 0.2 mV and the same load change, start-up, loop gain (59.5° or more) and step response to within a few per cent. They are with the kit's npn13G2, rppd and cap_cmim models and the schematic of ``ecl_bias`` on VREF, VCS and VTT. The last sections give the layout and the sign-off figures of the extracted cell.
+``ecl_vtt`` makes VTT, the rail that terminates the follower branches of the cross-coupled output stage. It is a shunt regulator from VTT to VEE. Its reference is a replica of the plain 1.0 mW output stage of the design point (``tech/design.toml``, table ``apd.p1``), whose pull-downs end on the real VTT. The loop holds the current of the replica's off follower at 60 % of its on follower (``off_on_share_pct``) at every corner, temperature and supply, whatever current the gates push into VTT (59.3 to 60.0 % in the runs below). The schematic is ``cdl/ecl_vtt.cdl``, written by hand. The sections from the circuit to the device voltages give schematic ngspice runs, made before the mirror got its emitter resistors and before the bleed XRBLEED. The dc part of the study on the present schematic (``$PYTHON_EXE -m benches.vtt.study dc``, runs ``build/spice/vtt_dc_CORNER_TEMPERATURE_VCC``) puts VTT within 4.7 mV of the schematic without the bleed at every point, the change from 0 to 12 mA within 1.5 mV of it (at most 10.44 mV) and the supply current up to 12.5 µA higher. Its loop run gives 63.1° of phase margin at the typical corner, -40 °C, 3.57 V and no load, against 64.4° without the bleed (trial runs of the loop part at that point, not kept). They are with the kit's npn13G2, rppd and cap_cmim models and the schematic of ``ecl_bias`` on VREF, VCS and VTT. The last sections give the layout and the sign-off figures of the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -34,9 +34,11 @@ The follower collectors carry the sense resistors. XQFH sees five 600 Ω units (
 
 Three differential pairs amplify the sense difference: XQ1A and XQ1B, XQ2A and XQ2B, XQ3A and XQ3B, each with a resistor tail to VEE and resistor loads from VCC. Their bases sit close to VCC, so a load may drop only 0.15 to 0.20 V at balance. During start-up a pair is steered fully with one base at VCC, and a larger drop would then forward bias its collector junction beyond 0.45 V. Each pair's gain is its load drop over VT, so the loop gain is highest at -40 °C, where it sets the compensation, and lowest at 125 °C, where it sets the load regulation. Three pairs are needed for the latter. Earlier versions with two pairs either moved VTT by 50 mV from 0 to 12 mA on the slow corner at 125 °C and 3.23 V (deck ``build/spice/vtt_s_m_slow_125_3p23``) or, with larger load drops, forward biased a pair by 0.50 V during the 100 ns ramp (deck ``build/spice/vtt_s_t3r100_slow_m40_3p23``).
 
-The bridge turns the output of the third pair into a current into the drive node ``sb``. The follower XQBA and XREA push current into ``sb``. The follower XQBB and XREB push current into the diodes XQDA and XQDM, and XQMO mirrors it out of ``sb`` through the diode XQDS, which keeps XQMO below 1.6 V collector to emitter. XQDM and XQMO have 6 kΩ emitter resistors (XREM, XREO), so about 0.2 V of resistor drop rather than the VBE of one emitter sets the mirror ratio under mismatch, and XREB is shorter by the same 6 kΩ. Both branches then end two diode drops and the same resistance above VEE, so the common-mode current of the bridge cancels and only the difference of the two pair outputs drives ``sb``.
+The bridge turns the output of the third pair into a current into the drive node ``sb``. The follower XQBA and XREA push current into ``sb``. The follower XQBB and XREB push current into the diodes XQDA and XQDM, and XQMO mirrors it out of ``sb`` through the diode XQDS, which keeps XQMO below 1.6 V collector to emitter. XQDM and XQMO have 6 kΩ emitter resistors (XREM, XREO), so about 0.2 V of resistor drop rather than the VBE of one emitter sets the mirror ratio under mismatch, and XREB is shorter by the same 6 kΩ. Both branches then end two diode drops and the same resistance above VEE, so the common-mode current of the bridge cancels and only the difference of the two pair outputs drives ``sb``. XREA is 24.3 kΩ rather than the 30 kΩ of that balance, so that it also supplies the bleed XRBLEED (below) with the third pair near balance.
 
 The shunt is six npn13G2 of four emitters (24 emitters, 0.55 mA an emitter at 12 mA plus the standing current, against ICMAX of 3.5 mA). Their bases are driven by the emitter follower XQD, so ``sb`` needs almost no current and the loop's error at 12 mA comes only from the voltage change of ``sb`` over the gain of the chain. XRBB sets a standing current in XQD. XQD has its collector on ``dc``, one diode (XQDC) above VTT, fed by XRPU. A collector at VTT would put XQD up to 0.99 V into forward base-collector bias at -40 °C, and a collector at VCC would give it more than 2 V collector to emitter. XRX from ``dc`` to the shunt bases holds them at a quarter of ``dc`` while the loop is idle, so XQD stays below 1.6 V collector to emitter while VTT floats during the VCC ramp. In operation XRX carries 31 to 135 µA less than XRBB, so it never turns the shunt on by itself.
+
+XRBLEED (100 kΩ) lies across the base junction of XQD, from ``sb`` to ``sbb``, which XRBB ties to VEE. When VCC falls, the junctions around ``sb`` stop conducting at about 0.45 V, and without the bleed the Miller capacitor keeps that charge through the off time. A power-up that follows would then turn the shunt on while VTT is still low, and VTT would rise only as fast as the bridge can move ``sb`` against the Miller capacitor, while VREF follows VCC. XRBLEED discharges ``sb`` with VCC (about 0.3 µs with the Miller capacitor), so a second power-up starts like the first (``doc/stress.rst``, second power-up bench). In operation it carries one VBE over 100 kΩ, 6.5 to 8.7 µA, and the third pair sits 0.12 V below to 0.28 V above balance (c3b less c3a, 0 to 12 mA, every corner of the study's dc part), of its range of about 0.4 V. In 30 seeds of the kit's mismatch models (20 at slow, -40 °C, 3.23 V and 10 at typical, 125 °C, 3.57 V, schematic, trial runs not kept) every seed regulates, with the third pair at most 0.31 V from balance and a VTT change from 0 to 12 mA of at most 6.1 mV.
 
 Start-up needs help because with VTT high both replica branches are off, ``soff`` and ``son`` both sit at VCC and the first pair sees no error. XRSU and the diodes XQDSU1 and XQDSU2 hang ``st`` two diode drops above VTT. XQSU, a third input of the first pair on the off side, has its base on ``st``. In operation ``st`` lies 0.50 to 0.54 V below the bases of the pair and XQSU carries nothing. While VTT is high, ``st`` rises to VCC, XQSU takes half of the first tail and the loop pulls VTT down until the replica takes over. The diodes end on VTT and not on ``dc``. With ``st`` one diode above ``dc``, a dc sweep of VCC with 12 mA of sink current rising with it settled with VTT at 2.0 V on the slow corner at -40 °C and 3.23 V (run ``build/spice/vtt_scratch_loadsweep_dcchain_slow_m40_3p23``), because the current of XQD pulled ``st`` below the bases of the pair. With the diodes on VTT the same sweep ends at 0.790 V (run ``build/spice/vtt_scratch_loadsweep_slow_m40_3p23``). XRST (4.7 kΩ) holds VTT down while VCC is too low for the loop to run. It takes part of the standing current from the shunt, not from VCC.
 
@@ -64,11 +66,11 @@ The Miller capacitor XCM1 and XCM2 (2 × 49 × 18 µm, 2.65 pF) lies between ``s
      - XQ3A, XQ3B, XRT3 (24 kΩ), XRL3A, XRL3B (3.4 kΩ)
      - third gain stage, output range for the drive
    * - bridge
-     - XQBA, XQBB, XREA (30 kΩ), XREB (24 kΩ), XQDA, XQDM, XQMO, XQDS, XREM, XREO (6 kΩ)
+     - XQBA, XQBB, XREA (24.3 kΩ), XREB (24 kΩ), XQDA, XQDM, XQMO, XQDS, XREM, XREO (6 kΩ)
      - difference of the pair outputs as a current into ``sb``
    * - driver
-     - XQD, XRBB (5 kΩ), XRPU (5.6 kΩ), XQDC (four emitters), XRX (15 kΩ)
-     - emitter follower to the shunt bases, its collector one diode above VTT
+     - XQD, XRBB (5 kΩ), XRPU (5.6 kΩ), XQDC (four emitters), XRX (15 kΩ), XRBLEED (100 kΩ)
+     - emitter follower to the shunt bases, its collector one diode above VTT, and the bleed that discharges ``sb`` with VCC
    * - start-up
      - XQSU (two emitters), XRSU (20 kΩ), XQDSU1, XQDSU2, XRST (4.7 kΩ)
      - pulls VTT down while the replica is off
@@ -79,7 +81,7 @@ The Miller capacitor XCM1 and XCM2 (2 × 49 × 18 µm, 2.65 pF) lies between ``s
      - XCM1, XCM2 (Miller, 2.65 pF), XCD1 (0.60 pF)
      - compensation and decoupling
 
-The cell has 30 npn13G2 (52 emitters), 30 rppd and 3 cap_cmim (2164 µm² of MIM). Every npn13G2 and rppd has its bulk on VEE. The values in the table are those of the kit's rppd model at res_typ. ``ecl_vtt`` draws 0.84 to 1.04 mA from VCC (0.99 mA at 3.4 V and 27 °C on the typical corner), most of it in the replica, the three pairs and XRPU. As a second computation, the currents of the resistors and bridge followers fed from VCC, taken from the node voltages of run ``build/spice/vtt_test_dc_typical_27_3p4`` and the rppd values at res_typ, add up to 0.978 mA against 0.987 mA in the ammeter, and ``tests/test_vtt.py`` holds the two within 3 %. The standing current of the shunt comes from the VREF termination of ``ecl_bias`` (about 0.86 mA), the replica and XRPU, less the current of XRST.
+The cell has 30 npn13G2 (52 emitters), 31 rppd and 3 cap_cmim (2164 µm² of MIM). Every npn13G2 and rppd has its bulk on VEE. The values in the table are those of the kit's rppd model at res_typ. ``ecl_vtt`` draws 0.84 to 1.05 mA from VCC (0.99 mA at 3.4 V and 27 °C on the typical corner), most of it in the replica, the three pairs and XRPU. As a second computation, the currents of the resistors and bridge followers fed from VCC, taken from the node voltages of run ``build/spice/vtt_test_dc_typical_27_3p4`` and the rppd values at res_typ, add up to 0.984 mA against 0.992 mA in the ammeter, and ``tests/test_vtt.py`` holds the two within 3 %. The standing current of the shunt comes from the VREF termination of ``ecl_bias`` (about 0.86 mA), the replica and XRPU, less the current of XRST.
 
 Range of VTT and the shunt
 --------------------------
@@ -789,24 +791,24 @@ The loop part breaks the loop between VTT and the two replica emitter resistors,
      - 31
      - 87.0
 
-The phase margin is at least 60.8° (typical corner, -40 °C, 3.57 V, no sink current), where the pairs have the most gain and the shunt the least current. The step runs agree with that, because no run swings back by more than 1.1 mV. As a second computation, at the typical corner, 27 °C and 3.4 V, ``sb`` moves 45 times as far as VTT between 0 and 12 mA at dc, XREA turns that into a current and the Miller capacitor integrates it, which puts the unity gain at 45 / (30 kΩ × 2π × 2.65 pF) = 90 MHz, against 87 MHz in the loop run. ``tests/test_vtt.py`` holds the two within 20 % (runs ``build/spice/vtt_test_dc_typical_27_3p4`` and ``vtt_test_loop_typical_27_3p4_0ma``).
+The phase margin is at least 60.8° (typical corner, -40 °C, 3.57 V, no sink current), where the pairs have the most gain and the shunt the least current. The step runs agree with that, because no run swings back by more than 1.1 mV. As a second computation, at the typical corner, 27 °C and 3.4 V, ``sb`` moves 38 times as far as VTT between 0 and 12 mA at dc, XREA turns that into a current and the Miller capacitor integrates it, which puts the unity gain at 38 / (24.3 kΩ × 2π × 2.65 pF) = 94 MHz, against 89 MHz in the loop run. ``tests/test_vtt.py`` holds the two within 20 % (runs ``build/spice/vtt_test_dc_typical_27_3p4`` and ``vtt_test_loop_typical_27_3p4_0ma``).
 
 Device voltages
 ---------------
 
-The stress bench (``doc/stress.rst``) holds every HBT of the extracted cell, with ``ecl_bias`` and ``ecl_bias_fixed``, to the device limits. In ``ecl_vtt`` the largest figures are 1.495 V collector to emitter on the shunt during the VCC ramp (slow, -40 °C, 3.57 V), 0.4291 V forward base to collector on the replica's on pull-down XQPL just after the ramp (typical, -40 °C, 3.23 V) and 0.1072 V reverse emitter to base on XQD early in the ramp. The shunt reaches 1.6416 V 1 ns after a 12 mA load step with a 1 ns edge, which is listed as a miss.
+The stress bench (``doc/stress.rst``) holds every HBT of the extracted cell, with ``ecl_bias`` and ``ecl_bias_fixed``, to the device limits. In ``ecl_vtt`` the largest figures are 1.480 V collector to emitter on the shunt during the VCC ramp (slow, -40 °C, 3.57 V), 0.4247 V forward base to collector on the replica's on pull-down XQPL just after the ramp (typical, -40 °C, 3.23 V) and 0.018 V reverse emitter to base on XQD early in the ramp (runs ``build/signoff/ecl/spec/stress/CORNER_temp_T_vdd_V``, read with the table restricted to the cell's rows). The shunt reaches 1.6120 V 1 ns after a 12 mA load step with a 1 ns edge, which is listed as a miss. The second power-up bench holds the cell after a power-down or a brown-out, where the shunt reaches up to 1.5618 V and XQD 1.5176 V at the end of a 50 ns rise (slow, -40 °C).
 
 Layout
 ------
 
-``layout/ecl_vtt.py`` draws the cell from the table of devices in ``cdl/ecl_vtt.cdl``, which it reads at every build, and places them in groups so that the wiring of each group stays within it. The cell is 228.00 × 22.68 µm (475 sites). The six shunt HBTs sit in three tiers at the right end, under a Metal4 VTT pin 23.2 µm wide and beside a Metal4 VEE pin 14.4 µm wide, so that a block strap lands on each. Every wire, via and resistor contact carries its worst current (0 to 12 mA of load, both corners, -40 to 125 °C, 3.23 to 3.57 V, with a 25 % margin) within the current-density table of the row template. A test holds the drawn wiring against that table of currents. The capacitors are split into pieces that fit the row (XCM1, XCM2 and XCD1), and the schematic lists the same pieces. Resistors longer than the row can hold are drawn as series pieces, which the extraction reads 0.8 to 1.4 % higher because of the added end resistance.
+``layout/ecl_vtt.py`` draws the cell from the table of devices in ``cdl/ecl_vtt.cdl``, which it reads at every build, and places them in groups so that the wiring of each group stays within it. The cell is 249.12 × 22.68 µm (519 sites). The six shunt HBTs sit in three tiers at the right end, under a Metal4 VTT pin 23.2 µm wide and beside a Metal4 VEE pin 14.4 µm wide, so that a block strap lands on each. Every wire, via and resistor contact carries its worst current (0 to 12 mA of load, both corners, -40 to 125 °C, 3.23 to 3.57 V, with a 25 % margin) within the current-density table of the row template. A test holds the drawn wiring against that table of currents. The capacitors are split into pieces that fit the row (XCM1, XCM2 and XCD1), and the schematic lists the same pieces. Resistors longer than the row can hold are drawn as series pieces, which the extraction reads 0.8 to 1.4 % higher because of the added end resistance.
 
 .. image:: images/ecl_vtt.png
 
 Sign-off figures
 ----------------
 
-``signoff run signoff/ecl.toml`` passes drc, lvs (65 devices), pex (591 fF of wiring), lef, original and abutment (beside ``ecl_bias``) for the cell. The bias bench instantiates the extracted ``ecl_bias`` and ``ecl_vtt``, with 16 gates at 3 mW on VREF and VCS, and sweeps VCC from a few millivolts to its value and then the VTT load from 0 to 12 mA in one DC sweep. It prints the VTT change as ``bias.vtt_load_mv`` and the start-up from a VCC ramp of 100 ns as ``bias.starts``. Both rows hold at every point (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_V``).
+``signoff run signoff/ecl.toml`` passes drc, lvs (66 devices), pex (620 fF of wiring), lef, original and abutment (beside ``ecl_bias``) for the cell. The bias bench instantiates the extracted ``ecl_bias`` and ``ecl_vtt``, with 16 gates at 3 mW on VREF and VCS, and sweeps VCC from a few millivolts to its value and then the VTT load from 0 to 12 mA in one DC sweep. It prints the VTT change as ``bias.vtt_load_mv`` and the start-up from a VCC ramp of 100 ns as ``bias.starts``. Both rows hold at every point (runs ``build/signoff/ecl/spec/bias/CORNER_temp_T_vdd_V``).
 
 .. list-table::
    :header-rows: 1
@@ -822,149 +824,149 @@ Sign-off figures
    * - typ_27C
      - -40
      - 3.23
-     - 2.4316
-     - 0.7984
-     - 0.99
-     - 299
-     - 0.942
+     - 2.4299
+     - 0.8001
+     - 1.76
+     - 401
+     - 0.946
    * - typ_27C
      - -40
      - 3.4
-     - 2.4541
-     - 0.9459
-     - 0.78
-     - 235
-     - 0.986
+     - 2.4533
+     - 0.9467
+     - 0.94
+     - 265
+     - 0.991
    * - typ_27C
      - -40
      - 3.57
-     - 2.4721
-     - 1.0979
-     - 0.63
-     - 183
-     - 1.027
+     - 2.4718
+     - 1.0982
+     - 0.65
+     - 187
+     - 1.034
    * - typ_27C
      - 27
      - 3.23
-     - 2.2786
-     - 0.9514
-     - 2.65
-     - 211
-     - 0.931
+     - 2.2772
+     - 0.9528
+     - 3.16
+     - 229
+     - 0.936
    * - typ_27C
      - 27
      - 3.4
-     - 2.2996
-     - 1.1004
-     - 2.11
-     - 157
-     - 0.973
+     - 2.2993
+     - 1.1007
+     - 2.13
+     - 159
+     - 0.980
    * - typ_27C
      - 27
      - 3.57
-     - 2.3178
-     - 1.2522
-     - 1.73
-     - 111
-     - 1.014
+     - 2.3182
+     - 1.2518
+     - 1.64
+     - 115
+     - 1.022
    * - typ_27C
      - 125
      - 3.23
-     - 2.0409
-     - 1.1891
-     - 8.72
-     - 111
-     - 0.912
+     - 2.0430
+     - 1.1870
+     - 8.15
+     - 101
+     - 0.921
    * - typ_27C
      - 125
      - 3.4
-     - 2.0622
-     - 1.3378
-     - 7.16
-     - 141
-     - 0.954
+     - 2.0658
+     - 1.3342
+     - 6.69
+     - 135
+     - 0.964
    * - typ_27C
      - 125
      - 3.57
-     - 2.0834
-     - 1.4866
-     - 6.04
-     - 169
-     - 0.996
+     - 2.0881
+     - 1.4819
+     - 5.90
+     - 171
+     - 1.008
    * - slow_125C
      - -40
      - 3.23
-     - 2.4386
-     - 0.7914
-     - 1.21
-     - 361
-     - 0.856
+     - 2.4369
+     - 0.7931
+     - 2.60
+     - 501
+     - 0.860
    * - slow_125C
      - -40
      - 3.4
-     - 2.4629
-     - 0.9371
-     - 0.95
-     - 281
-     - 0.897
+     - 2.4622
+     - 0.9378
+     - 1.25
+     - 325
+     - 0.902
    * - slow_125C
      - -40
      - 3.57
-     - 2.4814
-     - 1.0886
-     - 0.77
-     - 215
-     - 0.935
+     - 2.4812
+     - 1.0888
+     - 0.84
+     - 223
+     - 0.941
    * - slow_125C
      - 27
      - 3.23
-     - 2.2862
-     - 0.9438
-     - 3.31
-     - 253
-     - 0.845
+     - 2.2849
+     - 0.9451
+     - 4.37
+     - 279
+     - 0.850
    * - slow_125C
      - 27
      - 3.4
      - 2.3076
      - 1.0924
-     - 2.61
-     - 185
-     - 0.884
+     - 2.81
+     - 189
+     - 0.890
    * - slow_125C
      - 27
      - 3.57
-     - 2.3262
-     - 1.2438
-     - 2.14
+     - 2.3270
+     - 1.2430
+     - 2.12
      - 131
-     - 0.922
+     - 0.929
    * - slow_125C
      - 125
      - 3.23
-     - 2.0475
-     - 1.1825
-     - 11.23
-     - 78
-     - 0.826
+     - 2.0499
+     - 1.1801
+     - 10.89
+     - 107
+     - 0.834
    * - slow_125C
      - 125
      - 3.4
-     - 2.0690
-     - 1.3310
-     - 9.09
-     - 139
-     - 0.864
+     - 2.0731
+     - 1.3269
+     - 8.67
+     - 132
+     - 0.873
    * - slow_125C
      - 125
      - 3.57
-     - 2.0899
-     - 1.4801
-     - 7.61
+     - 2.0953
+     - 1.4747
+     - 7.49
      - 175
-     - 0.902
+     - 0.913
 
-VTT settles within 1 % by 361 ns at the latest and the change from 0 to 12 mA is at most 11.23 mV, against the 25 mV limit. At the typical corner, 27 °C and 3.4 V, VCC - VTT is 2.2996 V on the extracted cells, against 2.3026 V in the schematic study (run ``build/spice/vtt_dc_typical_27_3p4``) and the design point's 2.2998 V.
+VTT settles within 1 % by 501 ns at the latest (slow, -40 °C, 3.23 V) and the change from 0 to 12 mA is at most 10.89 mV, against the 25 mV limit. At the typical corner, 27 °C and 3.4 V, VCC - VTT is 2.2993 V on the extracted cells, against 2.3024 V in the schematic study (run ``build/spice/vtt_dc_typical_27_3p4``) and the design point's 2.2998 V.
 
 Misses and open items
 ---------------------
@@ -974,8 +976,8 @@ Misses and open items
 - During the 100 ns ramp the replica's on pull-down reaches 0.436 V of forward base-collector bias at -40 °C, 14 mV inside the limit, while VTT overshoots its final value.
 - A 12 mA edge in 1 ns moves VTT by up to 161 mV for a few tens of nanoseconds. The excursion is the change of drive that the shunt needs for 12 mA, which the loop supplies only over that time. In the stress bench it lifts the shunt to 1.6416 V at 125 °C and 3.57 V, over the 1.6 V row; 2 and 4 pF of added decoupling gave 1.6335 and 1.6332 V on the schematic.
 - One loop-gain point (slow, 125 °C, 3.23 V, 12 mA) has no operating point.
-- Mismatch. Before the mirror had emitter resistors, the loop lost regulation in up to 22 % of samples at 125 °C, because the mirror's spread outran the range of the third pair (design review, finding 27). With them, 180 seeds of the kit's mismatch models (60 each at slow 125 °C 3.23 and 3.57 V and typical 27 °C 3.4 V, schematic, runs ``build/spice/mm_mc_d6_*``) all regulate, with a VTT change from 0 to 12 mA of at most 12.86 mV. VTT itself spreads with σ 41 to 51 mV from the offsets of the first pair and the sense ratio, which moves the share of a real gate by about 0.56 points each 10 mV, and the highest seed puts 1.591 V collector to emitter on the shunt at 125 °C and 3.57 V. Mismatch was not run on the extracted cell or during the ramp.
-- The extracted cell has 50.7° of phase margin at typical, -40 °C, 3.57 V with no load and 58.5° with 12 mA (runs ``build/spice/pm_t2_extloop_typical_m40_3p57_*``), against 59.5° on the schematic. The sense and pair nets keep their buses away from the VCS and VREF tracks, whose coupling into the replica had lowered it to 37.8° (finding 28); the rest is the capacitance of the sense buses, which run about 60 µm from the replica to the pairs.
-- Operating conditions. VCC must rise in 50 ns or more: faster ramps forward bias XQMO beyond 0.45 V and lift the shunt above 1.6 V (finding 30). Power-down is outside the limits, because VTT and ``sb`` stay up on their capacitors while VCC falls (finding 31).
+- Mismatch. Before the mirror had emitter resistors, the loop lost regulation in up to 22 % of samples at 125 °C, because the mirror's spread outran the range of the third pair (design review, finding 27). With them, 180 seeds of the kit's mismatch models (60 each at slow 125 °C 3.23 and 3.57 V and typical 27 °C 3.4 V, schematic, runs ``build/spice/mm_mc_d6_*``) all regulate, with a VTT change from 0 to 12 mA of at most 12.86 mV. VTT itself spreads with σ 41 to 51 mV from the offsets of the first pair and the sense ratio, which moves the share of a real gate by about 0.56 points each 10 mV, and the highest seed puts 1.591 V collector to emitter on the shunt at 125 °C and 3.57 V. These seeds predate the bleed XRBLEED, and 30 seeds of the present schematic regulate as well (section Circuit). Mismatch was not run on the extracted cell or during the ramp.
+- The extracted cell has 53.4° of phase margin at typical, -40 °C, 3.57 V with no load and 59.1° with 12 mA, in a trial of the study's loop run on the extracted ``ecl_vtt`` beside the schematic of ``ecl_bias`` (runs ``build/spice/pmxnew2_loop_typical_m40_3p57_*``, script not kept), against 63.1° on the schematic. The sense and pair nets keep their buses away from the VCS and VREF tracks, whose coupling into the replica had lowered it to 37.8° (finding 28); the rest is the capacitance of the sense buses, which run about 60 µm from the replica to the pairs.
+- Operating conditions. VCC must rise in 50 ns or more: faster ramps forward bias XQMO beyond 0.45 V and lift the shunt above 1.6 V (finding 30). The power-down itself is outside the limits, because VTT and ``sb`` stay up on their capacitors while VCC falls (finding 31). A power-up that follows a power-down or a brown-out is within them (second power-up bench, ``doc/stress.rst``).
 - Each shunt HBT self-heats about 10 K at 125 °C, 3.57 V and 12 mA (finding 33).
 - Not simulated on this page: the VTT that 16 switching gates with speed-up capacitors produce through 0.6 pF of decoupling and the track. The review's runs with 16 apdc.p3 gates switching in phase moved VTT by -11 to -21 mV and +73 to +86 mV per edge (runs ``build/spice/rev_sw_*``).

@@ -13,8 +13,8 @@ EXTRACTED = stress.EXTRACTED
 WAVES = "repower_tran.txt"
 VCE_LIMIT = stress.LIMITS["vce"]
 
-# the block of the customer's case: the bias pair on shared nets with 2 pF on VTT, a _p3 held high
-# whose Y drives a _p1 with 0.3 pF on its Y and whose Y_N drives a second _p3
+# the bias pair on shared nets with 2 pF on VTT, and a _p3 held high whose Y drives a _p1 with 0.3 pF
+# on its Y and whose Y_N drives a second _p3
 SHARED = stress.SHARED
 BIAS = (("xbias", "ecl_bias"), ("xvtt", "ecl_vtt"))
 BUFFERS = (
@@ -43,8 +43,7 @@ PACE_NS = 1
 PACED_BEFORE_NS = 5
 PACED_AFTER_NS = 500
 
-
-# the fast corner, which the sign-off's two corners leave out, run by the project at the rows' points
+# the fast corner, which the sign-off's two corners leave out, at the row's points
 FAST = {"process": "ff", "hbt": "bcs", "res": "bcs", "cap": "bcs"}
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (3.23, 3.57)
@@ -53,7 +52,7 @@ RESULTS = BUILD / "repower"
 
 class Case(NamedTuple):
     name: str
-    off_ns: float
+    off_ns: float | None
     rise_ns: float
 
 

@@ -21,8 +21,8 @@ GROUPS = [
       "RSOFF1", "RSOFF2", "RSOFF3", "RSOFF4", "RSOFF5", "RSON1", "RSON2", "RSON3"]),
     ([["Q1A", "QSU"], ["Q1B", "Q2A", "Q2B"], ["Q3A", "Q3B"]],
      ["RL1A", "RL1B", "RT1", "RL2A", "RL2B", "RT2", "RL3A", "RL3B", "RT3"]),
-    ([["QBA", "QBB", "QDA"], ["QDM", "QMO", "QDS", "QDSU2"], ["QDC", "QD", "QDSU1"]],
-     ["REA", "REB", "REM", "REO", "RSU", "RPU", "RX", "RBB", "RST"]),
+    ([["QBA", "QBB", "QDA"], ["QDSU2", "QDM", "QMO", "QDS"], ["QDC", "QD", "QDSU1"]],
+     ["REA", "REB", "REM", "REO", "RSU", "RPU", "RX", "RBLEED", "RBB", "RST"]),
 ]
 
 # shunt hbts by tier, right of the last group

@@ -138,3 +138,23 @@ def test_paced_steps_agree_with_small_steps():
             waves, [repower.stress.Hbt(*row[:4]) for row in repower.stress.read_table(ROOT / "benches/repower.sp")],
             (scale >= begin * 1e-9) & (scale <= end * 1e-9)))["vce"].value for _, begin, end in windows[1:3]]
     assert found["test_repower_paced"] == pytest.approx(found["test_repower_small"], abs=5e-3)
+
+
+def test_fast_lists_a_point_just_past_the_limit(tmp_path, monkeypatch):
+    rows = [{"temperature": 125, "vdd": 3.57, "run": "a", "vce_max_v": 1.601, "lines": ["worst a"]},
+            {"temperature": 27, "vdd": 3.23, "run": "b", "vce_max_v": 1.599, "lines": ["worst b"]}]
+    for order in (rows, rows[::-1]):
+        monkeypatch.setattr(spice, "map_pool", lambda function, points, workers, describe, order=order: order)
+        monkeypatch.setattr(repower, "RESULTS", tmp_path)
+        assert [row["run"] for row in repower.fast()] == ["a"]
+
+
+def test_fast_point_without_a_deck_fails(tmp_path):
+    with pytest.raises(repower.RepowerError, match="no deck"):
+        repower.run_point((125, 3.57), deck="benches/none.sp", root=tmp_path)
+
+
+@pytest.mark.parametrize("arguments", [["fast", "0"], ["fast", "two"], ["fast"]])
+def test_fast_needs_a_worker_count(arguments):
+    with pytest.raises(SystemExit, match="usage"):
+        repower.main(arguments)
