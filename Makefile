@@ -123,7 +123,8 @@ $(VENV)/bin/python:
 
 test: pytest stress-check repower-check repower-fast signoff-devices $(CI_LIBS) signoff
 
-pytest: $(VENV)/bin/python
+# the second simulation of the repower bench runs the extracted cells
+pytest: $(VENV)/bin/python build/extracted/done
 	$(TEST_PYTHON) -m pytest -q tests
 
 # each drawn device alone, in the kit's DRC and in LVS with its size
