@@ -187,7 +187,7 @@ The repower bench holds every HBT of a small block to 1.6 V collector to emitter
      - the same, 20 µs at 0 V
      - 200 ns
 
-The cases follow one another in one transient. Each starts 3 µs after the end of the rise before it, from the settled state at ``{vdd}``. A window runs from the start of its rise to the start of the next case. The row takes the largest VCE over every window but the first, and the post script (``python3 -m ecl.repower post benches/repower.sp``) also prints the first power-up's figure as ``vce_first_v`` and, for each window, the worst device with the time, VCC, VREF and VTT of its peak. The largest step is 20 ns, and a pacing source (``vpace``, loaded by 1 kΩ) puts a breakpoint every 1 ns from 5 ns before each rise to 500 ns after it. With a largest step of 2 to 5 ns and no pacing, ngspice stopped at a second rise with a time step too small at some corners (trouble in the output follower XFN of the second ``_p3``). A test runs the paced deck and one with a 1 ns largest step and no pacing through the brown-out and the 0.3 µs power-down at the fast corner, 125 °C and 3.57 V, and holds the two within 5 mV.
+The cases follow one another in one transient. Each starts 3 µs after the end of the rise before it, from the settled state at ``{vdd}``. A window runs from the start of its rise to the start of the next case. The row takes the largest VCE over every window but the first, and the post script (``python3 -m ecl.repower post benches/repower.sp``) also prints the first power-up's figure as ``vce_first_v`` and, for each window, the worst device with the time, VCC, VREF and VTT of its peak. The largest step is 20 ns, and a pacing source (``vpace``, loaded by 1 kΩ) puts a breakpoint every 1 ns from 5 ns before each rise (before the fall, for the brown-out) to 500 ns after its end. With a largest step of 2 to 5 ns and no pacing, ngspice stopped at a second rise with a time step too small at some corners (trouble in the output follower XFN of the second ``_p3``). A test runs the paced deck and one with a 1 ns largest step and no pacing through the brown-out and the 0.3 µs power-down at the fast corner, 125 °C and 3.57 V, and holds the two within 5 mV.
 
 The sign-off runs the bench at its two corners, at -40, 27 and 125 °C and at 3.23 and 3.57 V. ``make repower-fast`` (part of ``make test``) runs the same deck at the fast corner (``ff`` with ``bcs`` HBT, resistor and capacitor models) at the same six points on the extracted netlists, writes ``build/repower/fast.json`` and fails when a point exceeds 1.6 V or a run fails. ``$PYTHON_EXE -m ecl.repower deck benches/repower.sp`` generates the deck from the extracted netlists, with the same HBT table as the stress deck, and ``make test`` compares the committed deck with a fresh generation.
 
