@@ -27,7 +27,7 @@ The figures of the design point (`doc/supply.rst`) are schematic figures. The ca
 | command | what it does | time on the 8-core machine |
 |---|---|---|
 | `make` | builds every view (GDS under `build/`, LEF into `lef/`), extracts the cells, characterises the logic cells at all six points (the two CI points into `lib/`, with the Verilog models, and the other four into `build/lib`, where it now stops on operating points that do not converge, listed as `make:libs`), writes the tables of all six points into `build/sheet/tables`, and reruns the conventional baseline and the schematic study when their inputs have changed, printing a line per finished run | not timed whole since the characteriser took a second sweep pass (characterisation 11.2 to 13.4 min at the CI points with 8 workers; the other four points not timed; tables 7.5 min), plus 12 to 15 min when the study reruns (12.4 and 13.9 min in two runs from a clean clone with `STUDY_WORKERS` at 6 and 7) |
-| `make test` | runs the project's tests, extracts the cells and compares the committed stress and second power-up decks with a fresh generation, runs the second power-up deck at the fast corner, runs the device proof (`signoff run signoff/devices.toml --only drc,lvs,pex`), characterises the logic cells at the two CI points into `build/lib/ci` (the sign-off's rebuilt check compares them with `lib/`), and runs the whole sign-off, `signoff run signoff/ecl.toml` | 12 min from a clean clone in `.ci/run` on the 8-core machine at the landing of the bleed of ecl_vtt (51 min of CPU time), 26 min held to two cores with taskset; two sweep passes of the characterisation, the slow_125C ones three to four times as long as the typical ones |
+| `make test` | runs the project's tests, extracts the cells and compares the committed stress and second power-up decks with a fresh generation, runs the second power-up deck at the fast corner, runs the device proof (`signoff run signoff/devices.toml --only drc,lvs,pex`), characterises the logic cells at the two CI points into `build/lib/ci` (the sign-off's rebuilt check compares them with `lib/`), and runs the whole sign-off, `signoff run signoff/ecl.toml` | 12 and 13 min in two runs from a clean clone in `.ci/run` on the 8-core machine at the landing of the bleed of ecl_vtt (51 and 58 min of CPU time), 26 min held to two cores with taskset; two sweep passes of the characterisation, the slow_125C ones three to four times as long as the typical ones |
 
 `.ci/run` installs what the tests use (after `apt-get update`) and calls `make test`. `CHAR_WORKERS` sets the characteriser's process count (default: the core count). `PDK_ROOT` and `PYTHON_EXE` (a Python with the klayout module) must be set. The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. Other commands: `$PYTHON_EXE -m benches.bias_sweep` runs the bias cells over corners, `$PYTHON_EXE -m benches.vtt.study` and `$PYTHON_EXE -m benches.vtt.cascode` run the schematic study of ecl_vtt (about 4.5 and 2 min), `make stress-deck` and `make repower-deck` extract the cells and generate the stress and second power-up decks again (`make test` checks that the committed decks equal a fresh generation), `make repower-fast` runs the second power-up deck at the fast corner (about 1 min with 8 workers; `REPOWER_WORKERS` sets the count, default the core count), `make lib` characterises the CI points and copies them into `lib/` with the Verilog models, `make tables` writes `doc/tables/` (about 4 min), and `make pictures` draws the layout pictures of the manual.
 
