@@ -116,28 +116,28 @@ def test_own_deck_needs_every_netlist(tmp_path):
 
 
 # second simulation: the paced deck against one of 1 ns largest step and no pacing, through the brown-out
-# and the first second power-up, at the fast corner, 125 C and 3.57 V
+# and the 0.3 us power-down, at the fast corner, 125 C and 3.57 V
 
 
 def test_paced_steps_agree_with_small_steps():
     if not (ROOT / "build/extracted/done").is_file():
         pytest.fail("no extracted netlists: run make extract")
-    text = (ROOT / "benches/repower.sp").read_text()
-    _, windows, _ = repower.schedule()
-    stop = windows[2][2]
-    paced = text.replace(f"tran 0.1n {windows[-1][2]:g}n 0 {repower.LARGEST_STEP_NS:g}n uic",
-                         f"tran 0.1n {stop:g}n 0 {repower.LARGEST_STEP_NS:g}n uic")
-    assert paced != text
-    small = paced.replace(f" 0 {repower.LARGEST_STEP_NS:g}n uic", " 0 1n uic")
-    small = small[:small.index("vpace pace 0 pwl(")] + small[small.index("rpace pace 0 1k"):].replace("rpace pace 0 1k", "")
     found = {}
-    for name, deck in (("test_repower_paced", paced), ("test_repower_small", small)):
-        spice.run(repower.own_deck(deck, 125, 3.57), name)
-        scale, waves = repower.stress.read_waves(spice.folder(name) / repower.WAVES)
-        found[name] = [repower.stress.worst(repower.stress.peaks(
-            waves, [repower.stress.Hbt(*row[:4]) for row in repower.stress.read_table(ROOT / "benches/repower.sp")],
-            (scale >= begin * 1e-9) & (scale <= end * 1e-9)))["vce"].value for _, begin, end in windows[1:3]]
+    for name, options in (("test_repower_paced", {}), ("test_repower_small", {"largest_step_ns": 1, "paced": False})):
+        text = repower.deck_text("benches/repower.sp", cases=repower.CASES[:2], **options)
+        spice.run(repower.own_deck(text, 125, 3.57), name)
+        deck = spice.folder(name) / "bench.sp"
+        deck.write_text(text)
+        rows, _, _ = repower.window_peaks(deck, spice.folder(name))
+        found[name] = [peak.value for window, peak in rows if window != "first"]
+    assert len(found["test_repower_paced"]) == 2
     assert found["test_repower_paced"] == pytest.approx(found["test_repower_small"], abs=5e-3)
+
+
+def test_small_step_deck_has_no_pacing():
+    text = repower.deck_text("benches/repower.sp", cases=repower.CASES[:2], largest_step_ns=1, paced=False)
+    assert "vpace" not in text and " 0 1n uic" in text
+    assert [line for line in text.splitlines() if line.startswith("* window")][-1].split()[2] == "off300ns_rise50ns"
 
 
 def test_fast_lists_a_point_just_past_the_limit(tmp_path, monkeypatch):
